@@ -1,0 +1,43 @@
+# Receive TIA
+
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/tia.toml
+BENCHES := prbs ac noise compression dc startup loop
+BLOCKS := core bias startup ref buffer
+
+.PHONY: eye test signoff pending blocks prbs-stimulus setup $(BENCHES)
+
+# Run the PRBS7 eye at one corner and draw it
+eye:
+	signoff sim $(CONFIG) prbs --corner $(CORNER)
+	$(PYTHON) scripts/plot_eye.py build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
+
+# Install the Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Test the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every row at every corner
+signoff:
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+pending:
+	@cat signoff/pending
+
+# Run one bench at one corner
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the block benches at one corner
+blocks:
+	@for block in $(BLOCKS); do $(PYTHON) scripts/run_block.py $$block --corner $(CORNER) || exit 1; done
+
+# Regenerate the PRBS7 photocurrent source
+prbs-stimulus:
+	$(PYTHON) -m measure.prbs > benches/prbs7.inc

@@ -1,0 +1,36 @@
+* Output noise over midband transimpedance
+.include cells/tia.spice
+.param cpd=200f
+
+* Supply and device under test
+vdd vdd 0 {vdd}
+x1 in out vdd 0 tia
+
+* Photodiode and limiting-stage load
+ipd in 0 dc 0 ac 1
+cpd in 0 {cpd}
+cload out 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Check the bias
+op
+let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+wrdata bias.txt ibias
+
+* Take the midband transimpedance
+ac dec 40 100k 1g
+let zt_re = real(v(out))
+let zt_im = imag(v(out))
+wrdata ac.txt zt_re zt_im
+
+* Integrate output noise later, from this spectrum
+noise v(out) ipd dec 40 100k 1g
+setplot noise1
+let onoise = onoise_spectrum
+wrdata noise.txt onoise
+.endc
+.end

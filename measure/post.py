@@ -1,0 +1,184 @@
+"""Figures from a finished bench run"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure import compression, eye, loop, noise, response, startup
+from measure.table import MeasureError, read_table, require_increasing, window_mean
+
+DEAD_BIAS = 2e-6
+
+
+class Run:
+    """The files of one bench run, with progress on stderr."""
+
+    def __init__(self, folder, vdd):
+        self.folder = pathlib.Path(folder)
+        self.vdd = vdd
+
+    def table(self, name, columns, min_rows=2):
+        path = self.folder / name
+        progress(f"reading {path}")
+        return read_table(path, columns, min_rows=min_rows)
+
+    def supply(self):
+        if self.vdd is None:
+            raise MeasureError("supply voltage unknown: give --vdd or set SIGNOFF_VDD")
+        return self.vdd
+
+
+def progress(message):
+    print(f"post: {message}", file=sys.stderr, flush=True)
+
+
+def plain(value):
+    """A number without exponent, six significant digits."""
+    return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+
+
+def bias_current(run):
+    ibias = run.table("bias.txt", ["ibias"], min_rows=1)["ibias"][-1]
+    if ibias < DEAD_BIAS:
+        raise MeasureError(f"bias not up: ibias is {ibias * 1e6:.4g} uA, below {DEAD_BIAS * 1e6:g} uA")
+    return [("ibias_ua", ibias * 1e6)]
+
+
+def prbs_figures(run, options):
+    data = run.table("prbs.txt", ["time", "vout"])
+    result = eye.eye_opening(data["time"], data["vout"])
+    progress(f"best sampling phase {result['phase'] * 1e12:.0f} ps after the bit boundary")
+    return [("eye_pct", result["eye_pct"]), ("settled_swing_mv", result["swing"] * 1e3)]
+
+
+def ac_figures(run, options):
+    data = run.table("ac.txt", ["frequency", "zt_re", "zt_im"])
+    result = response.transimpedance(data["frequency"], data["zt_re"], data["zt_im"])
+    return [(name, result[name]) for name in ("zt_dbohm", "bw_mhz", "peaking_db")]
+
+
+def noise_figures(run, options):
+    spectrum = run.table("noise.txt", ["frequency", "onoise"])
+    ac = run.table("ac.txt", ["frequency", "zt_re", "zt_im"])
+    current = noise.input_noise(spectrum["frequency"], spectrum["onoise"],
+                                ac["frequency"], ac["zt_re"], ac["zt_im"])
+    return [("in_rms_na", current * 1e9)]
+
+
+def compression_figures(run, options):
+    swings = {}
+    for name in ("small", "large"):
+        data = run.table(f"{name}.txt", ["time", "vout"])
+        swings[name] = compression.settled_swing(data["time"], data["vout"])
+    loss = compression.compression_db(swings["small"], swings["large"],
+                                      options.i_small, options.i_large)
+    return [("compression_db", loss), ("swing_large_mv", swings["large"] * 1e3)]
+
+
+def startup_figures(run, options):
+    data = run.table("startup.txt", ["time", "ibias", "istart"])
+    delay = startup.startup_time(data["time"], data["ibias"], data["istart"], run.supply())
+    return [("startup_us", delay * 1e6)]
+
+
+def dc_figures(run, options):
+    data = run.table("dc.txt", ["time", "ivdd", "vout", "vlevel"])
+    time = data["time"]
+    require_increasing(time, "time", strict=False)
+    start, end = (time[0] + time[-1]) / 2, time[-1]
+
+    # ngspice counts a source's current into its positive node, so a
+    # supply that delivers power reads negative.
+    delivered = -window_mean(time, data["ivdd"], start, end)
+    if delivered <= 0:
+        raise MeasureError(f"supply does not deliver current (mean i(vdd) is {-delivered:.4g} A)")
+    offset = window_mean(time, data["vout"], start, end) - window_mean(time, data["vlevel"], start, end)
+    return [("power_mw", run.supply() * delivered * 1e3), ("offset_mv", offset * 1e3)]
+
+
+def loop_figures(run, options):
+    voltage = run.table("tian_voltage.txt", loop.RUN_COLUMNS)
+    current = run.table("tian_current.txt", loop.RUN_COLUMNS)
+    step = run.table("step.txt", ["time", "vout"])
+    frequency, ratio = loop.return_ratio(voltage, current)
+    figures = []
+
+    # Report the open-loop gain-bandwidth
+    try:
+        figures.append(("gbw_mhz", loop.open_loop_gbw(voltage) / 1e6))
+    except MeasureError as error:
+        progress(f"gbw: not found ({error})")
+
+    # Give a margin only for a loop shown stable
+    try:
+        margin, crossover = loop.phase_margin(frequency, ratio)
+        progress(f"crossover at {crossover / 1e6:.4g} MHz")
+        if run.vdd is None:
+            raise loop.NoMargin("supply voltage unknown, so the step cannot be checked against the rails")
+        loop.step_check(step["time"], step["vout"], run.vdd)
+        figures.append(("pm_deg", margin))
+    except loop.NoMargin as error:
+        print(f"stability: no margin ({error})", file=sys.stderr, flush=True)
+    return figures
+
+
+BENCHES = {
+    "prbs": prbs_figures,
+    "ac": ac_figures,
+    "noise": noise_figures,
+    "compression": compression_figures,
+    "startup": startup_figures,
+    "loop": loop_figures,
+    "dc": dc_figures,
+}
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.post",
+        description="Print the figures of a finished bench run as name = value lines.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="folder of the run's files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply voltage in V (default: $SIGNOFF_VDD)")
+    parser.add_argument("--i-small", type=float, default=compression.SMALL_CURRENT,
+                        help="small photocurrent step in A")
+    parser.add_argument("--i-large", type=float, default=compression.LARGE_CURRENT,
+                        help="large photocurrent step in A")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse_arguments(argv)
+    try:
+        folder = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+        vdd = options.vdd
+        if vdd is None and os.environ.get("SIGNOFF_VDD"):
+            try:
+                vdd = float(os.environ["SIGNOFF_VDD"])
+            except ValueError:
+                raise MeasureError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
+        run = Run(folder, vdd)
+
+        # Check the bias first
+        figures = bias_current(run)
+        figures += BENCHES[options.bench](run, options)
+        for name, value in figures:
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"post: {options.bench}: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # Print the figures only once all are made
+    for name, value in figures:
+        print(f"{name} = {plain(value)}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

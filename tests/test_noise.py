@@ -1,0 +1,69 @@
+"""Integrated input noise tests"""
+
+import numpy as np
+import pytest
+
+from measure.noise import input_noise, power_law_integral
+from measure.table import MeasureError
+
+LOW, HIGH = 1e6, 200e6
+NOISE_SWEEP = np.logspace(5, 9, 4 * 20 + 1)
+AC_SWEEP = np.logspace(5, 10, 5 * 20 + 1)
+
+
+def flat_zt(magnitude, phase=0.3):
+    zt = magnitude * np.exp(1j * phase) * np.ones_like(AC_SWEEP)
+    return AC_SWEEP, zt.real, zt.imag
+
+
+@pytest.mark.parametrize("magnitude", [1e3, 2e3])
+def test_white_density(magnitude):
+    onoise = np.full_like(NOISE_SWEEP, 2e-6)
+    current = input_noise(NOISE_SWEEP, onoise, *flat_zt(magnitude))
+    assert current == pytest.approx(2e-6 * np.sqrt(HIGH - LOW) / magnitude, rel=1e-9)
+
+
+@pytest.mark.parametrize("points_per_decade", [3, 20])
+def test_rising_slope_is_exact_on_any_grid(points_per_decade):
+    # onoise = k f gives k^2 (f2^3 - f1^3) / 3, as in a noise-gain zero
+    sweep = np.logspace(5, 9, 4 * points_per_decade + 1)
+    k = 1e-14
+    current = input_noise(sweep, k * sweep, *flat_zt(1e3))
+    assert current == pytest.approx(k * np.sqrt((HIGH ** 3 - LOW ** 3) / 3) / 1e3, rel=1e-9)
+
+
+def test_inverse_frequency_density():
+    sweep = np.logspace(5, 9, 4 * 7 + 1)
+    integral = power_law_integral(sweep, 4e-6 / sweep, LOW, HIGH)
+    assert integral == pytest.approx(4e-6 * np.log(HIGH / LOW), rel=1e-9)
+
+
+def test_midband_zt_is_read_at_1_mhz():
+    # |Zt| falls from 2 kohm to 1 kohm through a pole, so only 1 MHz counts
+    onoise = np.full_like(NOISE_SWEEP, 1e-6)
+    zt = 2e3 / (1 + 1j * AC_SWEEP / 200e6)
+    current = input_noise(NOISE_SWEEP, onoise, AC_SWEEP, zt.real, zt.imag)
+    midband = 2e3 / abs(1 + 1j * 1e6 / 200e6)
+    assert current == pytest.approx(1e-6 * np.sqrt(HIGH - LOW) / midband, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(2e6, 1e9), (1e5, 100e6)])
+def test_noise_sweep_must_span_the_band(start, stop):
+    sweep = np.logspace(np.log10(start), np.log10(stop), 60)
+    with pytest.raises(MeasureError, match="is needed"):
+        input_noise(sweep, np.full_like(sweep, 1e-6), *flat_zt(1e3))
+
+
+def test_ac_sweep_must_reach_midband():
+    sweep = np.logspace(np.log10(2e6), 10, 60)
+    with pytest.raises(MeasureError, match="is needed"):
+        input_noise(NOISE_SWEEP, np.full_like(NOISE_SWEEP, 1e-6), sweep, np.ones(60), np.zeros(60))
+
+
+def test_garbled_density_fails():
+    onoise = np.full_like(NOISE_SWEEP, 1e-6)
+    onoise[30] = 0.0
+    with pytest.raises(MeasureError, match="zero"):
+        input_noise(NOISE_SWEEP, onoise, *flat_zt(1e3))
+    with pytest.raises(MeasureError, match="does not increase"):
+        input_noise(NOISE_SWEEP[::-1], np.full_like(NOISE_SWEEP, 1e-6), *flat_zt(1e3))

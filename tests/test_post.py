@@ -1,0 +1,244 @@
+"""Bench post-processing command tests"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def write_table(path, columns):
+    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(bench, folder, *options, env_extra=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(folder)
+    env.update(env_extra or {})
+    print(f"running measure.post {bench} {' '.join(options)}")
+    result = subprocess.run([sys.executable, "-m", "measure.post", bench, *options], cwd=ROOT,
+                            env=env, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"stray output line {line!r}"
+        figures[name] = float(value)
+    return result, figures
+
+
+def first_order(time, source, tau):
+    step = time[1] - time[0]
+    a = np.exp(-step / tau)
+    ramp = tau / step * (1 - a)
+    output = np.zeros_like(source)
+    for n in range(len(source) - 1):
+        output[n + 1] = a * output[n] + source[n + 1] - a * source[n] - ramp * (source[n + 1] - source[n])
+    return output
+
+
+def z_matrix_runs(frequency, loop_gain):
+    """Tian runs of a break whose forward side is 1 Mohm and whose return side
+    is a 100 ohm source of -T v(inn), with an amplifier gain of 300 / (1 + s / 2 MHz)."""
+    z11, z22 = 1e6, 100.0
+    z12 = 0.0
+    z21 = -loop_gain * (z11 + z22)
+    runs = []
+    current = 1 / (z12 - z11 - z22 + z21)
+    vinn = current * (z12 - z11)
+    runs.append((vinn, current * (z22 - z21), current))
+    current = (z22 - z12) / (z12 + z21 - z11 - z22)
+    voltage = -z11 * current + z12 * (current + 1)
+    runs.append((voltage, voltage, current))
+    gain = 300 / (1 + 1j * frequency / 2e6)
+    tables = []
+    for vinn, vfb, ivinj in runs:
+        vcout = -gain * vinn
+        table = {"frequency": frequency}
+        for name, value in (("vinn", vinn), ("vfb", vfb), ("ivinj", ivinj), ("vcout", vcout)):
+            table[f"{name}_re"] = value.real
+            table[f"{name}_im"] = value.imag
+        tables.append(table)
+    return tables
+
+
+@pytest.fixture
+def folder(tmp_path):
+    write_table(tmp_path / "bias.txt", {"time": [0.0, 1e-9], "ibias": [19e-6, 20e-6]})
+    return tmp_path
+
+
+def test_prbs(folder):
+    time = np.arange(int(round(prbs.STOP / 50e-12)) + 1) * 50e-12
+    vout = 0.9 + 0.3 * first_order(time, prbs.stimulus(time), 1e-9)
+    write_table(folder / "prbs.txt", {"time": time, "vout": vout})
+    result, figures = run_post("prbs", folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["ibias_ua"] == pytest.approx(20.0)
+    residue = (1e-9 / 150e-12) * (np.exp(0.15) - 1) * np.exp(-4)
+    assert figures["eye_pct"] == pytest.approx(100 * (1 - 2 * residue), abs=0.1)
+    assert figures["settled_swing_mv"] == pytest.approx(300, rel=1e-3)
+
+
+def test_ac_and_noise(folder):
+    frequency = np.logspace(5, 10, 251)
+    zt = 4e3 / (1 + 1j * frequency / 150e6)
+    write_table(folder / "ac.txt", {"frequency": frequency, "zt_re": zt.real, "zt_im": zt.imag})
+    result, figures = run_post("ac", folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["zt_dbohm"] == pytest.approx(20 * np.log10(4e3), abs=0.01)
+    assert figures["bw_mhz"] == pytest.approx(150, rel=0.01)
+    assert figures["peaking_db"] == 0
+
+    write_table(folder / "noise.txt", {"frequency": frequency, "onoise": np.full_like(frequency, 1e-6)})
+    result, figures = run_post("noise", folder)
+    assert result.returncode == 0, result.stderr
+    midband = 4e3 / abs(1 + 1j * 1e6 / 150e6)
+    assert figures["in_rms_na"] == pytest.approx(1e-6 * np.sqrt(199e6) / midband * 1e9, rel=1e-4)
+
+
+def test_compression(folder):
+    time = np.linspace(0, 700e-9, 1401)
+    light = (time >= 100e-9) & (time < 400e-9)
+    write_table(folder / "small.txt", {"time": time, "vout": 1.0 + 0.01 * light})
+    write_table(folder / "large.txt", {"time": time, "vout": 1.0 + 0.25 * light})
+    result, figures = run_post("compression", folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["compression_db"] == pytest.approx(20 * np.log10(0.3 / 0.25), abs=1e-3)
+    assert figures["swing_large_mv"] == pytest.approx(250, rel=1e-4)
+
+    result, figures = run_post("compression", folder, "--i-large", "50e-6")
+    assert figures["compression_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_startup_takes_the_supply(folder):
+    time = np.linspace(0, 15e-6, 15001)
+    ibias = 20e-6 * (1 - np.exp(-np.clip(time - 10.2e-6, 0, None) / 0.1e-6))
+    write_table(folder / "startup.txt", {"time": time, "ibias": ibias, "istart": np.zeros_like(time)})
+    result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
+    assert result.returncode == 0, result.stderr
+    assert figures["startup_us"] == pytest.approx(0.2 + 0.1 * np.log(10), abs=2e-3)
+
+    # An explicit supply wins over the environment
+    result, figures = run_post("startup", folder, "--vdd", "1.8", env_extra={"SIGNOFF_VDD": "1.62"})
+    assert figures["startup_us"] == pytest.approx(1.2 + 0.1 * np.log(10), abs=2e-3)
+
+    result, figures = run_post("startup", folder)
+    assert result.returncode != 0 and not figures
+    assert "supply voltage unknown" in result.stderr
+
+
+def test_dc(folder):
+    time = np.linspace(0, 1e-6, 101)
+    ivdd = np.where(time < 0.5e-6, -5e-3, -1.5e-3)
+    write_table(folder / "dc.txt", {"time": time, "ivdd": ivdd, "vout": np.full_like(time, 0.305),
+                                    "vlevel": np.full_like(time, 0.3)})
+    result, figures = run_post("dc", folder, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert figures["power_mw"] == pytest.approx(2.7, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(5.0, rel=1e-6)
+
+    # A supply that sinks current is a sign error, not a low power
+    write_table(folder / "dc.txt", {"time": time, "ivdd": -ivdd, "vout": np.full_like(time, 0.305),
+                                    "vlevel": np.full_like(time, 0.3)})
+    result, figures = run_post("dc", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+
+
+def write_loop(folder, sign):
+    frequency = np.logspace(3, 11, 801)
+    s = 2j * np.pi * frequency
+    loop_gain = sign * 1000 / ((1 + s / (2 * np.pi * 1e6)) * (1 + s / (2 * np.pi * 2e9)))
+    voltage, current = z_matrix_runs(frequency, loop_gain)
+    write_table(folder / "tian_voltage.txt", voltage)
+    write_table(folder / "tian_current.txt", current)
+    time = np.linspace(0, 400e-9, 4001)
+    vout = 1.0 + 10e-3 * (1 - np.exp(-np.clip(time - 50e-9, 0, None) / 2e-9))
+    write_table(folder / "step.txt", {"time": time, "vout": vout})
+
+
+def test_loop_stable(folder):
+    write_loop(folder, 1)
+    result, figures = run_post("loop", folder, env_extra={"SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    assert figures["gbw_mhz"] == pytest.approx(2 * np.sqrt(300 ** 2 - 1), rel=1e-3)
+
+    # Crossover of 1000 / ((1 + jf/1 MHz)(1 + jf/2 GHz))
+    x = np.roots([1 / (1e6 * 2e9) ** 2, 1 / 1e6 ** 2 + 1 / 2e9 ** 2, 1 - 1000 ** 2])
+    crossover = np.sqrt(x[x > 0][0])
+    margin = 180 - np.degrees(np.arctan(crossover / 1e6) + np.arctan(crossover / 2e9))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+
+
+def test_loop_without_margin_keeps_gbw(folder):
+    write_loop(folder, -1)
+    result, figures = run_post("loop", folder, env_extra={"SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    assert "gbw_mhz" in figures and "pm_deg" not in figures
+    assert "stability: no margin (" in result.stderr
+
+
+def test_missing_file_fails(folder):
+    result, figures = run_post("ac", folder)
+    assert result.returncode != 0 and not figures
+    assert "ac.txt" in result.stderr
+
+
+def test_garbled_file_fails(folder):
+    frequency = np.logspace(5, 10, 51)
+    write_table(folder / "ac.txt", {"frequency": frequency, "zt_re": np.ones(51), "zt_im": np.zeros(51)})
+    text = (folder / "ac.txt").read_text().replace("1.00000000e+00", "1.0000O000e+00", 1)
+    (folder / "ac.txt").write_text(text)
+    result, figures = run_post("ac", folder)
+    assert result.returncode != 0 and not figures
+    assert "not a number" in result.stderr
+
+
+@pytest.mark.parametrize("ibias", [1e-6, -20e-6, 0.0])
+def test_bias_not_up_fails(folder, ibias):
+    write_table(folder / "bias.txt", {"ibias": [ibias]})
+    frequency = np.logspace(5, 10, 251)
+    zt = 4e3 / (1 + 1j * frequency / 150e6)
+    write_table(folder / "ac.txt", {"frequency": frequency, "zt_re": zt.real, "zt_im": zt.imag})
+    result, figures = run_post("ac", folder)
+    assert result.returncode != 0 and not figures
+    assert "bias not up" in result.stderr
+
+
+def test_missing_bias_file_fails(folder):
+    (folder / "bias.txt").unlink()
+    result, figures = run_post("ac", folder)
+    assert result.returncode != 0 and not figures
+    assert "bias.txt" in result.stderr
+
+
+def test_run_folder_is_required(folder):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "measure.post", "ac"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and not result.stdout
+    assert "SIGNOFF_DIR" in result.stderr
+
+    # The --dir option stands in for the environment
+    frequency = np.logspace(5, 10, 251)
+    zt = 4e3 / (1 + 1j * frequency / 150e6)
+    write_table(folder / "ac.txt", {"frequency": frequency, "zt_re": zt.real, "zt_im": zt.imag})
+    result = subprocess.run([sys.executable, "-m", "measure.post", "ac", "--dir", str(folder)],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "bw_mhz = " in result.stdout
+
+
+def test_unknown_bench_fails(folder):
+    result, figures = run_post("unknown", folder)
+    assert result.returncode != 0 and not figures
