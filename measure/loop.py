@@ -9,6 +9,7 @@ RUN_COLUMNS = ("frequency", "vinn_re", "vinn_im", "vfb_re", "vfb_im",
                "ivinj_re", "ivinj_im", "vcout_re", "vcout_im")
 INJECTION_TOLERANCE = 1e-6
 DC_PHASE_LIMIT = 5.0
+GBW_READ_GAIN = 10.0
 PHASE_SLACK = 0.01
 
 STEP_TIME = 50e-9
@@ -95,14 +96,20 @@ def unity_crossing(frequency, magnitude):
 
 
 def open_loop_gbw(voltage_run):
-    """Frequency where the amplifier gain -v(cout)/v(inn) falls to 1, in Hz."""
+    """Gain-bandwidth product of the amplifier gain -v(cout)/v(inn), in Hz.
+
+    It is read as f * |A| where |A| falls through GBW_READ_GAIN, inside the
+    dominant-pole slope. The unity-gain frequency is not used, because the
+    compensation zeros flatten |A| near 1 and move that crossing by octaves.
+    """
     frequency = np.asarray(voltage_run["frequency"], dtype=float)
     gain = -complex_column(voltage_run, "vcout") / complex_column(voltage_run, "vinn")
-    crossing, _ = unity_crossing(frequency, np.abs(gain))
+    crossing, _ = unity_crossing(frequency, np.abs(gain) / GBW_READ_GAIN)
     if crossing is None:
         raise MeasureError(
-            f"open-loop gain does not fall through 1 between {frequency[0]:g} and {frequency[-1]:g} Hz")
-    return crossing
+            f"open-loop gain does not fall through {GBW_READ_GAIN:g} between "
+            f"{frequency[0]:g} and {frequency[-1]:g} Hz")
+    return crossing * GBW_READ_GAIN
 
 
 def wrap_degrees(angle):

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 
 import numpy as np
+from scipy.optimize import brentq
 import pytest
 import scipy.linalg
 
@@ -261,13 +262,33 @@ def test_open_loop_gbw(gain):
     vinn = np.ones_like(s_values)
     run = {"frequency": SWEEP, "vinn_re": vinn.real, "vinn_im": vinn.imag,
            "vcout_re": -amplifier.real, "vcout_im": -amplifier.imag}
-    assert loop.open_loop_gbw(run) == pytest.approx(2e6 * np.sqrt(gain ** 2 - 1), rel=1e-3)
+    # |A| = 10 at f = fp sqrt((A0/10)^2 - 1), and the figure is 10 f
+    assert loop.open_loop_gbw(run) == pytest.approx(10 * 2e6 * np.sqrt((gain / 10) ** 2 - 1), rel=1e-3)
+
+
+def test_open_loop_gbw_ignores_the_shelf():
+    # Zeros at 300 MHz flatten |A| at about 3, as in the compensated core
+    s_values = 2j * np.pi * SWEEP
+    amplifier = 1000 * (1 + s_values / (2 * np.pi * 300e6)) / (1 + s_values / (2 * np.pi * 1e6))
+    amplifier /= (1 + s_values / (2 * np.pi * 5e9)) ** 2
+    vinn = np.ones_like(s_values)
+    run = {"frequency": SWEEP, "vinn_re": vinn.real, "vinn_im": vinn.imag,
+           "vcout_re": -amplifier.real, "vcout_im": -amplifier.imag}
+    unity, _ = loop.unity_crossing(SWEEP, np.abs(amplifier))
+    assert unity > 2.5e9
+    def excess(f):
+        s_value = 2j * np.pi * f
+        return abs(1000 * (1 + s_value / (2 * np.pi * 300e6)) / (1 + s_value / (2 * np.pi * 1e6))
+                   / (1 + s_value / (2 * np.pi * 5e9)) ** 2) - 10
+    exact = 10 * brentq(excess, 50e6, 200e6)
+    assert exact == pytest.approx(1e9, rel=0.1)
+    assert loop.open_loop_gbw(run) == pytest.approx(exact, rel=1e-3)
 
 
 def test_open_loop_gbw_needs_a_crossing():
     vinn = np.ones_like(SWEEP)
     run = {"frequency": SWEEP, "vinn_re": vinn, "vinn_im": 0 * vinn,
-           "vcout_re": -0.5 * vinn, "vcout_im": 0 * vinn}
+           "vcout_re": -5 * vinn, "vcout_im": 0 * vinn}
     with pytest.raises(MeasureError, match="does not fall"):
         loop.open_loop_gbw(run)
 
