@@ -19,6 +19,10 @@ QUIET_SHARE = 0.25
 SETTLE_LIMIT = 0.02
 RINGING_FLOOR = 0.005
 DECAY_SHARE = 0.5
+DAMPING_FLOOR = 0.02
+RINGING_LIMIT = 0.01
+DAMPING_45 = 0.42
+PERIOD_DECAY = float(np.exp(-2 * np.pi * DAMPING_45 / np.sqrt(1 - DAMPING_45 ** 2)))
 MIN_STEP = 1e-3
 RAIL_MARGIN = 20e-3
 
@@ -154,6 +158,31 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
+def check_damping(time, deviation):
+    """Raise NoMargin when ringing decays slower than a 45 degree loop's.
+
+    A second-order loop with the row's 45 degree margin has a damping ratio
+    of 0.42, so a ringing peak comes back one period later at 5.5 % of
+    itself. Each peak above DAMPING_FLOOR of the step is held to that, or to
+    RINGING_LIMIT of the step where this is larger, because a small first
+    overshoot followed by a smaller second mode is no sign of poor margin.
+    """
+    lobes = np.split(np.arange(len(deviation)), np.flatnonzero(np.diff(np.sign(deviation)) != 0) + 1)
+    peaks = []
+    for lobe in lobes:
+        index = lobe[np.argmax(np.abs(deviation[lobe]))]
+        if abs(deviation[index]) > RINGING_FLOOR:
+            peaks.append((time[index], deviation[index]))
+    for position, (when, peak) in enumerate(peaks):
+        if abs(peak) <= DAMPING_FLOOR:
+            continue
+        later = [value for _, value in peaks[position + 1:] if np.sign(value) == np.sign(peak)]
+        if later and abs(later[0]) > max(PERIOD_DECAY * abs(peak), RINGING_LIMIT):
+            raise NoMargin(
+                f"ringing decays slower than a 45 degree loop: a peak of {100 * peak:.1f} % "
+                f"at {when * 1e9:.2f} ns comes back at {100 * later[0]:.1f} % one period later")
+
+
 def step_check(time, vout, vdd, step_time=STEP_TIME, step_end=STEP_END):
     """Raise NoMargin unless a closed-loop photocurrent step settles cleanly."""
     time = np.asarray(time, dtype=float)
@@ -193,6 +222,7 @@ def step_check(time, vout, vdd, step_time=STEP_TIME, step_end=STEP_END):
     if reached.size == 0:
         return
     start = time[reached[0]]
+    check_damping(time[reached[0]:], (vout[reached[0]:] - final) / amplitude)
     quarter = (end - start) / 4
     third = np.max(np.abs(vout[(time >= start + 2 * quarter) & (time < start + 3 * quarter)] - final))
     fourth = np.max(np.abs(vout[time >= start + 3 * quarter] - final))

@@ -112,16 +112,23 @@ def loop_figures(run, options):
     except MeasureError as error:
         progress(f"gbw: not found ({error})")
 
-    # Give a margin only for a loop shown stable
+    # Give a margin only for a loop shown stable by both the loop gain and the step
+    reasons = []
     try:
         margin, crossover = loop.phase_margin(frequency, ratio)
         progress(f"crossover at {crossover / 1e6:.4g} MHz")
+    except loop.NoMargin as error:
+        reasons.append(f"loop gain: {error}")
+    try:
         if run.vdd is None:
             raise loop.NoMargin("supply voltage unknown, so the step cannot be checked against the rails")
         loop.step_check(step["time"], step["vout"], run.vdd)
-        figures.append(("pm_deg", margin))
     except loop.NoMargin as error:
-        print(f"stability: no margin ({error})", file=sys.stderr, flush=True)
+        reasons.append(f"step: {error}")
+    for reason in reasons:
+        print(f"stability: no margin ({reason})", file=sys.stderr, flush=True)
+    if not reasons:
+        figures.append(("pm_deg", margin))
     return figures
 
 

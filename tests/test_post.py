@@ -188,6 +188,22 @@ def test_loop_without_margin_keeps_gbw(folder):
     assert "stability: no margin (" in result.stderr
 
 
+def test_loop_with_ringing_step_has_no_margin(folder):
+    # The loop gain alone would pass; a step ringing at a damping ratio of 0.2 must not
+    write_loop(folder, 1)
+    time = np.linspace(0, 400e-9, 40001)
+    t = np.clip(time - 50e-9, 0, None)
+    w, damping = 2 * np.pi * 500e6, 0.2
+    wd = w * np.sqrt(1 - damping ** 2)
+    shape = 1 - np.exp(-damping * w * t) * (np.cos(wd * t) + damping * w / wd * np.sin(wd * t))
+    write_table(folder / "step.txt", {"time": time, "vout": 1.0 + 10e-3 * shape})
+    result, figures = run_post("loop", folder, env_extra={"SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    assert "gbw_mhz" in figures and "pm_deg" not in figures
+    assert "stability: no margin (step: ringing decays slower than a 45 degree loop" in result.stderr
+    assert "loop gain:" not in result.stderr
+
+
 def test_missing_file_fails(folder):
     result, figures = run_post("ac", folder)
     assert result.returncode != 0 and not figures
