@@ -4,9 +4,9 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop
-BLOCKS := core bias startup ref buffer
+BLOCKS := core bias startup ref buffer slew noise_breakdown
 
-.PHONY: eye test signoff pending blocks prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks plots prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye:
@@ -37,6 +37,13 @@ $(BENCHES):
 # Run the block benches at one corner
 blocks:
 	@for block in $(BLOCKS); do $(PYTHON) scripts/run_block.py $$block --corner $(CORNER) || exit 1; done
+
+# Redraw the committed plots at tt
+plots:
+	signoff sim $(CONFIG) prbs --corner tt
+	$(PYTHON) scripts/plot_eye.py build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
+	signoff sim $(CONFIG) ac --corner tt
+	$(PYTHON) scripts/plot_response.py build/signoff/tia.sim.ac/spec/ac doc/plots/zt_tt.png
 
 # Regenerate the PRBS7 photocurrent source
 prbs-stimulus:

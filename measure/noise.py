@@ -1,5 +1,7 @@
 """Input-referred integrated noise"""
 
+import re
+
 import numpy as np
 
 from measure.response import MIDBAND, db_at, magnitude_db
@@ -47,3 +49,28 @@ def input_noise(noise_frequency, onoise, ac_frequency, zt_real, zt_imaginary, ba
     ac_frequency, level_db = magnitude_db(ac_frequency, zt_real, zt_imaginary)
     midband = 10 ** (db_at(ac_frequency, level_db, MIDBAND) / 20)
     return output_rms / midband
+
+
+NOISE_PART = re.compile(r"\.(id|1overf|ig[bds]|rb(db|pb|pd|ps|sb)|\w+_thermal)$")
+
+
+def device_shares(summary):
+    """Power share of each device in an ngspice noise summary, largest first.
+
+    The summary is the text that `print all` gives in the integrated noise plot. A device's
+    partial sources (channel, flicker, gate, body resistors) are folded into its own line.
+    """
+    values = dict(re.findall(r"^(onoise_total\S*)\s*=\s*([0-9.eE+-]+)\s*$", summary, re.M))
+    if "onoise_total" not in values:
+        raise MeasureError("noise summary has no onoise_total")
+    total = float(values.pop("onoise_total"))
+    if not np.isfinite(total) or total <= 0:
+        raise MeasureError(f"noise summary total is {total}")
+    shares = []
+    for name, value in values.items():
+        device = name.split(".", 1)[1] if "." in name else ""
+        if device and not NOISE_PART.search(name):
+            shares.append((device, (float(value) / total) ** 2))
+    if not shares:
+        raise MeasureError("noise summary names no device")
+    return total, sorted(shares, key=lambda item: -item[1])

@@ -43,7 +43,7 @@ def main():
     # Write the picture
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
     print(f"plot_eye: wrote {output}")
 
 

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from measure import noise
 from measure.noise import input_noise, power_law_integral
 from measure.table import MeasureError
 
@@ -67,3 +68,32 @@ def test_garbled_density_fails():
         input_noise(NOISE_SWEEP, onoise, *flat_zt(1e3))
     with pytest.raises(MeasureError, match="does not increase"):
         input_noise(NOISE_SWEEP[::-1], np.full_like(NOISE_SWEEP, 1e-6), *flat_zt(1e3))
+
+
+SUMMARY = """onoise_total = 5.000000e-04
+onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8 = 3.000000e-04
+onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8.id = 2.900000e-04
+onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8.1overf = 7.000000e-05
+onoise_total_r.x1.xrf.rbody = 4.000000e-04
+onoise_total_r.x1.xrf.rbody_thermal = 4.000000e-04
+"""
+
+
+def test_device_shares_fold_parts():
+    total, shares = noise.device_shares(SUMMARY)
+    assert total == 5e-4
+    assert shares == [("x1.xrf.rbody", pytest.approx(0.64)), ("m.x1.xm1.msky130_fd_pr__nfet_01v8", pytest.approx(0.36))]
+
+
+def test_device_shares_order_follows_size():
+    swapped = SUMMARY.replace("3.000000e-04", "4.500000e-04").replace("rbody = 4.000000e-04", "rbody = 2.000000e-04")
+    _, shares = noise.device_shares(swapped)
+    assert [device for device, _ in shares] == ["m.x1.xm1.msky130_fd_pr__nfet_01v8", "x1.xrf.rbody"]
+    assert shares[0][1] == pytest.approx(0.81) and shares[1][1] == pytest.approx(0.16)
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 1e-4\n", SUMMARY.replace("onoise_total = 5.000000e-04\n", ""),
+                                  SUMMARY.replace("onoise_total = 5.000000e-04", "onoise_total = 0")])
+def test_device_shares_need_a_summary(text):
+    with pytest.raises(MeasureError):
+        noise.device_shares(text)

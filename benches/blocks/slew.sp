@@ -1,0 +1,68 @@
+* Slew and headroom budget of the core in the whole TIA
+.include kit.spice
+.include cells/tia_bias.spice
+.include cells/tia_ref.spice
+.include cells/tia_buffer.spice
+.include cells/tia_core.spice
+.include cells/tia.spice
+
+* Supply, dark photodiode and limiting-stage load
+vdd vdd 0 {vdd}
+x1 in out vdd 0 tia
+cpd in 0 200f
+cload out 0 150f
+
+* Replicas of the stage-3 devices, drains driven at the dark cout level, to read their capacitance
+xsource3_copy dsource pbias_copy vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=50 ad=58 as=60.32 pd=414.6 ps=431.1
+xdrive3_copy ddrive o2_copy 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+vdsource dsource 0 dc 0.97 ac 1
+vddrive ddrive 0 dc 0.97 ac 1
+vpbias_copy pbias_copy 0 0.7
+vo2_copy o2_copy 0 0.7
+
+.control
+set num_threads=1
+op
+
+* Read stage currents and bias the replicas like the real devices
+let itail = @m.x1.xopen.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+let istage3 = @m.x1.xopen.xcore.xsource3.msky130_fd_pr__pfet_01v8[id]
+let vdsat3 = abs(@m.x1.xopen.xcore.xsource3.msky130_fd_pr__pfet_01v8[vdsat])
+let vdstail = v(x1.xopen.xcore.tail)
+let vdsattail = @m.x1.xopen.xcore.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let pbias_dark = v(x1.xopen.pbias)
+let o2_dark = v(x1.xopen.xcore.o2)
+let cout_dark = v(x1.xopen.cout)
+alter vpbias_copy dc = pbias_dark
+alter vo2_copy dc = o2_dark
+alter vdsource dc = cout_dark
+alter vddrive dc = cout_dark
+
+* Read the replicas' drain capacitance at 100 MHz
+ac lin 1 100meg 100meg
+let cdevices = abs(imag(i(vdsource)) + imag(i(vddrive))) / (2 * pi * 100meg)
+setplot op1
+
+* Add Cc1, Cf, the buffer gate and the wire loads on cout
+let ccout = ac1.cdevices + 102f + 120f + 29f + 18f
+let slew1 = itail / 102f * 1e-9
+let slew3 = (istage3 - 60u) / ccout * 1e-9
+let ceiling = {vdd} - vdsat3
+let tail_ua = itail * 1e6
+let stage3_ua = istage3 * 1e6
+let ccout_ff = ccout * 1e15
+let vdstail_mv = vdstail * 1e3
+let vdsattail_mv = vdsattail * 1e3
+echo "tail_ua = $&tail_ua"
+echo "stage3_ua = $&stage3_ua"
+echo "ccout_ff = $&ccout_ff"
+echo "slew_stage1_v_per_ns = $&slew1"
+echo "slew_stage3_v_per_ns = $&slew3"
+echo "cout_dark_v = $&cout_dark"
+echo "cout_ceiling_v = $&ceiling"
+echo "tail_vds_mv = $&vdstail_mv"
+echo "tail_vdsat_mv = $&vdsattail_mv"
+echo "vref_v = $&v(x1.xopen.vref)"
+echo "out_dark_v = $&v(out)"
+.endc
+.end

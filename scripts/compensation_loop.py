@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Margin of one compensation loop inside the closed TIA"""
+import argparse
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+import run_block  # noqa: E402
+from measure import loop  # noqa: E402
+from measure.table import read_table  # noqa: E402
+
+# Branch resistor and split node of each loop
+LOOPS = {"inner": ("xrc2 cm2", "fbr"), "outer": ("xrc1 cm1", "fbl")}
+
+PROBE = """let vinn_re = real(v(x1.xopen.xcore.{node}))
+let vinn_im = imag(v(x1.xopen.xcore.{node}))
+let vfb_re = real(v(x1.xopen.xcore.{node}_return))
+let vfb_im = imag(v(x1.xopen.xcore.{node}_return))
+let ivinj_re = real(i(v.x1.xopen.xcore.vbreak))
+let ivinj_im = imag(i(v.x1.xopen.xcore.vbreak))
+let vcout_re = vinn_re
+let vcout_im = vinn_im
+wrdata {name} vinn_re vinn_im vfb_re vfb_im ivinj_re ivinj_im vcout_re vcout_im
+"""
+
+
+def broken_core(which):
+    """The core with the compensation branch returned through a Tian break."""
+    branch, node = LOOPS[which]
+    text = (ROOT / "cells/tia_core.spice").read_text()
+    text, count = re.subn(rf"^({branch}) {node} ", rf"\1 {node}_return ", text, flags=re.M)
+    if count != 1:
+        sys.exit(f"compensation_loop: no '{branch} {node}' line in tia_core")
+    breaker = (f"vbreak {node} {node}_return dc 0 ac {{vtest}}\n"
+               f"ibreak 0 {node}_return dc 0 ac {{itest}}\n.ends tia_core")
+    return text.replace(".ends tia_core", breaker), node
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Tian margin of a compensation loop in the closed TIA.")
+    parser.add_argument("which", choices=sorted(LOOPS))
+    parser.add_argument("--corner", default="tt", choices=sorted(run_block.CORNERS))
+    parser.add_argument("--cpd", default="100f")
+    args = parser.parse_args()
+
+    # Write the broken core and the deck
+    folder = ROOT / "build" / "compensation_loop" / f"{args.which}_{args.corner}_{args.cpd}"
+    folder.mkdir(parents=True, exist_ok=True)
+    core, node = broken_core(args.which)
+    (folder / "core.spice").write_text(core)
+    cells = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in ("tia_bias", "tia_ref", "tia_buffer", "tia"))
+    deck = (f"* {args.which} compensation loop\n.param vtest=1 itest=0\n{run_block.kit_header(args.corner)}"
+            f"{cells}.include core.spice\nvdd vdd 0 {{vdd}}\nx1 in out vdd 0 tia\ncpd in 0 {args.cpd}\n"
+            "cload out 0 150f\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            "ac dec 40 10 20g\n" + PROBE.format(node=node, name="voltage.txt") +
+            "alterparam vtest=0\nalterparam itest=1\nreset\nac dec 40 10 20g\n" +
+            PROBE.format(node=node, name="current.txt") + ".endc\n.end\n")
+    (folder / "run.sp").write_text(deck)
+
+    # Run it and read every unity crossing
+    print(f"compensation_loop: {args.which} loop at {args.corner}, cpd {args.cpd}, in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        sys.exit(f"compensation_loop: ngspice failed, see {folder}")
+    frequency, ratio = loop.return_ratio(read_table(folder / "voltage.txt"), read_table(folder / "current.txt"))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    crossings = loop.unity_crossings(frequency, np.abs(ratio))
+    if not crossings:
+        print(f"no unity crossing; largest |T| {20 * np.log10(np.abs(ratio).max()):.1f} dB")
+    for crossing, index in crossings:
+        angle = float(np.interp(index, np.arange(len(phase)), phase))
+        print(f"crossing_mhz = {crossing / 1e6:.1f}  margin_deg = {loop.wrap_degrees(180 + angle):.1f}")
+
+
+if __name__ == "__main__":
+    main()
