@@ -8,13 +8,13 @@ xcore inn vref fb cout nbias pbias vdd vss tia_core
 xbuffer cout out nbias vdd vss tia_buffer
 
 * Estimate inter-block wire loads
-cw_fb fb vss 8f
-cw_inn inn vss 8f
-cw_vref vref vss 6f
-cw_cout cout vss 10f
-cw_out out vss 6f
-cw_nbias nbias vss 25f
-cw_pbias pbias vss 25f
+cw_fb fb vss 8f $ about 40 um of metal 2 from the input pad side to Rf and Cf
+cw_inn inn vss 8f $ about 40 um of metal 2 to the input pair gate
+cw_vref vref vss 6f $ reference to the non-inverting gate
+cw_cout cout vss 10f $ core output to the follower gate, about 50 um
+cw_out out vss 6f $ follower source to the output pin
+cw_nbias nbias vss 25f $ gate line across core, reference and buffer, about 120 um
+cw_pbias pbias vss 25f $ gate line across core and reference, about 120 um
 .ends tia_open
 
 * Closed loop: the IP as the chip sees it

@@ -2,6 +2,7 @@
 """Block bench runner"""
 import argparse
 import os
+import re
 import pathlib
 import subprocess
 import sys
@@ -72,7 +73,7 @@ def main():
                                 stderr=subprocess.STDOUT, timeout=1800)
     text = (run / "run.log").read_text()
     for line in text.splitlines():
-        if " = " in line and not line.startswith(("Doing", "Note", "Warning")):
+        if re.match(r"^[A-Za-z_]\w* = \S", line):
             print(line)
     if result.returncode != 0 or "error" in text.lower():
         print(f"run_block: ngspice failed or reported an error, see {run / 'run.log'}")
