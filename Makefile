@@ -11,7 +11,7 @@ BLOCKS := core bias startup ref buffer slew noise_breakdown
 # Run the PRBS7 eye at one corner and draw it
 eye:
 	signoff sim $(CONFIG) prbs --corner $(CORNER)
-	$(PYTHON) scripts/plot_eye.py build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
+	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
 
 # Install the Python packages the project imports
 setup:
@@ -41,9 +41,9 @@ blocks:
 # Redraw the committed plots at tt
 plots:
 	signoff sim $(CONFIG) prbs --corner tt
-	$(PYTHON) scripts/plot_eye.py build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
+	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
 	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) scripts/plot_response.py build/signoff/tia.sim.ac/spec/ac doc/plots/zt_tt.png
+	$(PYTHON) scripts/plot.py response build/signoff/tia.sim.ac/spec/ac doc/plots/zt_tt.png
 
 # Regenerate the PRBS7 photocurrent source
 prbs-stimulus:

@@ -215,9 +215,8 @@ def step_check(time, vout, vdd, step_time=STEP_TIME, step_end=STEP_END):
             f"output still {100 * worst / amplitude:.1f} % of the step from its final value "
             f"over the last quarter of the run")
 
-    # Check the ringing decays. Two modes can give a second peak a little larger than
-    # the first, so the last two quarters of the run after the output first reaches its
-    # final value are compared rather than peak by peak.
+    # Check the ringing decays, peak by peak against a 45 degree loop, and over the last
+    # two quarters of the run after the output first reaches its final value
     reached = np.flatnonzero((time >= step_time) & (vout - before >= amplitude))
     if reached.size == 0:
         return
