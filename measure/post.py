@@ -10,7 +10,7 @@ import numpy as np
 from measure import compression, eye, loop, noise, response, startup
 from measure.table import MeasureError, read_table, require_increasing, window_mean
 
-DEAD_BIAS = 2e-6
+DEAD_BIAS = startup.DEAD_BIAS
 
 
 class Run:

@@ -9,11 +9,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure.eye import SETTLING_BITS  # noqa: E402
+from measure.prbs import START, UNIT_INTERVAL as BIT_TIME  # noqa: E402
 from measure.table import read_table  # noqa: E402
-
-BIT_TIME = 4e-9
-START = 200e-9
-SETTLING_BITS = 8
 
 
 def draw_eye(runs):

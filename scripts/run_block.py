@@ -6,16 +6,16 @@ import re
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Corners of the specification's limits
+# Read the corners from the specification's locked limits
+LIMITS = ROOT / "signoff" / "tia.limits.toml"
 CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical"),
-    "ss_cold": ("ss", 1.62, -40, "high"),
-    "ss_hot": ("ss", 1.62, 125, "high"),
-    "ff_cold": ("ff", 1.98, -40, "low"),
-    "ff_hot": ("ff", 1.98, 125, "low"),
+    corner["name"]: (corner["process"], corner["vdd"], corner["temp"],
+                     {"high": "high", "low": "low"}.get(corner.get("res"), "typical"))
+    for corner in tomllib.loads(LIMITS.read_text())["corner"]
 }
 
 
