@@ -4,9 +4,11 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop
-BLOCKS := core bias startup ref buffer slew noise_breakdown
+BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
+CROSSINGS := benches/crossings.toml
+CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
-.PHONY: eye test signoff pending blocks plots prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks crossings layout plots prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye:
@@ -36,7 +38,12 @@ $(BENCHES):
 
 # Run the block benches at one corner
 blocks:
-	@for block in $(BLOCKS); do $(PYTHON) scripts/run_block.py $$block --corner $(CORNER) || exit 1; done
+	signoff sim $(CROSSINGS) $(BLOCKS) --corner $(CORNER) --out build/blocks
+
+# Run every bench at the locked corners and the crossings, then tabulate
+crossings:
+	signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS) --corner $(CORNERS_ALL) --samples 0 --schematic --out build/crossings/schematic
+	$(PYTHON) scripts/crossings_table.py schematic=build/crossings/schematic
 
 # Redraw the committed plots at tt
 plots:

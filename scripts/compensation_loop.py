@@ -10,8 +10,6 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
-import run_block  # noqa: E402
 from measure import loop  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
@@ -31,43 +29,57 @@ wrdata {name} vinn_re vinn_im vfb_re vfb_im ivinj_re ivinj_im vcout_re vcout_im
 
 
 def broken_core(which):
-    """The core with the compensation branch returned through a Tian break."""
+    """The core, renamed, with the compensation branch returned through a Tian break."""
     branch, node = LOOPS[which]
-    text = (ROOT / "cells/tia_core.spice").read_text()
+    text = (ROOT / "cells/tia_core.spice").read_text().replace("tia_core", "tia_core_broken")
     text, count = re.subn(rf"^({branch}) {node} ", rf"\1 {node}_return ", text, flags=re.M)
     if count != 1:
         sys.exit(f"compensation_loop: no '{branch} {node}' line in tia_core")
     breaker = (f"vbreak {node} {node}_return dc 0 ac {{vtest}}\n"
                f"ibreak 0 {node}_return dc 0 ac {{itest}}\n.ends tia_core")
-    return text.replace(".ends tia_core", breaker), node
+    return text.replace(".ends tia_core_broken", breaker + "_broken"), node
+
+
+def broken_top():
+    """The top levels, renamed, around the broken core."""
+    text = (ROOT / "cells/tia.spice").read_text()
+    for cell in ("tia_core", "tia_open", "tia"):
+        text = re.sub(rf"\b{cell}\b", f"{cell}_broken", text)
+    return text
 
 
 def main():
     parser = argparse.ArgumentParser(description="Tian margin of a compensation loop in the closed TIA.")
     parser.add_argument("which", choices=sorted(LOOPS))
-    parser.add_argument("--corner", default="tt", choices=sorted(run_block.CORNERS))
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--cpd", default="100f")
     args = parser.parse_args()
 
-    # Write the broken core and the deck
+    # Write the broken cells, the deck and its configuration
     folder = ROOT / "build" / "compensation_loop" / f"{args.which}_{args.corner}_{args.cpd}"
     folder.mkdir(parents=True, exist_ok=True)
     core, node = broken_core(args.which)
-    (folder / "core.spice").write_text(core)
-    cells = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in ("tia_bias", "tia_ref", "tia_buffer", "tia"))
-    deck = (f"* {args.which} compensation loop\n.param vtest=1 itest=0\n{run_block.kit_header(args.corner)}"
-            f"{cells}.include core.spice\nvdd vdd 0 {{vdd}}\nx1 in out vdd 0 tia\ncpd in 0 {args.cpd}\n"
-            "cload out 0 150f\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            "ac dec 40 10 20g\n" + PROBE.format(node=node, name="voltage.txt") +
+    (folder / "broken.spice").write_text(core + broken_top())
+    deck = (f"* {args.which} compensation loop\n.param vtest=1 itest=0\n"
+            f".include {folder}/broken.spice\nvdd vdd 0 {{vdd}}\nx1 in out vdd 0 tia_broken\n"
+            f"cpd in 0 {args.cpd}\ncload out 0 150f\n.control\nset num_threads=1\nset wr_singlescale\n"
+            "set wr_vecnames\nac dec 40 10 20g\n" + PROBE.format(node=node, name="voltage.txt") +
             "alterparam vtest=0\nalterparam itest=1\nreset\nac dec 40 10 20g\n" +
             PROBE.format(node=node, name="current.txt") + ".endc\n.end\n")
     (folder / "run.sp").write_text(deck)
+    (folder / "loop.toml").write_text(
+        f'include = "benches/crossings.toml"\n\n[[bench]]\nname = "compensation"\n'
+        f'deck = "{(folder / "run.sp").relative_to(ROOT)}"\n')
 
-    # Run it and read every unity crossing
+    # Run it through signoff sim and read every unity crossing
     print(f"compensation_loop: {args.which} loop at {args.corner}, cpd {args.cpd}, in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        sys.exit(f"compensation_loop: ngspice failed, see {folder}")
+    out = folder / "out"
+    result = subprocess.run(["signoff", "sim", str(folder / "loop.toml"), "compensation", "--corner", args.corner,
+                             "--schematic", "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    runs = list((out / "spec" / "compensation").glob("*/voltage.txt"))
+    if result.returncode != 0 or len(runs) != 1:
+        sys.exit(f"compensation_loop: the run failed, see {out}\n{result.stdout}{result.stderr}")
+    folder = runs[0].parent
     frequency, ratio = loop.return_ratio(read_table(folder / "voltage.txt"), read_table(folder / "current.txt"))
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     crossings = loop.unity_crossings(frequency, np.abs(ratio))

@@ -8,7 +8,7 @@ from measure.noise import device_shares  # noqa: E402
 
 
 def main():
-    log = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/blocks/noise_breakdown_tt/run.log")
+    log = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/blocks/spec/block_noise_breakdown/tt/run.log")
     total, shares = device_shares(log.read_text())
     print(f"noise_shares: {log}, total output noise {total * 1e6:.1f} uV rms")
     for device, share in shares[:12]:

@@ -1,5 +1,4 @@
 Bias operating point and gate-line check
-.include kit.spice
 .include cells/tia_bias.spice
 
 * supply with a dc value for op and a ramp for tran

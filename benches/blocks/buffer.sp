@@ -1,5 +1,4 @@
 Output buffer gain, bandwidth and sink margin
-.include kit.spice
 .include cells/tia_buffer.spice
 
 vsupply vdd 0 {vdd}

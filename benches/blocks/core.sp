@@ -1,5 +1,4 @@
 TIA core closed-loop testbench
-.include kit.spice
 .include cells/tia_core.spice
 
 .param cpd=200f

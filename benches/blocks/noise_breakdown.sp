@@ -1,5 +1,4 @@
 * Output noise of the whole TIA by device, 1 to 200 MHz
-.include kit.spice
 .include cells/tia_bias.spice
 .include cells/tia_ref.spice
 .include cells/tia_buffer.spice

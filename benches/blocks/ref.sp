@@ -1,5 +1,4 @@
 Replica reference level, buffer margin and noise
-.include kit.spice
 .include cells/tia_bias.spice
 .include cells/tia_ref.spice
 .include cells/tia_buffer.spice

@@ -1,5 +1,4 @@
 * Slew and headroom budget of the core in the whole TIA
-.include kit.spice
 .include cells/tia_bias.spice
 .include cells/tia_ref.spice
 .include cells/tia_buffer.spice

@@ -1,5 +1,4 @@
 Bias start-up on a 10 us supply ramp
-.include kit.spice
 .include cells/tia_bias.spice
 
 * supply ramp
