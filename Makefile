@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
@@ -14,6 +15,10 @@ CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 eye:
 	signoff sim $(CONFIG) prbs --corner $(CORNER)
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
+
+# Draw the core
+layout:
+	$(KLAYOUT_PYTHON) layout/tia_core.py
 
 # Install the Python packages the project imports
 setup:

@@ -1,4 +1,7 @@
 * Loop gain by Tian's method, broken between fb and inn
+.include cells/tia_bias.spice
+.include cells/tia_ref.spice
+.include cells/tia_buffer.spice
 .include cells/tia.spice
 .param cpd=200f vtest=1 itest=0 istep=2u
 

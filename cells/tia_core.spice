@@ -3,23 +3,23 @@
 .subckt tia_core inn inp fb cout nbias pbias vdd vss
 
 * input pair, split length
-xinp_sat dio inp fbl vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ weak inversion, so Vgs stays low and the tail keeps its headroom
+xinp_sat dio inp fbl vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ weak inversion, so Vgs stays low and the tail keeps its headroom
 xinp_lin fbl inp tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ short triode half, 120 fF of gate on inn; g*r near 2.6 at tt
-xinn_sat o1 inn fbr vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matches xinp_sat
-xinn_lin fbr inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xinp_lin
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 40 units, 400 uA for the pair's gm
+xinn_sat o1 inn fbr vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ matches xinp_sat
+xinn_lin fbr inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches xinp_lin
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89 $ 40 units, 400 uA for the pair's gm
 
 * mirror load
-xload_dio dio dio vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA/um, minimum length keeps the mirror pole high
-xload_out o1 dio vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matches xload_dio
+xload_dio dio dio vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58 $ 10 uA/um, minimum length keeps the mirror pole high
+xload_out o1 dio vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xload_dio
 
 * second stage
 xdrive2 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ mirror density, so o1 rests at the dio level
-xsink2 o2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 10 units, 100 uA
+xsink2 o2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.19 $ 10 units, 100 uA
 
 * output stage
 xdrive3 cout o2 vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ about 6 mS at 500 uA, keeps the o2 pole above the inner loop's crossover
-xsource3 cout pbias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=50 ad=58 as=60.32 pd=414.5 ps=431.1 $ 50 units, 500 uA, vdsat 0.14 V
+xsource3 cout pbias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=50 ad=58 as=60.32 pd=414.5 ps=431.08 $ 50 units, 500 uA, vdsat 0.14 V
 
 * inner compensation loop
 * Keep Rc2 near its minimum. The split node already adds several hundred ohm in
@@ -34,17 +34,5 @@ xrc1 cm1 fbl vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ 100 ohm, keeps the Cc
 * feedback network
 xrf cout fb vss sky130_fd_pr__res_high_po w=1.41 l=23.55 $ 5.7 kohm, 71.5 dBohm at the low corner with a 0.84 follower
 xcf cout fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 108 fF, peaking under 1 dB at 300 fF, bandwidth over 200 MHz with passives high
-
-* wire load estimates
-cw_tail tail vss 5f
-cw_fbl fbl vss 3f
-cw_fbr fbr vss 3f
-cw_dio dio vss 4f
-cw_o1 o1 vss 5f
-cw_o2 o2 vss 5f
-cw_cm1 cm1 vss 2f
-cw_cm2 cm2 vss 2f
-cw_cout cout vss 8f
-cw_fb fb vss 5f
 
 .ends tia_core

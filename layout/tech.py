@@ -1,0 +1,35 @@
+"""SKY130 layers for the core drawing"""
+
+# Drawing layers (GDS layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+RPM = (86, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+
+# Port labels, one text layer per metal
+LABEL = {
+    LI: (67, 5),
+    MET1: (68, 5),
+    MET2: (69, 5),
+    MET3: (70, 5),
+    MET4: (71, 5),
+}
+
+# Database unit
+DBU = 0.001

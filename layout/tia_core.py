@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""TIA core layout"""
+import pathlib
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import mos  # noqa: E402
+import passives  # noqa: E402
+import tech  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds" / "tia_core.gds"
+
+# Passives column, right of the transistors (um)
+GAP = 1.8
+RPM_SPACE = 0.9
+BAR = 0.5
+PAD = 0.4
+PLATE_CLEAR = 1.4
+
+
+def rect(cell, layer, box):
+    return passives.rect(cell, layer, box)
+
+
+def label(cell, net, layer, box):
+    index = cell.layout().layer(*tech.LABEL[layer])
+    x = (box[0] + box[2]) / 2
+    y = (box[1] + box[3]) / 2
+    cell.shapes(index).insert(db.Text(net, db.Trans(mos.nm(mos.snap(x)), mos.nm(mos.snap(y)))))
+
+
+def drop(cell, link_box, y):
+    """Via3 on a vertical metal3 link at height y, with pads on metal3 and metal4"""
+    x = (link_box[0] + link_box[2]) / 2
+    pad = (x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    rect(cell, tech.MET3, pad)
+    rect(cell, tech.MET4, pad)
+    rect(cell, tech.VIA3, (x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    return pad
+
+
+def find_link(group, net, above=None):
+    """The metal3 link of the transistors whose two ends land on boxes of net"""
+    boxes = group.straps.get(net, []) + group.gates.get(net, [])
+
+    def lands(link, y):
+        return any(box[0] <= link[0] and link[2] <= box[2] and box[1] <= y <= box[3] for box in boxes)
+
+    found = [link for link in group.links
+             if lands(link, link[1] + 0.01) and lands(link, link[3] - 0.01)
+             and (above is None or link[3] > above)]
+    if not found:
+        raise ValueError(f"no metal3 link of {net}")
+    return max(found, key=lambda link: link[3] - link[1])
+
+
+def draw(cell):
+    transistors = mos.core_transistors(cell, 0, 0)
+    sizes = passives.SIZES
+
+    # Place the compensation resistors beside the split nodes
+    x0 = mos.snap(transistors.box[2] + GAP)
+    across_rc, along_rc = passives.outline_size(*sizes["xrc1"])
+    rc1 = passives.res_high_po(cell, x0, 10.5, *sizes["xrc1"], along="x")
+    rc2 = passives.res_high_po(cell, x0, mos.snap(10.5 + across_rc + RPM_SPACE), *sizes["xrc2"], along="x")
+
+    # Place Rf upright with fb at the bottom edge, and the MIMs beside it
+    across_rf, along_rf = passives.outline_size(*sizes["xrf"])
+    x_rf = mos.snap(x0 + along_rc + RPM_SPACE)
+    rf = passives.res_high_po(cell, x_rf, 0.0, *sizes["xrf"], along="y")
+    # Rf's cout head carries metal3, which must stay 1.34 um from Cc2's bottom plate.
+    x_cap = mos.snap(x_rf + across_rf + PLATE_CLEAR)
+    cf = passives.mim(cell, x_cap, 0.0, *sizes["xcf"])
+    y_cc1 = mos.snap(cf["bottom"][1][3] + passives.PLATE_SPACE)
+    cc1 = passives.mim(cell, x_cap, y_cc1, *sizes["xcc1"])
+    y_cc2 = mos.snap(cc1["bottom"][1][3] + passives.PLATE_SPACE)
+    cc2 = passives.mim(cell, x_cap, y_cc2, *sizes["xcc2"])
+
+    # Join fb from Rf's lower head to Cf's bottom plate
+    head = rf["low"][1]
+    fb = passives.via_stack(cell, head, tech.MET1, tech.MET3)
+    rect(cell, tech.MET3, (fb[0], fb[1], x_cap + 0.01, fb[3]))
+
+    # Join cm1 and cm2 from the resistors' far heads to their plates
+    # cm2 rises clear of Cc1's bottom plate, which must stay 1.2 um from other met3.
+    head = passives.via_stack(cell, rc1["high"][1], tech.MET1, tech.MET3)
+    rect(cell, tech.MET3, (head[0], head[1], x_cap + 0.01, head[3]))
+    head = passives.via_stack(cell, rc2["high"][1], tech.MET1, tech.MET3)
+    low = cc2["bottom"][1][1]
+    rect(cell, tech.MET3, (head[0], head[1], head[2], low + 1.0))
+    rect(cell, tech.MET3, (head[0], low, x_cap + 0.01, low + 1.0))
+
+    # Join cout: Rf's upper head, Cc1's and Cf's top plates
+    head = passives.via_stack(cell, rf["high"][1], tech.MET1, tech.MET4)
+    top_cc1, top_cf = cc1["top"][1], cf["top"][1]
+    rect(cell, tech.MET4, (head[0], top_cc1[3] - 1.0, head[2], head[3]))
+    rect(cell, tech.MET4, (head[0], top_cc1[3] - 1.0, top_cc1[0] + 1.0, top_cc1[3]))
+    rect(cell, tech.MET4, (top_cf[0], top_cf[3] - 0.5, top_cf[0] + 1.0, top_cc1[1] + 0.5))
+
+    # Run cout to the transistors' cout link
+    link = find_link(transistors, "cout")
+    y = (head[1] + head[3]) / 2
+    pad = drop(cell, link, y)
+    cout = rect(cell, tech.MET4, (pad[0], y - BAR, head[0] + 0.01, y + BAR))
+
+    # Run o2 from Cc2's top plate to the stage-2 link
+    link = find_link(transistors, "o2", above=30.0)
+    top_cc2 = cc2["top"][1]
+    y = top_cc2[3] - BAR
+    pad = drop(cell, link, y)
+    o2 = rect(cell, tech.MET4, (pad[0], y - BAR, top_cc2[0] + 0.01, y + BAR))
+
+    # Run the split nodes to their resistors on metal4
+    for net, resistor in (("fbl", rc1), ("fbr", rc2)):
+        link = find_link(transistors, net)
+        head = passives.via_stack(cell, resistor["low"][1], tech.MET1, tech.MET4)
+        y = mos.snap(max(link[1] + PAD / 2 + 0.05, min(link[3] - PAD / 2 - 0.05, (head[1] + head[3]) / 2)))
+        pad = drop(cell, link, y)
+        rect(cell, tech.MET4, (pad[0], y - BAR / 2, head[0] + 0.01, y + BAR / 2))
+        if not head[1] <= y - BAR / 2 and y + BAR / 2 <= head[3]:
+            rect(cell, tech.MET4, (head[0], min(y - BAR / 2, head[1]), head[2], max(y + BAR / 2, head[3])))
+
+    # Bring inn down to the bottom edge beside fb
+    # The gate track is stretched left so the drop clears the inp link.
+    gate = transistors.gates["inn"][0]
+    x = gate[0] - 0.25
+    rect(cell, tech.MET2, (x - 0.2, gate[1], gate[0] + 0.01, gate[3]))
+    rect(cell, tech.VIA2, (x - 0.1, gate[1] + 0.1, x + 0.1, gate[3] - 0.1))
+    rect(cell, tech.MET3, (x - 0.2, 0.3, x + 0.2, gate[3]))
+    pad = drop(cell, (x - 0.2, 0.3, x + 0.2, gate[3]), 0.5)
+    inn = rect(cell, tech.MET4, (pad[0], 0.3, x0 - 0.5, 0.3 + 2 * BAR))
+
+    # Label every port in the top cell
+    vss_ring, vdd_ring = transistors.rings[0], transistors.rings[1]
+    ports = [
+        ("inn", tech.MET4, (inn[2] - 1.0, inn[1], inn[2], inn[3])),
+        ("fb", tech.MET3, (fb[0], fb[1], fb[2], fb[3])),
+        ("inp", tech.MET3, find_link(transistors, "inp")),
+        ("cout", tech.MET4, cout),
+        ("nbias", tech.MET2, transistors.gates["nbias"][0]),
+        ("pbias", tech.MET2, transistors.gates["pbias"][0]),
+        ("vss", tech.MET1, vss_ring.sides["left"]),
+        ("vdd", tech.MET1, vdd_ring.sides["left"]),
+    ]
+    for net, layer, box in ports:
+        label(cell, net, layer, box)
+    return transistors, o2
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = layout.create_cell("tia_core")
+    print("tia_core: drawing", flush=True)
+    transistors, _ = draw(cell)
+    box = cell.bbox()
+    print(f"tia_core: {box.width() * tech.DBU:.2f} by {box.height() * tech.DBU:.2f} um", flush=True)
+    for device, values in transistors.junctions.items():
+        text = " ".join(f"{key}={value:g}" for key, value in values.items())
+        print(f"tia_core: {device} {text}", flush=True)
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUT))
+    print(f"tia_core: wrote {OUT}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
