@@ -6,6 +6,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
+# Benches that probe the core's devices by name, which the extraction renumbers
+BLOCKS_EXTRACTED := block_core block_bias block_startup block_ref block_buffer
 CROSSINGS := benches/crossings.toml
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
@@ -46,9 +48,10 @@ blocks:
 	signoff sim $(CROSSINGS) $(BLOCKS) --corner $(CORNER) --out build/blocks
 
 # Run every bench at the locked corners and the crossings, then tabulate
-crossings:
+crossings: layout
 	signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS) --corner $(CORNERS_ALL) --samples 0 --schematic --out build/crossings/schematic
-	$(PYTHON) scripts/crossings_table.py schematic=build/crossings/schematic
+	signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS_EXTRACTED) --corner $(CORNERS_ALL) --samples 0 --out build/crossings/extracted
+	$(PYTHON) scripts/crossings_table.py schematic=build/crossings/schematic extracted=build/crossings/extracted
 
 # Redraw the committed plots at tt
 plots:

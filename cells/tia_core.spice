@@ -33,6 +33,6 @@ xrc1 cm1 fbl vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ 100 ohm, keeps the Cc
 
 * feedback network
 xrf cout fb vss sky130_fd_pr__res_high_po w=1.41 l=23.55 $ 5.7 kohm, 71.5 dBohm at the low corner with a 0.84 follower
-xcf cout fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 108 fF, peaking under 1 dB at 300 fF, bandwidth over 200 MHz with passives high
+xcf fb cout sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 108 fF, peaking under 1.2 dB at 300 fF, bandwidth over 200 MHz with passives high; top plate on fb, so the bottom plate's substrate capacitance stays off the input
 
 .ends tia_core

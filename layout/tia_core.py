@@ -79,10 +79,12 @@ def draw(cell):
     y_cc2 = mos.snap(cc1["bottom"][1][3] + passives.PLATE_SPACE)
     cc2 = passives.mim(cell, x_cap, y_cc2, *sizes["xcc2"])
 
-    # Join fb from Rf's lower head to Cf's bottom plate
+    # Join fb from Rf's lower head to Cf's top plate
+    # fb takes the top plate, so the bottom plate's substrate capacitance lands on cout.
     head = rf["low"][1]
-    fb = passives.via_stack(cell, head, tech.MET1, tech.MET3)
-    rect(cell, tech.MET3, (fb[0], fb[1], x_cap + 0.01, fb[3]))
+    fb = passives.via_stack(cell, head, tech.MET1, tech.MET4)
+    top_cf = cf["top"][1]
+    rect(cell, tech.MET4, (fb[0], top_cf[1], top_cf[0] + 0.01, top_cf[1] + 2 * BAR))
 
     # Join cm1 and cm2 from the resistors' far heads to their plates
     # cm2 rises clear of Cc1's bottom plate, which must stay 1.2 um from other met3.
@@ -93,12 +95,16 @@ def draw(cell):
     rect(cell, tech.MET3, (head[0], head[1], head[2], low + 1.0))
     rect(cell, tech.MET3, (head[0], low, x_cap + 0.01, low + 1.0))
 
-    # Join cout: Rf's upper head, Cc1's and Cf's top plates
+    # Join cout: Rf's upper head, Cc1's top plate and Cf's bottom plate
+    # Cf's bottom plate is reached by a metal3 tab right of its CAPM, where via3 may sit.
     head = passives.via_stack(cell, rf["high"][1], tech.MET1, tech.MET4)
-    top_cc1, top_cf = cc1["top"][1], cf["top"][1]
+    top_cc1, bottom_cf = cc1["top"][1], cf["bottom"][1]
     rect(cell, tech.MET4, (head[0], top_cc1[3] - 1.0, head[2], head[3]))
     rect(cell, tech.MET4, (head[0], top_cc1[3] - 1.0, top_cc1[0] + 1.0, top_cc1[3]))
-    rect(cell, tech.MET4, (top_cf[0], top_cf[3] - 0.5, top_cf[0] + 1.0, top_cc1[1] + 0.5))
+    middle = (bottom_cf[1] + bottom_cf[3]) / 2
+    tab = rect(cell, tech.MET3, (bottom_cf[2] - 0.01, middle - BAR, bottom_cf[2] + 1.0, middle + BAR))
+    pad = drop(cell, tab, middle)
+    rect(cell, tech.MET4, (pad[0], middle - BAR, pad[2], top_cc1[1] + 0.5))
 
     # Run cout to the transistors' cout link
     link = find_link(transistors, "cout")
@@ -131,13 +137,13 @@ def draw(cell):
     rect(cell, tech.VIA2, (x - 0.1, gate[1] + 0.1, x + 0.1, gate[3] - 0.1))
     rect(cell, tech.MET3, (x - 0.2, 0.3, x + 0.2, gate[3]))
     pad = drop(cell, (x - 0.2, 0.3, x + 0.2, gate[3]), 0.5)
-    inn = rect(cell, tech.MET4, (pad[0], 0.3, x0 - 0.5, 0.3 + 2 * BAR))
+    inn = rect(cell, tech.MET4, (pad[0], 0.3, x0 - 0.5, 0.3 + PAD))
 
     # Label every port in the top cell
     vss_ring, vdd_ring = transistors.rings[0], transistors.rings[1]
     ports = [
         ("inn", tech.MET4, (inn[2] - 1.0, inn[1], inn[2], inn[3])),
-        ("fb", tech.MET3, (fb[0], fb[1], fb[2], fb[3])),
+        ("fb", tech.MET4, (fb[0], fb[1], fb[2], fb[3])),
         ("inp", tech.MET3, find_link(transistors, "inp")),
         ("cout", tech.MET4, cout),
         ("nbias", tech.MET2, transistors.gates["nbias"][0]),

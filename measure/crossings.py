@@ -136,20 +136,19 @@ def cell(value, limit, target):
 
 
 def corner_table(run, corners, limits):
-    """Rows of (corner, entries, netlists) for the whole-TIA figures."""
+    """Rows of (corner, entries) for the whole-TIA figures."""
     values = read_values(pathlib.Path(run) / "spec" / "values.csv")
     table = []
     for corner in corners:
-        entries, netlists = [], set()
+        entries = []
         for row, _, _, pick, target in ROWS:
             found = values.get((row, corner))
             if not found:
                 entries.append("not run" if row in ("gbw", "power") else "failed")
                 continue
-            value, netlist = worst(found, pick)
-            netlists.update(label for _, label in found)
+            value, _ = worst(found, pick)
             entries.append(cell(value, limits.get(row), target))
-        table.append((corner, entries, netlists))
+        table.append((corner, entries))
     return table
 
 
@@ -159,7 +158,11 @@ def block_table(run, corners):
     for corner in corners:
         entries = []
         for bench, _, _, formula, pick, target, limit in BLOCKS:
-            logs = sorted((pathlib.Path(run) / "spec" / bench).glob(f"{corner}*/run.log"))
+            folder = pathlib.Path(run) / "spec" / bench
+            if not folder.is_dir():
+                entries.append("not run")
+                continue
+            logs = sorted(folder.glob(f"{corner}*/run.log"))
             logs = [log for log in logs if log.parent.name == corner or log.parent.name.startswith(corner + "_")]
             if not logs:
                 entries.append("failed")
@@ -187,6 +190,18 @@ def rst_table(headings, rows):
         lines.append("  ".join(entry.ljust(width) for entry, width in zip(row, widths)).rstrip())
     lines.append(rule)
     return "\n".join(lines) + "\n"
+
+
+def core_netlist(run, marker="* tia_core, extracted by Magic"):
+    """'extracted' or 'schematic': which tia_core every bench run of a folder simulated."""
+    texts = [deck.read_text() for deck in sorted((pathlib.Path(run) / "spec").glob("*/*/cells.spice"))]
+    texts = [text for text in texts if ".subckt tia_core " in text]
+    if not texts:
+        raise MeasureError(f"{run}: no bench run that simulated tia_core")
+    kinds = {"extracted" if marker in text else "schematic" for text in texts}
+    if len(kinds) != 1:
+        raise MeasureError(f"{run}: some runs simulated the extracted core and some the schematic")
+    return kinds.pop()
 
 
 def corners_of(config_path):

@@ -21,7 +21,8 @@ photodiode values the row sweeps. An entry marked (limit) misses the specificati
 one marked (target) misses only the design target of the error budget (Zt 71.5 dBohm, bandwidth
 175 MHz, peaking 1.5 dB, noise 75 nA, phase margin 50 degrees, sink and tail margins 50 mV,
 stage-3 slew 0.35 V/ns). "failed" means that the bench gave no figure there, and "not run"
-that the row is not simulated at that corner by this target. The power, GBW and compression
+that the bench is not run on that netlist: the slew bench reads the core's devices by name,
+which the extraction renumbers. The power, GBW and compression
 rows bind only at their own corners in sign-off, and the tail margin target only at ss_cold,
 but the table shows them everywhere.
 """
@@ -36,13 +37,14 @@ def section(netlist, folder, corners, limits):
     # Whole TIA
     headings = ["Corner", "Conditions"]
     headings += [f"{heading} ({unit})" for _, heading, unit, _, _ in crossings.ROWS]
-    headings += ["Netlist"]
-    rows = []
-    for corner, entries, netlists in whole:
-        used = ", ".join(sorted(netlists)) or "none"
-        rows.append([corner, crossings.describe(corners[corner])] + entries + [used])
-    text = f"\n{netlist.capitalize()} netlists\n{'-' * (len(netlist) + 9)}\n\n"
-    text += f"Whole TIA, from ``{folder}``.\n\n" + crossings.rst_table(headings, rows)
+    rows = [[corner, crossings.describe(corners[corner])] + entries for corner, entries in whole]
+    core = crossings.core_netlist(folder)
+    if core != netlist:
+        raise crossings.MeasureError(f"{folder} simulated the {core} core, not the {netlist} one")
+    title = f"Core {netlist}, other blocks schematic" if netlist == "extracted" else "Schematic"
+    text = f"\n{title}\n{'-' * len(title)}\n\n"
+    text += (f"Whole TIA, from ``{folder}``. Every run there simulated the {core} ``tia_core``, "
+             "as read from the cells of each run.\n\n" + crossings.rst_table(headings, rows))
 
     # Blocks
     headings = ["Corner"] + [f"{heading} ({unit})" if unit else heading

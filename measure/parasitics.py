@@ -1,0 +1,84 @@
+"""Wiring capacitance of an extracted netlist"""
+
+import pathlib
+import re
+
+from measure.table import MeasureError
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)(?:[fF])?$")
+
+# Budgets of the extracted core (fF): a group of nets against every other net,
+# or the coupling between two nets
+BUDGETS = [
+    ("input node (inn and fb)", ("inn", "fb"), None, 10.0),
+    ("cout to fb", ("cout",), "fb", 5.0),
+    ("o1", ("o1",), None, 10.0),
+    ("o2", ("o2",), None, 10.0),
+    ("fbl", ("fbl",), None, 10.0),
+    ("fbr", ("fbr",), None, 10.0),
+]
+
+
+def value_of(text):
+    """A SPICE number with an optional scale suffix, in base units."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a capacitance value ({text})")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def read_capacitors(path):
+    """Every two-terminal capacitor of a netlist, as (first net, second net, farads)."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    capacitors = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or not fields[0][0] in "cC":
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"{path}, line {number}: a capacitor needs two nets and a value")
+        try:
+            farads = value_of(fields[3])
+        except MeasureError as error:
+            raise MeasureError(f"{path}, line {number}: {error}") from None
+        if farads < 0:
+            raise MeasureError(f"{path}, line {number}: negative capacitance")
+        capacitors.append((fields[1], fields[2], farads))
+    if not capacitors:
+        raise MeasureError(f"{path}: no capacitors, so this is not an extracted netlist")
+    return capacitors
+
+
+def group_total(capacitors, nets):
+    """Capacitance from a group of nets to every net outside it, in farads.
+
+    A capacitor with both ends in the group is left out, because the nets are
+    one node once joined.
+    """
+    group = set(nets)
+    return sum(farads for first, second, farads in capacitors
+               if (first in group) != (second in group))
+
+
+def coupling(capacitors, first, second):
+    """Capacitance between two nets, in farads."""
+    return sum(farads for a, b, farads in capacitors if {a, b} == {first, second})
+
+
+def budget_table(capacitors, budgets=BUDGETS):
+    """(item, femtofarads, budget, met) for each budget."""
+    present = {net for first, second, _ in capacitors for net in (first, second)}
+    rows = []
+    for item, nets, other, limit in budgets:
+        missing = [net for net in nets + ((other,) if other else ()) if net not in present]
+        if missing:
+            raise MeasureError(f"{item}: net {', '.join(missing)} has no capacitor in the netlist")
+        farads = coupling(capacitors, nets[0], other) if other else group_total(capacitors, nets)
+        femtofarads = farads * 1e15
+        rows.append((item, femtofarads, limit, femtofarads <= limit))
+    return rows
