@@ -54,7 +54,8 @@ crossings: layout
 	$(PYTHON) scripts/crossings_table.py schematic=build/crossings/schematic extracted=build/crossings/extracted
 
 # Redraw the committed plots at tt
-plots:
+plots: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/tia_core.gds doc/plots/tia_core_layout.png
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
 	signoff sim $(CONFIG) ac --corner tt

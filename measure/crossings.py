@@ -73,6 +73,11 @@ def read_log_figures(path):
         text = path.read_text()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    return read_log_figures_text(text)
+
+
+def read_log_figures_text(text):
+    """Every 'name = number' line of a log's text; the last value of a name wins."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

@@ -12,8 +12,8 @@ cpd in 0 200f
 cload out 0 150f
 
 * Replicas of the stage-3 devices, drains driven at the dark cout level, to read their capacitance
-xsource3_copy dsource pbias_copy vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=50 ad=58 as=60.32 pd=414.6 ps=431.1
-xdrive3_copy ddrive o2_copy 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xsource3_copy dsource pbias_copy vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=50 ad=58 as=60.32 pd=414.5 ps=431.08
+xdrive3_copy ddrive o2_copy 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=5 ad=7.83 as=7.83 pd=55.74 ps=55.74
 vdsource dsource 0 dc 0.97 ac 1
 vddrive ddrive 0 dc 0.97 ac 1
 vpbias_copy pbias_copy 0 0.7
@@ -42,9 +42,9 @@ ac lin 1 100meg 100meg
 let cdevices = abs(imag(i(vdsource)) + imag(i(vddrive))) / (2 * pi * 100meg)
 setplot op1
 
-* Add Cc1, Cf, the buffer gate and the wire loads on cout
-let ccout = ac1.cdevices + 102f + 120f + 29f + 18f
-let slew1 = itail / 102f * 1e-9
+* Add Cc1 (300 fF), Cf (108 fF), the buffer gate and the wire load on cout
+let ccout = ac1.cdevices + 300f + 108f + 29f + 10f
+let slew1 = itail / 300f * 1e-9
 let slew3 = (istage3 - 60u) / ccout * 1e-9
 let ceiling = {vdd} - vdsat3
 let tail_ua = itail * 1e6

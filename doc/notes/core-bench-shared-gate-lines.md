@@ -1,6 +1,6 @@
 # Core block bench with shared gate lines
 
-Seen in the core block bench (`python3 scripts/run_block.py core --corner tt`, schematic).
+Seen in the core block bench at tt, schematic (the bench now runs as `signoff sim benches/crossings.toml block_core --corner tt`).
 The closed loop looked stable in the ac runs while its transient oscillated.
 
 ## Cause
