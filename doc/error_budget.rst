@@ -2,63 +2,81 @@ Error budget
 ============
 
 The budget below follows the plan's targets and puts beside each one the figure measured on
-the block benches at tt (1.8 V, 27 C) and, where the row is judged on the whole circuit, the
-figure of the sign-off run. Every figure is from the schematic netlists, because no block is
-drawn yet.
+the block benches and, where the row is judged on the whole circuit, the figure of the sign-off
+run. The design targets are the margins that the corners had to hold before the core was
+drawn: noise 75 nA, bandwidth 175 MHz, peaking 1.5 dB and phase margin 50 degrees at every
+corner and crossing, the stage-1 tail 50 mV out of triode at ss_cold, and Zt 0.5 dB over its
+row everywhere.
 
 The runs named here are:
 
-* **core bench**: ``python3 scripts/run_block.py core --corner tt``, the core in closed loop
-  with ideal 10 uA gate-line units and an ideal 1.0 V reference.
-* **buffer, ref and bias benches**: ``python3 scripts/run_block.py buffer`` (``ref``, ``bias``,
-  ``startup``) ``--corner tt``.
-* **slew bench**: ``python3 scripts/run_block.py slew --corner tt`` (and ``ss_cold``), the whole
-  TIA at its dark operating point.
-* **noise breakdown**: ``python3 scripts/run_block.py noise_breakdown --corner tt`` followed by
-  ``python3 scripts/noise_shares.py``.
-* **sign-off run**: ``signoff run signoff/tia.toml`` of 2026-12-25, all five corners.
+* **core bench**: ``signoff sim benches/crossings.toml block_core --corner tt --schematic``, the
+  core in closed loop with ideal 10 uA gate-line units and an ideal 1.0 V reference. Schematic.
+* **buffer, ref and bias benches**: ``block_buffer``, ``block_ref``, ``block_bias`` and
+  ``block_startup`` through the same command. Schematic (these blocks are not drawn).
+* **slew bench**: ``block_slew`` at tt and ss_cold, the whole TIA at its dark operating point.
+  Schematic, because it reads the core's devices by name.
+* **noise breakdown**: ``block_noise_breakdown`` followed by ``python3 scripts/noise_shares.py``.
+  Schematic, for the same reason.
+* **sign-off run**: ``signoff run signoff/tia.toml`` of 2026-12-25, all five corners, with the
+  extracted ``tia_core``.
+* **crossings**: ``make crossings`` of 2026-12-25, the five corners and ten crossings, on the
+  schematic and on the extracted core (``doc/crossings.rst``).
+* **extraction**: ``signoff extract signoff/tia_core.toml tia_core`` followed by
+  ``python3 scripts/parasitics.py``.
 
 Transimpedance
 --------------
 
 Midband Zt is Rf times the buffer gain times T0/(1 + T0). Rf is 5.7 kohm typical in
-``res_high_po`` (w=1.41, l=23.55), so the low resistor corner (0.83 of typical at ff_cold) still
-gives 71.5 dBohm with a follower gain of 0.8.
+``res_high_po`` (w=1.41, l=23.55), so the low resistor corner (0.83 of typical) still gives
+71.5 dBohm with a follower gain of 0.8.
 
 ============================== ================ ==========================================
 Item                           Plan target      Measured
 ============================== ================ ==========================================
-Zt at ``cout``, 200 fF         75.1 dBohm       75.10 dBohm (core bench)
+Zt at ``cout``, 200 fF         75.1 dBohm       75.11 dBohm (core bench)
 Buffer gain at 1.0 V in        0.80             0.843 (buffer bench)
-Zt at ``out``, tt              about 73.6 dBohm 73.53 dBohm (sign-off run)
-Zt at ``out``, ff_cold         71.5 dBohm       71.99 dBohm (sign-off run), 1.0 dB above the row
+Zt at ``out``, tt              about 73.6 dBohm 73.54 dBohm (sign-off run, extracted)
+Zt at ``out``, ff_cold         71.5 dBohm       72.00 dBohm (sign-off run, extracted)
+Zt, worst crossing             71.5 dBohm       71.66 dBohm, ss with low passives, -40 C
+                                                (crossings, extracted)
 ============================== ================ ==========================================
 
 Bandwidth and damping
 ---------------------
 
-The closed loop is second order, and its damping never falls below sqrt(Cf / CT). Cf is 120 fF
-(``cap_mim_m3_1`` 7.6 um square) and is sized for 300 fF at the low capacitor corner. The
-open-loop gain-bandwidth is about k gm1 / (2 pi Cc1) with Cc1 of 102 fF.
+The closed loop is second order, and its damping never falls below sqrt(Cf / CT). Cf is 108 fF
+(``cap_mim_m3_1`` 7.2 um square). Peaking was at most 0.7 dB with the first Cf of 120 fF, so Cf
+was cut until the worst crossing reached about 1.2 dB, which raised the bandwidth where the
+passives run high. The open-loop gain-bandwidth is about k gm1 / (2 pi Cc1) with Cc1 of
+300 fF and a pair transconductance of about 2 mS.
 
 ============================== ================ ==========================================
 Item                           Plan target      Measured
 ============================== ================ ==========================================
-Open-loop GBW, tt              1 GHz            1000 MHz (core bench), 1079 MHz (loop bench in
-                                                the sign-off run, read at a gain of 10)
-Open-loop GBW, slow corners    650 to 740 MHz   1132 MHz ss_cold, 860 MHz ss_hot (sign-off run)
-Loop phase margin, 200 fF, tt  53 degrees       80.5 degrees at 326 MHz (core bench), 70.6
-                                                degrees (sign-off run)
-Loop phase margin, worst       45 degrees       63.9 degrees, ss_cold at 300 fF (sign-off run)
-Bandwidth at ``cout``, 200 fF  205 MHz          239 MHz (core bench)
-Bandwidth at ``out``, 200 fF   200 MHz          250 MHz tt, 182 MHz ss_hot (sign-off run)
+Open-loop GBW, tt              1 GHz            1263 MHz (core bench), 1218 MHz (crossings,
+                                                extracted, read at a gain of 10)
+Open-loop GBW, slow corners    650 to 740 MHz   1192 MHz ss_cold, 971 MHz ss_hot (sign-off
+                                                run, extracted)
+Loop phase margin, 200 fF, tt  53 degrees       71.3 degrees at 361 MHz (core bench), 63.5
+                                                degrees (sign-off run, extracted)
+Loop phase margin, worst       50 degrees       56.1 degrees ff_hot, 300 fF (sign-off run);
+                                                52.6 degrees at ss with low passives, -40 C,
+                                                300 fF (crossings, extracted)
+Cc1 branch loop margin         none             46 degrees or more at 0.7 to 1.5 GHz
+                                                (``scripts/compensation_loop.py outer``,
+                                                every corner and crossing, schematic)
+Cc2 branch loop margin         none             70 degrees or more (same script, ``inner``)
+Bandwidth at ``cout``, 200 fF  205 MHz          296 MHz (core bench)
+Bandwidth at ``out``, 200 fF   175 MHz          291 MHz tt, 213 MHz ss_hot (sign-off run);
+                                                205 MHz ff with high passives, 125 C
+                                                (crossings, extracted)
 ============================== ================ ==========================================
 
 The plan asks for effective non-dominant poles at 3 GBW or more. They are not read out yet,
-because the pole-zero table comes with the small-signal model. In their place, the loop bench
-shows |T| at least 4 dB below unity everywhere above 800 MHz, at every corner and photodiode
-value, after the inner compensation loop was damped (see the note on the inner loop
-resonance).
+because the pole-zero table comes with the small-signal model. The margins of both compensation
+branches are read instead, each broken at its return to the split node inside the closed TIA.
 
 Peaking
 -------
@@ -66,79 +84,140 @@ Peaking
 ============================== ================ ==========================================
 Item                           Plan target      Measured
 ============================== ================ ==========================================
-Peaking at ``cout``, 300 fF    1.0 dB           0.35 dB (core bench)
-Peaking at ``out``, 300 fF, tt 1.0 dB           0.13 dB (sign-off run)
-Peaking, worst                 1.0 dB           0.45 dB, ff_hot at 300 fF (sign-off run)
+Peaking at ``cout``, 300 fF    1.0 dB           0.50 dB (core bench)
+Peaking at ``out``, 300 fF, tt 1.0 dB           0.56 dB (sign-off run, extracted)
+Peaking, worst                 1.5 dB           0.93 dB ff_hot at 300 fF (sign-off run);
+                                                1.15 dB ff at 1.62 V, 125 C, low passives,
+                                                300 fF (crossings, extracted)
 ============================== ================ ==========================================
 
 Noise
 -----
 
-The plan estimated 45 nA at ff_hot from Rf, the input pair and the buffer. The circuit gives
-69.7 nA at tt and 84.2 nA at ff_hot (sign-off run), so it meets the 90 nA row and misses the
-60 nA stretch row at four corners. The noise breakdown at tt shows where the plan's estimate
-falls short: the PMOS mirror of stage 1 gives 27 % of the output noise power, the bias core's
-reference device 14 % (through the gate lines, which are not filtered), the triode halves of the
-input pair 23 %, Rf 10 % and the saturated input half 9 %. The reference filter leaves 23.9 uV
-rms on ``vref`` (ref bench), which is not among the largest terms. Longer mirror devices and an
-RC filter on the gate lines are the first steps toward the stretch row.
+The noise is 44.6 nA at tt and 54.1 nA at ff_hot (sign-off run, extracted), and 56.5 nA at the
+worst crossing (ff at 1.62 V, 125 C, low passives, extracted). That meets the 60 nA stretch row
+at every corner. The first cut gave 84.2 nA at ff_hot, and three changes brought it down. The
+input pair now carries 400 uA in a wider saturated half (w=60) over a shorter triode half
+(l=0.5), which doubles the pair's transconductance and cuts the triode halves' gate area on
+``inn`` from about 200 fF to 120 fF. The mirror's share falls with the pair's larger gm. An RC
+filter of 100 kohm and 1 pF on ``nbias`` removes the bias core's reference device, which reached
+the output through every NMOS source.
+
+The noise breakdown at ff_hot (schematic) gives Rf 29.8 %, the triode halves 30.3 %, the PMOS
+mirror 20.8 %, the stage-2 sink 4.7 %, the follower 3.4 % and the saturated halves under 3 %.
+Rf's 4kT/Rf is now the largest single term, and it cannot fall without a larger Rf, which the
+Zt margin at the low resistor corner does not allow. The reference filter leaves 24.6 uV rms on
+``vref`` (ref bench). ``pbias`` stays unfiltered (see the note on the gate-line filter).
 
 Slew at ss_cold
 ---------------
 
 A 60 uA edge moves ``cout`` by about 0.38 V at ss_cold. Stage 1 must keep I_tail / Cc1, and
 stage 3 must keep (I3 - 60 uA) / C_cout, at 0.35 V/ns or more. C_cout is Cc1, Cf, the buffer
-gate, the wire loads and the stage-3 devices' drains (144 fF, read from replicas in the slew
-bench), 413 fF in all.
+gate, the wire load and the stage-3 devices' drains (read from replicas in the slew bench).
 
 ============================== ================ ==========================================
 Item                           Plan target      Measured (slew bench)
 ============================== ================ ==========================================
-I_tail / Cc1, tt               0.35 V/ns        1.60 V/ns (tail 164 uA)
-I_tail / Cc1, ss_cold          0.35 V/ns        1.19 V/ns (tail 121 uA)
-(I3 - 60 uA) / C_cout, tt      0.35 V/ns        1.04 V/ns (I3 491 uA)
-(I3 - 60 uA) / C_cout, ss_cold 0.35 V/ns        0.68 V/ns (I3 349 uA)
+I_tail / Cc1, tt               0.35 V/ns        1.19 V/ns (tail 357 uA)
+I_tail / Cc1, ss_cold          0.35 V/ns        0.86 V/ns (tail 259 uA)
+(I3 - 60 uA) / C_cout, tt      0.35 V/ns        0.72 V/ns (I3 490 uA, C_cout 600 fF)
+(I3 - 60 uA) / C_cout, ss_cold 0.35 V/ns        0.47 V/ns (I3 348 uA, C_cout 612 fF)
 ============================== ================ ==========================================
 
-The tail runs at the edge of saturation (Vds 127 mV against a Vdsat of 130 mV at tt), so it
-carries 164 uA instead of the 200 uA of its 20 units. The eye at 60 uA stays at 98.2 % at
-ss_cold (sign-off run).
+The eye at 60 uA stays at 99.8 % at ss_cold (sign-off run, extracted).
 
 Headroom at ss_cold
 -------------------
 
-The dark core output sits at ``vref`` and a 60 uA photocurrent lifts it by Rf times 60 uA.
+The dark core output sits at ``vref`` and a 60 uA photocurrent lifts it by Rf times 60 uA. The
+headroom resistor of the reference is 12 squares, 2 more than in the first cut, which lifts
+``vref`` by about 30 mV and with it the tail of the input pair.
 
 =================================== ============== ==========================================
 Item                                Plan target    Measured
 =================================== ============== ==========================================
-``vref`` with ``tia_bias``          about 1.02 V   0.969 V (ref bench), 0.969 V (slew bench)
-Buffer output, dark                 about 0.2 V    0.166 V (slew bench)
-Buffer sink margin over Vdsat       50 mV          68 mV (ref bench)
-``cout`` top at 60 uA               1.40 V         1.382 V with a 1.0 V reference (core bench)
-Stage-3 source ceiling              1.47 V         1.516 V, Vdsat 104 mV (slew bench)
-Margin under the ceiling            50 mV          134 mV
-Compression at 60 uA                0.3 dB         -0.24 dB, 16 mismatch samples -0.37 to
-                                                   -0.19 dB (sign-off run)
+``vref`` with ``tia_bias``          about 1.02 V   0.997 V (slew bench)
+Buffer output, dark                 about 0.2 V    0.187 V (slew bench)
+Buffer sink margin over Vdsat       50 mV          90.9 mV (ref bench, with ``tia_bias``)
+Stage-1 tail, Vds over Vdsat        50 mV          64 mV (157 mV against 93 mV, slew bench)
+``cout`` top at 60 uA               1.40 V         about 1.38 V (vref plus 60 uA times 6.3 kohm)
+Stage-3 source ceiling              1.47 V         1.516 V (slew bench)
+Margin under the ceiling            50 mV          about 135 mV
+Compression at 60 uA                0.3 dB         -0.21 dB, 16 mismatch samples -0.26 to
+                                                   -0.17 dB (sign-off run, extracted)
 =================================== ============== ==========================================
 
+The tail margin is 62 mV at tt and falls to 29 mV at fast devices with low passives at 1.62 V
+and 125 C, where the gate line's own Vdsat rises to 186 mV (crossings, schematic). Every row
+holds there. The sink margin falls to 35 mV at ss with low passives and 125 C (crossings).
 The compression figure is negative because the large-signal gain is slightly higher than the
-small-signal one, which the follower's body effect causes. It is within the row either way.
+small-signal one, which the follower's body effect causes.
 
-Power and offset
-----------------
+Power
+-----
 
 =================================== ============== ==========================================
 Item                                Plan target    Measured
 =================================== ============== ==========================================
-Core supply current                 950 uA         718 uA (core bench)
+Core supply current                 950 uA         943 uA (core bench)
 Bias block                          60 uA          21.5 uA (bias bench)
-Reference                           60 uA          49 uA (ref bench)
+Reference                           60 uA          48.7 uA (ref bench)
 Buffer sink                         500 uA         457 uA (buffer bench)
-Power, tt                           2.9 mW         2.20 mW (sign-off run, dark transient)
-Output offset, 30 samples           reported       13.7 mV mean, 25.0 mV 3 sigma (sign-off run)
+Power, tt                           2.9 mW         2.64 mW (sign-off run, dark transient)
 =================================== ============== ==========================================
 
-The offset is taken at ``out`` against the replica's source in ``tia_ref``, which is the level
-the dark output is designed to rest at. Stage 2 carries 60 uA instead of the planned 250 uA,
-because its transconductance sets the inner compensation loop's crossover.
+Offset
+------
+
+The untrimmed output offset is taken at ``out`` against the replica's source in ``tia_ref``,
+the level the dark output is designed to rest at. Over 30 fixed-seed samples at tt it is
+5.9 mV mean and 17.4 mV 3 sigma (sign-off run, extracted core). The input pair's offset
+appears at ``cout`` with a gain of one, because Rf carries no dark current, and the follower's
+threshold appears at ``out`` against the replica's.
+
+A Pelgrom estimate, with the kit's mismatch coefficients of 3.36 mV um (``nfet_01v8``) and
+5.86 mV um (``pfet_01v8``) for one device's threshold, gives the spread below. The composite
+input device passes a threshold step of its saturated half with a weight of
+g_lin / (g_lin + gm_lin) = 0.41 and one of its triode half with 0.59, from its operating point
+at tt (gm_sat 3.03 mS, gm_lin 1.65 mS, g_lin 1.16 mS, so Gm1 = 2.03 mS).
+
+===================================== ============ ============ ============================
+Devices                               Area (um2)   sigma dVth   sigma at ``out``
+===================================== ============ ============ ============================
+Follower and replica (NMOS)           7.5 and 0.75 4.06 mV      4.06 mV
+Mirror load pair (PMOS)               3 each       4.78 mV      3.40 mV (times gm_p / Gm1 = 0.71)
+Saturated input halves                9 each       1.58 mV      0.65 mV
+Triode input halves                   20 each      1.06 mV      0.63 mV
+Stage-2 PMOS                          1.5          4.78 mV      0.56 mV (over a stage-1 gain of 8.5)
+Sum                                                             5.40 mV, 16.2 mV 3 sigma
+===================================== ============ ============ ============================
+
+The estimate of 16.2 mV 3 sigma sits 7 % under the 17.4 mV of the 30 samples. The replica and
+the mirror set the spread, so a wider replica (at the same density) and a longer mirror are
+the devices to change if a trim-free offset is ever bound.
+
+Parasitic budget of the drawn core
+----------------------------------
+
+The extracted core carries the wiring capacitance below, added to the schematic without its own
+wire-load estimates (extraction). The budgets are the plan's.
+
+===================================== ============ ============ ============================
+Node                                  Budget       Extracted    Largest terms
+===================================== ============ ============ ============================
+``inn`` and ``fb`` together           10 fF        18.4 fF      ``cout`` 5.1, ``vss`` 6.0,
+                                                                ``fbr`` 2.2, ``tail`` 1.9
+``cout`` to ``fb``                    5 fF         5.1 fF       Cf's own plate fringe 4.4
+``o1``                                10 fF        12.9 fF      ``fbr`` 4.7, ``vdd`` 2.9
+``o2``                                10 fF        29.4 fF      Cc2's plate fringe 14.5,
+                                                                ``vss`` 7.8
+``fbl``                               10 fF        17.3 fF      ``dio`` 4.2, ``vss`` 3.8,
+                                                                ``inp`` 2.9
+``fbr``                               10 fF        16.5 fF      ``o1`` 4.7, ``vss`` 2.9
+===================================== ============ ============ ============================
+
+Every budget but one is missed, and the note on the parasitic budgets gives the three attempts.
+The rows nevertheless hold on the extracted core with the margins the budgets were meant to
+keep: noise moved from 55.9 to 56.5 nA, bandwidth from 211.5 to 204.9 MHz and phase margin from
+53.1 to 52.6 degrees at their worst crossings (crossings, schematic against extracted).

@@ -61,20 +61,14 @@ IMPLANT = 0.125
 WELL = 0.18
 LINK = 0.33
 
-GRID = 0.005
-
-
-def nm(value):
-    return int(round(value / tech.DBU))
-
-
 def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+    return round(round(value / tech.GRID) * tech.GRID, 3)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
     index = cell.layout().layer(*layer)
-    box = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+    box = db.Box(tech.to_dbu(min(x0, x1)), tech.to_dbu(min(y0, y1)),
+                 tech.to_dbu(max(x0, x1)), tech.to_dbu(max(y0, y1)))
     cell.shapes(index).insert(box)
     return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 

@@ -47,21 +47,16 @@ STACK = [tech.LI, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
 PLATE_SPACE = 1.5
 RES_TO_PLATE = 0.3
 STRAP = 1.0
-GRID = 0.005
-
-
-def dbu(value):
-    return int(round(value / tech.DBU))
 
 
 def snap(value):
-    return round(math.floor(value / GRID + 1e-6) * GRID, 3)
+    return round(math.floor(value / tech.GRID + 1e-6) * tech.GRID, 3)
 
 
 def rect(cell, layer, box):
     x1, y1, x2, y2 = (round(value, 3) for value in box)
     index = cell.layout().layer(*layer)
-    cell.shapes(index).insert(db.Box(dbu(x1), dbu(y1), dbu(x2), dbu(y2)))
+    cell.shapes(index).insert(db.Box(tech.to_dbu(x1), tech.to_dbu(y1), tech.to_dbu(x2), tech.to_dbu(y2)))
     return (x1, y1, x2, y2)
 
 

@@ -31,5 +31,10 @@ LABEL = {
     MET4: (71, 5),
 }
 
-# Database unit
+# Database unit and drawing grid (um)
 DBU = 0.001
+GRID = 0.005
+
+
+def to_dbu(value):
+    return int(round(value / DBU))

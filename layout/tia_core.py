@@ -15,6 +15,7 @@ OUT = ROOT / "build" / "gds" / "tia_core.gds"
 
 # Passives column, right of the transistors (um)
 GAP = 1.8
+RC_BOTTOM = 10.5
 RPM_SPACE = 0.9
 BAR = 0.5
 PAD = 0.4
@@ -29,7 +30,7 @@ def label(cell, net, layer, box):
     index = cell.layout().layer(*tech.LABEL[layer])
     x = (box[0] + box[2]) / 2
     y = (box[1] + box[3]) / 2
-    cell.shapes(index).insert(db.Text(net, db.Trans(mos.nm(mos.snap(x)), mos.nm(mos.snap(y)))))
+    cell.shapes(index).insert(db.Text(net, db.Trans(tech.to_dbu(mos.snap(x)), tech.to_dbu(mos.snap(y)))))
 
 
 def drop(cell, link_box, y):
@@ -64,8 +65,8 @@ def draw(cell):
     # Place the compensation resistors beside the split nodes
     x0 = mos.snap(transistors.box[2] + GAP)
     across_rc, along_rc = passives.outline_size(*sizes["xrc1"])
-    rc1 = passives.res_high_po(cell, x0, 10.5, *sizes["xrc1"], along="x")
-    rc2 = passives.res_high_po(cell, x0, mos.snap(10.5 + across_rc + RPM_SPACE), *sizes["xrc2"], along="x")
+    rc1 = passives.res_high_po(cell, x0, RC_BOTTOM, *sizes["xrc1"], along="x")
+    rc2 = passives.res_high_po(cell, x0, mos.snap(RC_BOTTOM + across_rc + RPM_SPACE), *sizes["xrc2"], along="x")
 
     # Place Rf upright with fb at the bottom edge, and the MIMs beside it
     across_rf, along_rf = passives.outline_size(*sizes["xrf"])
@@ -117,7 +118,7 @@ def draw(cell):
     top_cc2 = cc2["top"][1]
     y = top_cc2[3] - BAR
     pad = drop(cell, link, y)
-    o2 = rect(cell, tech.MET4, (pad[0], y - BAR, top_cc2[0] + 0.01, y + BAR))
+    rect(cell, tech.MET4, (pad[0], y - BAR, top_cc2[0] + 0.01, y + BAR))
 
     # Run the split nodes to their resistors on metal4
     for net, resistor in (("fbl", rc1), ("fbr", rc2)):
@@ -126,7 +127,7 @@ def draw(cell):
         y = mos.snap(max(link[1] + PAD / 2 + 0.05, min(link[3] - PAD / 2 - 0.05, (head[1] + head[3]) / 2)))
         pad = drop(cell, link, y)
         rect(cell, tech.MET4, (pad[0], y - BAR / 2, head[0] + 0.01, y + BAR / 2))
-        if not head[1] <= y - BAR / 2 and y + BAR / 2 <= head[3]:
+        if not (head[1] <= y - BAR / 2 and y + BAR / 2 <= head[3]):
             rect(cell, tech.MET4, (head[0], min(y - BAR / 2, head[1]), head[2], max(y + BAR / 2, head[3])))
 
     # Bring inn down to the bottom edge beside fb
@@ -153,7 +154,7 @@ def draw(cell):
     ]
     for net, layer, box in ports:
         label(cell, net, layer, box)
-    return transistors, o2
+    return transistors
 
 
 def main():
@@ -161,7 +162,7 @@ def main():
     layout.dbu = tech.DBU
     cell = layout.create_cell("tia_core")
     print("tia_core: drawing", flush=True)
-    transistors, _ = draw(cell)
+    transistors = draw(cell)
     box = cell.bbox()
     print(f"tia_core: {box.width() * tech.DBU:.2f} by {box.height() * tech.DBU:.2f} um", flush=True)
     for device, values in transistors.junctions.items():

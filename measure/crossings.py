@@ -6,7 +6,7 @@ import pathlib
 import re
 import tomllib
 
-from measure.table import MeasureError
+from measure.table import MeasureError, read_text
 
 # Whole-TIA rows: (row, heading, unit, worst, design target)
 ROWS = [
@@ -41,10 +41,7 @@ PLACE = re.compile(r"^([A-Za-z_]\w*)( .*)?$")
 def read_values(path):
     """Figures of the specification's rows, by row and corner, from spec/values.csv."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
         raise MeasureError(f"{path}: not a values table (columns {reader.fieldnames})")
@@ -69,10 +66,7 @@ def read_values(path):
 def read_log_figures(path):
     """Every 'name = number' line of a bench log; the last value of a name wins, as in ngspice."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
     return read_log_figures_text(text)
 
 

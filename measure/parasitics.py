@@ -3,7 +3,7 @@
 import pathlib
 import re
 
-from measure.table import MeasureError
+from measure.table import MeasureError, read_text
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)(?:[fF])?$")
@@ -31,10 +31,7 @@ def value_of(text):
 def read_capacitors(path):
     """Every two-terminal capacitor of a netlist, as (first net, second net, farads)."""
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
     capacitors = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()

@@ -13,6 +13,15 @@ class MeasureError(ValueError):
     """A measurement could not be made from its inputs."""
 
 
+def read_text(path):
+    """The text of a file, or a MeasureError that names it."""
+    path = pathlib.Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+
+
 def read_table(path, columns=None, min_rows=2):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -20,10 +29,7 @@ def read_table(path, columns=None, min_rows=2):
     every name in it must be present. A file needs ``min_rows`` data rows.
     """
     path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    text = read_text(path)
 
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:

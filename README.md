@@ -6,9 +6,10 @@ It gives at least 71 dBohm and 150 MHz at every corner from 1.62 to 1.98 V and -
 The core is a three-stage amplifier with reversed nested indirect compensation (RNIC) on
 split-length NMOS input devices, with a `res_high_po` feedback resistor and a `cap_mim_m3_1`
 shunt. A beta-multiplier bias, a replica reference and a source-follower buffer complete it.
+The core is drawn, and every figure below is simulated on its extracted netlist.
 
 ```
-                   Cf 120 fF (cap_mim_m3_1)
+                   Cf 108 fF (cap_mim_m3_1)
                +---------||---------+
                |  Rf 5.7 kohm (res_high_po)
                +-------/\/\/\-------+
@@ -25,41 +26,74 @@ shunt. A beta-multiplier bias, a replica reference and a source-follower buffer 
 ```
 
 The photodiode's anode goes to `vss`, so photocurrent leaves `in` and the output rises with
-light from a dark level near 0.21 V.
+light from a dark level near 0.24 V.
 
 ## Results
 
-Every figure below is from `signoff run signoff/tia.toml` of 2026-12-25 on the schematic
-netlists (no block is drawn yet, so nothing is extracted). The tt column is the typical corner
-(1.8 V, 27 C). The worst column is the worst of the five corners of the specification.
+Every figure below is from `signoff run signoff/tia.toml` of 2026-12-25. `tia_core` is the
+netlist that Magic extracted from its layout, and the other three blocks are schematics. The tt
+column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners
+of the specification.
 
 | Row | Limit | tt | Worst corner | Netlist |
 |---|---|---|---|---|
-| eye_typical, eye (PRBS7, 20 and 60 uA) | at least 70 % | 98.6 % | 97.7 % (ss_hot, 60 uA) | schematic |
-| zt (200 fF) | at least 71 dBohm | 73.5 dBohm | 72.0 dBohm (ff_cold) | schematic |
-| bw (200 fF) | at least 150 MHz | 250 MHz | 182 MHz (ss_hot) | schematic |
-| peaking (100 to 300 fF) | at most 2 dB | 0.13 dB | 0.45 dB (ff_hot, 300 fF) | schematic |
-| noise (1 to 200 MHz, 200 fF) | at most 90 nA | 69.7 nA | 84.2 nA (ff_hot) | schematic |
-| compression (60 uA, ss_cold) | at most 1 dB | | -0.24 dB (ss_cold) | schematic |
-| compression_mismatch (16 samples) | at most 1 dB | | -0.19 dB (ss_cold) | schematic |
-| power (tt) | at most 10 mW | 2.20 mW | | schematic |
-| startup | at most 2 us | 0 us | 0 us | schematic |
-| stability (100 to 300 fF) | at least 45 deg | 65.3 deg | 63.9 deg (ss_cold, 300 fF) | schematic |
-| gbw (ss_cold, ss_hot) | at least 250 MHz | | 860 MHz (ss_hot) | schematic |
+| eye_typical, eye (PRBS7, 20 and 60 uA) | at least 70 % | 99.8 % | 99.3 % (ss_hot, 60 uA) | core extracted |
+| zt (200 fF) | at least 71 dBohm | 73.5 dBohm | 72.0 dBohm (ff_cold) | core extracted |
+| bw (200 fF) | at least 150 MHz | 291 MHz | 213 MHz (ss_hot) | core extracted |
+| peaking (100 to 300 fF) | at most 2 dB | 0.56 dB | 0.93 dB (ff_hot, 300 fF) | core extracted |
+| noise (1 to 200 MHz, 200 fF) | at most 90 nA | 44.6 nA | 54.1 nA (ff_hot) | core extracted |
+| compression (60 uA, ss_cold) | at most 1 dB | | -0.21 dB (ss_cold) | core extracted |
+| compression_mismatch (16 samples) | at most 1 dB | | -0.17 dB (ss_cold) | core extracted |
+| power (tt) | at most 10 mW | 2.64 mW | | core extracted |
+| startup | at most 2 us | 0 us | 0 us | core extracted |
+| stability (100 to 300 fF) | at least 45 deg | 59.2 deg | 56.1 deg (ff_hot, 300 fF) | core extracted |
+| gbw (ss_cold, ss_hot) | at least 250 MHz | | 971 MHz (ss_hot) | core extracted |
+| gbw_core (`signoff/tia_core.toml`) | at least 250 MHz | | 971 MHz (ss_hot) | core extracted |
 | model_bw, pz | at most 15 % | not built | | |
-| bw_stretch | at least 250 MHz | 250 MHz | 182 MHz (ss_hot), missed | schematic |
-| noise_stretch | at most 60 nA | 69.7 nA, missed | 84.2 nA (ff_hot), missed | schematic |
-| offset (30 samples, reported) | none | 13.7 mV mean, 25.0 mV 3 sigma | | schematic |
+| bw_stretch | at least 250 MHz | 291 MHz | 213 MHz (ss_hot), missed | core extracted |
+| noise_stretch | at most 60 nA | 44.6 nA | 54.1 nA (ff_hot) | core extracted |
+| offset (30 samples, reported) | none | 5.9 mV mean, 17.4 mV 3 sigma | | core extracted |
+| area of `tia_core` | reported | 3593 um2 (68.8 by 52.2 um) | | layout |
 
-A start-up figure of 0 us means the bias was up before the supply reached 1.62 V. The
-verdict of that run is SIGNOFF OPEN: the rows of the small-signal model are not built, and the
-open items are listed in `signoff/pending`.
+A start-up figure of 0 us means the bias was up before the supply reached 1.62 V. signoff's own
+table words these rows "on the schematic", because three of the four blocks have no layout. The
+`cells.spice` of every run shows the extracted core. The verdict of that run is SIGNOFF OPEN,
+because the rows of the small-signal model are not built. The open items are listed in
+`signoff/pending`.
+
+`signoff run signoff/tia_core.toml` of the same day ends SIGNOFF PASS: zero DRC errors in the
+KLayout deck and in Magic, an LVS match in netgen, the `gbw_core` row met on the extracted core
+at ss_cold (1192 MHz) and ss_hot (971 MHz), and the planted miswired input finger caught by LVS.
+
+The same rows at the ten crossings outside CI (slow devices with low passives, fast devices
+with high passives, fast devices at 1.62 V and 125 C, and the skewed corners), on the schematic
+and on the extracted core, are in [the corner and crossing table](doc/crossings.rst). The
+worst extracted figures there are 71.66 dBohm, 205 MHz, 1.15 dB, 56.5 nA and 52.6 degrees.
 
 ![Eye at tt](doc/plots/eye_tt.png)
 
 ![Transimpedance at tt](doc/plots/zt_tt.png)
 
-The eye and the response were drawn by `make plots` from `signoff sim` runs at tt (schematic).
+The eye and the response were drawn by `make plots` from `signoff sim` runs at tt on the
+extracted core.
+
+## Layout
+
+`layout/tia_core.py` draws the core with `klayout.db` into `build/gds/tia_core.gds`. The NMOS
+block sits in a p-tap ring with the input pair in a ring of its own over the tail fingers, and
+the PMOS rows sit in an n-well above it. The passives form a column on the right, with Rf and
+Cf at the bottom so that `fb` and `inn` reach the bottom edge, which faces the input pad.
+
+| Part | Drawn as |
+|---|---|
+| Saturated input halves | islands A B B A of three fingers each, dummies at both ends |
+| Triode input halves | one diffusion, `tail A fbl A tail B fbr B tail B fbr B tail A fbl A tail`, dummies at both ends |
+| Tail and stage-2 sink | one row of 2 um fingers (the gate-line unit) on one `nbias` line |
+| Mirror load | `dio A vdd B o1 B vdd A dio`, with dummies on `vdd` |
+| Cc1, Cc2, Cf | MIM squares, top plate on the first node of the schematic |
+| Rf, Rc1, Rc2 | straight `res_high_po` of the schematic's width and length |
+
+![Layout of tia_core](doc/plots/tia_core_layout.png)
 
 ## Blocks
 
@@ -67,20 +101,22 @@ The eye and the response were drawn by `make plots` from `signoff sim` runs at t
 |---|---|---|
 | `tia` | `in out vdd vss` | `tia_open` with `fb` and `inn` joined at `in` |
 | `tia_open` | `fb inn out vdd vss` | the four leaves and the inter-block wire loads |
-| `tia_core` | `inn inp fb cout nbias pbias vdd vss` | amplifier, Cc1 with Rc1, Cc2 with Rc2, Rf, Cf |
-| `tia_bias` | `nbias pbias vdd vss` | beta multiplier with start-up |
+| `tia_core` | `inn inp fb cout nbias pbias vdd vss` | amplifier, Cc1 with Rc1, Cc2 with Rc2, Rf, Cf (drawn) |
+| `tia_bias` | `nbias pbias vdd vss` | beta multiplier with start-up, RC filter on `nbias` |
 | `tia_ref` | `vref nbias pbias vdd vss` | follower replica on a headroom resistor, RC filter |
 | `tia_buffer` | `in out nbias vdd vss` | NMOS source follower with a 50-unit sink |
 
 Every current source mirrors one of two gate lines. An NMOS of w=2 l=0.5 on `nbias`, or a
 PMOS of w=8 l=0.5 on `pbias`, carries 10 uA at tt. The cells are in `cells/`, the benches in
 `benches/`, and the block benches (one per leaf, with ideal gate lines) in `benches/blocks/`.
-The error budget is in `doc/error_budget.rst` and the review table in `doc/design_review.rst`.
+The error budget is in `doc/error_budget.rst`, the review table in `doc/design_review.rst` and
+the design notes in `doc/notes/`.
 
 ## Getting started
 
-The machine needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A) and the `signoff`
-command. Then two commands set up and run everything from a fresh clone:
+The machine needs ngspice, Magic, netgen, KLayout with its Python module, the SKY130 kit under
+`$PDK_ROOT` (sky130A) and the `signoff` command. Then two commands set up and run everything
+from a fresh clone:
 
 ```
 make setup eye     # install the Python packages, run the PRBS7 eye at tt, draw build/plots/eye_tt.png
@@ -91,23 +127,34 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make layout` | `build/gds/tia_core.gds` from `layout/tia_core.py`, which every sign-off run needs |
 | `make ac CORNER=ss_hot` | one bench (`prbs`, `ac`, `noise`, `compression`, `dc`, `startup`, `loop`) at one corner |
-| `make blocks CORNER=tt` | every block bench at one corner, through `scripts/run_block.py` |
-| `make signoff` | the whole sign-off, then the open items |
+| `make blocks CORNER=tt` | every block bench at one corner, through `signoff sim benches/crossings.toml` |
+| `make crossings` | every bench at the five corners and the ten crossings, on the schematic and on the extracted core, then `doc/crossings.rst` (about 8 minutes on 8 cores) |
+| `make signoff` | the whole sign-off of the TIA, then the open items |
 | `make plots` | the committed plots in `doc/plots/` |
 | `make prbs-stimulus` | `benches/prbs7.inc`, generated by `python3 -m measure.prbs` |
 
-The Python packages are numpy, scipy, pytest and matplotlib (for the plots only). The small-signal
-model, which will use `control`, is not built yet, so `control` is not installed.
+`python3 scripts/parasitics.py` sets the wiring capacitance of `build/extracted/tia_core.spice`
+(from `signoff extract signoff/tia_core.toml tia_core`) against the budgets of the error budget,
+and `python3 scripts/compensation_loop.py inner|outer --corner CORNER` gives the margin of one
+compensation loop inside the closed TIA on the schematic.
+
+The Python packages are numpy, scipy, pytest and matplotlib (for the plots only). The layout
+script and the layout picture run under the machine's `$PYTHON_EXE`, which has the `klayout`
+module. The small-signal model, which will use `control`, is not built yet, so `control` is not
+installed.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is the project's sign-off. `signoff run
-signoff/tia.toml` runs every bench at the five corners and the mismatch samples, holds each
-figure to the specification's locked limits, and plants the faults listed in the configuration.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the list of open items in `signoff/pending`, which CI prints after every run.
+signoff/tia.toml` runs every bench at the five corners and the mismatch samples on the extracted
+core, holds each figure to the specification's locked limits, and plants the faults listed in
+the configuration. `signoff run signoff/tia_core.toml` checks the drawn core alone: DRC, LVS,
+extraction and its own GBW row. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`,
+which CI prints after every run.
 
-CI runs `bash .ci/run`: it checks for ngspice, `signoff` and the kit, installs the Python
-packages in a fresh environment, runs `make test`, runs `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+CI runs `bash .ci/run`: it checks for the tools and the kit, installs the Python packages in a
+fresh environment, runs `make test`, draws the core with `make layout`, runs `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`.
