@@ -150,7 +150,8 @@ Compression at 60 uA                0.3 dB         -0.21 dB, 16 mismatch samples
 
 The tail margin is 62 mV at tt and falls to 29 mV at fast devices with low passives at 1.62 V
 and 125 C, where the gate line's own Vdsat rises to 186 mV (crossings, schematic). Every row
-holds there. The sink margin falls to 35 mV at ss with low passives and 125 C (crossings).
+holds there. The buffer sink keeps 89 mV or more over its Vdsat at every corner and crossing
+(ref bench with ``tia_bias``, crossings).
 The compression figure is negative because the large-signal gain is slightly higher than the
 small-signal one, which the follower's body effect causes.
 

@@ -26,8 +26,8 @@ ROWS = [
 BLOCKS = [
     ("block_bias", "Bias", "uA", "ibias_ua", min, None, None),
     ("block_startup", "Bias up", "us", "startup_us", max, None, ("max", 2)),
-    ("block_ref", "vref", "V", "vref", min, None, None),
-    ("block_ref", "Sink margin", "mV", "sink_margin_mv", min, 50, None),
+    ("block_ref", "vref", "V", "cell_vref", min, None, None),
+    ("block_ref", "Sink margin", "mV", "cell_sink_margin_mv", min, 50, None),
     ("block_buffer", "Follower gain", "", "gain", min, None, None),
     ("block_core", "Core PM", "deg", "loop_pm_deg_300f", min, 50, ("min", 45)),
     ("block_slew", "Tail margin", "mV", "tail_vds_mv - tail_vdsat_mv", min, 50, None),

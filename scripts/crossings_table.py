@@ -21,10 +21,11 @@ photodiode values the row sweeps. An entry marked (limit) misses the specificati
 one marked (target) misses only the design target of the error budget (Zt 71.5 dBohm, bandwidth
 175 MHz, peaking 1.5 dB, noise 75 nA, phase margin 50 degrees, sink and tail margins 50 mV,
 stage-3 slew 0.35 V/ns). "failed" means that the bench gave no figure there, and "not run"
-that the bench is not run on that netlist: the slew bench reads the core's devices by name,
-which the extraction renumbers. The power, GBW and compression
-rows bind only at their own corners in sign-off, and the tail margin target only at ss_cold,
-but the table shows them everywhere.
+that the bench is not run on that netlist, because the slew bench reads the core's devices by
+name and the extraction renumbers them. The reference's ``vref`` and sink margin are those of
+the block bench that runs it from ``tia_bias``. The power, GBW and compression rows bind only at
+their own corners in sign-off, and the tail margin target only at ss_cold, but the table shows
+them everywhere.
 """
 
 
