@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
-# Benches that probe the core's devices by name, which the extraction renumbers
+# Block benches that run on the extracted core; the others read the core's devices by name
 BLOCKS_EXTRACTED := block_core block_bias block_startup block_ref block_buffer
 CROSSINGS := benches/crossings.toml
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
@@ -14,7 +14,7 @@ CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 .PHONY: eye test signoff pending blocks crossings layout plots prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
-eye:
+eye: layout
 	signoff sim $(CONFIG) prbs --corner $(CORNER)
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
 
@@ -40,12 +40,12 @@ pending:
 	@cat signoff/pending
 
 # Run one bench at one corner
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Run the block benches at one corner
+# Run the block benches at one corner, on the schematic
 blocks:
-	signoff sim $(CROSSINGS) $(BLOCKS) --corner $(CORNER) --out build/blocks
+	signoff sim $(CROSSINGS) $(BLOCKS) --corner $(CORNER) --schematic --out build/blocks
 
 # Run every bench at the locked corners and the crossings, then tabulate
 crossings: layout

@@ -128,8 +128,8 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make layout` | `build/gds/tia_core.gds` from `layout/tia_core.py`, which every sign-off run needs |
-| `make ac CORNER=ss_hot` | one bench (`prbs`, `ac`, `noise`, `compression`, `dc`, `startup`, `loop`) at one corner |
-| `make blocks CORNER=tt` | every block bench at one corner, through `signoff sim benches/crossings.toml` |
+| `make ac CORNER=ss_hot` | one bench (`prbs`, `ac`, `noise`, `compression`, `dc`, `startup`, `loop`) at one corner, on the extracted core |
+| `make blocks CORNER=tt` | every block bench at one corner on the schematic, through `signoff sim benches/crossings.toml` |
 | `make crossings` | every bench at the five corners and the ten crossings, on the schematic and on the extracted core, then `doc/crossings.rst` (about 8 minutes on 8 cores) |
 | `make signoff` | the whole sign-off of the TIA, then the open items |
 | `make plots` | the committed plots in `doc/plots/` |
