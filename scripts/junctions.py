@@ -38,6 +38,10 @@ def fix_line(line):
 
 
 def main():
+    # Leave drawn cells alone, because their schematic takes the drawn junctions.
+    drawn = [path for path in sys.argv[1:] if path.endswith("tia_core.spice")]
+    if drawn:
+        sys.exit(f"junctions: {drawn[0]} is drawn; its junctions come from layout/tia_core.py")
     for path in sys.argv[1:]:
         with open(path) as handle:
             lines = handle.read().splitlines()
