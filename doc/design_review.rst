@@ -51,8 +51,8 @@ Findings on the plan
      - Slew at ss_cold unbudgeted
      - With Cc1 near 1.1 pF the tail slews 0.17 V/ns against 0.23 V/ns needed at 60 uA.
      - serious
-     - Cc1 is 300 fF with a 400 uA tail. I_tail/Cc1 is 0.86 V/ns and (I3 - 60 uA)/C_cout is
-       0.47 V/ns at ss_cold (slew bench, schematic).
+     - Cc1 is 300 fF with a 400 uA tail. I_tail/Cc1 is 0.75 V/ns and (I3 - 60 uA)/C_cout is
+       0.43 V/ns at ss_cold, with the capacitors at their high corner (slew bench, schematic).
      - ``eye`` row at ss_cold, 60 uA (99.8 %); slew bench at ss_cold
    * - 5
      - ``startup_us`` has no reliable reference

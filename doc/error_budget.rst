@@ -114,15 +114,17 @@ Slew at ss_cold
 
 A 60 uA edge moves ``cout`` by about 0.38 V at ss_cold. Stage 1 must keep I_tail / Cc1, and
 stage 3 must keep (I3 - 60 uA) / C_cout, at 0.35 V/ns or more. C_cout is Cc1, Cf, the buffer
-gate, the wire load and the stage-3 devices' drains (read from replicas in the slew bench).
+gate, the wire load and the stage-3 devices' drains (read from replicas in the slew bench). The
+bench takes Cc1 and Cf from the kit's models at each corner, so both are about 13 % larger at
+ss_cold, where the capacitors run high.
 
 ============================== ================ ==========================================
 Item                           Plan target      Measured (slew bench)
 ============================== ================ ==========================================
-I_tail / Cc1, tt               0.35 V/ns        1.19 V/ns (tail 357 uA)
-I_tail / Cc1, ss_cold          0.35 V/ns        0.86 V/ns (tail 259 uA)
-(I3 - 60 uA) / C_cout, tt      0.35 V/ns        0.72 V/ns (I3 490 uA, C_cout 600 fF)
-(I3 - 60 uA) / C_cout, ss_cold 0.35 V/ns        0.47 V/ns (I3 348 uA, C_cout 612 fF)
+I_tail / Cc1, tt               0.35 V/ns        1.17 V/ns (tail 357 uA, Cc1 305 fF)
+I_tail / Cc1, ss_cold          0.35 V/ns        0.75 V/ns (tail 259 uA, Cc1 345 fF)
+(I3 - 60 uA) / C_cout, tt      0.35 V/ns        0.71 V/ns (I3 490 uA, C_cout 605 fF)
+(I3 - 60 uA) / C_cout, ss_cold 0.35 V/ns        0.43 V/ns (I3 348 uA, C_cout 673 fF)
 ============================== ================ ==========================================
 
 The eye at 60 uA stays at 99.8 % at ss_cold (sign-off run, extracted).

@@ -86,10 +86,6 @@ def bbox(boxes):
             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def grow(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
-
-
 @dataclass
 class Row:
     """What a drawn row leaves for the level above"""
@@ -329,7 +325,7 @@ def npc_cover(cell, boxes):
 def implant(cell, kind, rows):
     """One select box over every diffusion of the rows"""
     layer = tech.NSDM if kind == "n" else tech.PSDM
-    box = grow(bbox(b for r in rows for b in r.diffusion), IMPLANT)
+    box = tech.grow(bbox(b for r in rows for b in r.diffusion), IMPLANT)
     return rect(cell, layer, *box)
 
 
@@ -343,7 +339,7 @@ class Ring:
 def tap_ring(cell, kind, inner):
     """Tap ring outside the clear box inner: p-tap to vss or n-tap to vdd"""
     x0, y0, x1, y1 = inner
-    outer = grow(inner, TAP)
+    outer = tech.grow(inner, TAP)
     sides = dict(left=(outer[0], outer[1], x0, outer[3]), right=(x1, outer[1], outer[2], outer[3]),
                  bottom=(outer[0], outer[1], outer[2], y0), top=(outer[0], y1, outer[2], outer[3]))
     for name, side in sides.items():
@@ -358,9 +354,9 @@ def tap_ring(cell, kind, inner):
                 rect(cell, layer, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
     select = tech.PSDM if kind == "n" else tech.NSDM
     for side in sides.values():
-        rect(cell, select, *grow(side, IMPLANT))
+        rect(cell, select, *tech.grow(side, IMPLANT))
     if kind == "p":
-        rect(cell, tech.NWELL, *grow(outer, WELL))
+        rect(cell, tech.NWELL, *tech.grow(outer, WELL))
     return Ring(outer=outer, inner=inner, sides=sides)
 
 
@@ -680,7 +676,7 @@ def nmos_block(cell, x, y, taken=None):
     pair = input_pair(cell, snap(pair_x), snap(pair_y), taken)
 
     # Outer ring, rails tied to it and the pair's ring bridged to it
-    inner = grow(bbox([sources.box, pair.box]), RING_CLEAR)
+    inner = tech.grow(bbox([sources.box, pair.box]), RING_CLEAR)
     ring = tap_ring(cell, "n", (snap(x + TAP), snap(y + TAP), snap(inner[2]), snap(inner[3])))
     for strap in sources.straps["vss"]:
         near_left = strap[0] - ring.inner[0] < ring.inner[2] - strap[2]

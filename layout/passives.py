@@ -60,11 +60,6 @@ def rect(cell, layer, box):
     return (x1, y1, x2, y2)
 
 
-def grow(box, margin):
-    x1, y1, x2, y2 = box
-    return (x1 - margin, y1 - margin, x2 + margin, y2 + margin)
-
-
 def cut_array(cell, layer, box, size, space):
     x1, y1, x2, y2 = box
     count_x = int((x2 - x1 + space) / (size + space) + 1e-6)
@@ -87,16 +82,16 @@ def via_stack(cell, box, bottom=tech.LI, top=tech.MET4):
         box = rect(cell, metal, box)
     for lower, upper in zip(levels, levels[1:]):
         cut, size, space, enclosure = CUTS[(lower, upper)]
-        cut_array(cell, cut, grow(box, -enclosure), size, space)
+        cut_array(cell, cut, tech.grow(box, -enclosure), size, space)
     return box
 
 
 def mim(cell, x, y, w, l):
     """cap_mim_m3_1 with its met3 bottom plate's lower left corner at (x, y)."""
     bottom = rect(cell, tech.MET3, (x, y, x + w + 2 * CAPM_INSET, y + l + 2 * CAPM_INSET))
-    capm = rect(cell, tech.CAPM, grow(bottom, -CAPM_INSET))
-    top = rect(cell, tech.MET4, grow(capm, -MET4_INSET))
-    cut_array(cell, tech.VIA3, grow(capm, -VIA3_INSET), VIA3_SIZE, VIA3_PITCH - VIA3_SIZE)
+    capm = rect(cell, tech.CAPM, tech.grow(bottom, -CAPM_INSET))
+    top = rect(cell, tech.MET4, tech.grow(capm, -MET4_INSET))
+    cut_array(cell, tech.VIA3, tech.grow(capm, -VIA3_INSET), VIA3_SIZE, VIA3_PITCH - VIA3_SIZE)
     return {"top": (tech.MET4, top), "bottom": (tech.MET3, bottom), "capm": capm}
 
 
@@ -114,9 +109,9 @@ def res_high_po(cell, x, y, w, l, along="y"):
     length = 2 * HEAD + l
     poly = rect(cell, tech.POLY, place(IMPLANT, IMPLANT, IMPLANT + w, IMPLANT + length))
     rect(cell, tech.POLY_RES, place(IMPLANT, IMPLANT + HEAD, IMPLANT + w, IMPLANT + HEAD + l))
-    outline = rect(cell, tech.RPM, grow(poly, IMPLANT))
+    outline = rect(cell, tech.RPM, tech.grow(poly, IMPLANT))
     rect(cell, tech.PSDM, outline)
-    rect(cell, tech.NPC, grow(poly, NPC_OVER))
+    rect(cell, tech.NPC, tech.grow(poly, NPC_OVER))
 
     # Cut slotted contacts and cover each head with li and met1
     count = int((w - 2 * SLOT_INSET + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE) + 1e-6)

@@ -1,4 +1,4 @@
-"""SKY130 layers for the core drawing"""
+"""SKY130 layers and drawing units for the core"""
 
 # Drawing layers (GDS layer, datatype)
 NWELL = (64, 20)
@@ -38,3 +38,8 @@ GRID = 0.005
 
 def to_dbu(value):
     return int(round(value / DBU))
+
+
+def grow(box, margin):
+    """A box grown on every side by margin, or shrunk where margin is negative"""
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)

@@ -43,16 +43,15 @@ def drop(cell, link_box, y):
     return pad
 
 
-def find_link(group, net, above=None):
-    """The metal3 link of the transistors whose two ends land on boxes of net"""
+def find_link(group, net):
+    """The longest metal3 link of the transistors whose two ends land on boxes of net"""
     boxes = group.straps.get(net, []) + group.gates.get(net, [])
 
     def lands(link, y):
         return any(box[0] <= link[0] and link[2] <= box[2] and box[1] <= y <= box[3] for box in boxes)
 
     found = [link for link in group.links
-             if lands(link, link[1] + 0.01) and lands(link, link[3] - 0.01)
-             and (above is None or link[3] > above)]
+             if lands(link, link[1] + 0.01) and lands(link, link[3] - 0.01)]
     if not found:
         raise ValueError(f"no metal3 link of {net}")
     return max(found, key=lambda link: link[3] - link[1])
@@ -114,7 +113,7 @@ def draw(cell):
     cout = rect(cell, tech.MET4, (pad[0], y - BAR, head[0] + 0.01, y + BAR))
 
     # Run o2 from Cc2's top plate to the stage-2 link
-    link = find_link(transistors, "o2", above=30.0)
+    link = find_link(transistors, "o2")
     top_cc2 = cc2["top"][1]
     y = top_cc2[3] - BAR
     pad = drop(cell, link, y)

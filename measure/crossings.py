@@ -22,15 +22,17 @@ ROWS = [
     ("power", "Power", "mW", max, None),
 ]
 
-# Block figures: (bench, heading, unit, formula of printed figures, worst, design target, limit)
+# Block figures: (bench, heading, unit, formula of printed figures, worst, design target,
+# the specification's row whose limit applies)
 BLOCKS = [
     ("block_bias", "Bias", "uA", "ibias_ua", min, None, None),
-    ("block_startup", "Bias up", "us", "startup_us", max, None, ("max", 2)),
+    ("block_startup", "Bias up", "us", "startup_us", max, None, "startup"),
     ("block_ref", "vref", "V", "cell_vref", min, None, None),
     ("block_ref", "Sink margin", "mV", "cell_sink_margin_mv", min, 50, None),
     ("block_buffer", "Follower gain", "", "gain", min, None, None),
-    ("block_core", "Core PM", "deg", "loop_pm_deg_300f", min, 50, ("min", 45)),
+    ("block_core", "Core PM", "deg", "loop_pm_deg_300f", min, 50, "stability"),
     ("block_slew", "Tail margin", "mV", "tail_vds_mv - tail_vdsat_mv", min, 50, None),
+    ("block_slew", "Stage-1 slew", "V/ns", "slew_stage1_v_per_ns", min, 0.35, None),
     ("block_slew", "Stage-3 slew", "V/ns", "slew_stage3_v_per_ns", min, 0.35, None),
 ]
 
@@ -57,7 +59,7 @@ def read_values(path):
         if not math.isfinite(value):
             raise MeasureError(f"{path}, line {number}: non-finite value ({record['value']})")
         key = (record["row"], place.group(1))
-        values.setdefault(key, []).append((value, record["netlist"]))
+        values.setdefault(key, []).append((value, record["where"]))
     if not values:
         raise MeasureError(f"{path}: no figures")
     return values
@@ -143,7 +145,7 @@ def corner_table(run, corners, limits):
         for row, _, _, pick, target in ROWS:
             found = values.get((row, corner))
             if not found:
-                entries.append("not run" if row in ("gbw", "power") else "failed")
+                entries.append("failed")
                 continue
             value, _ = worst(found, pick)
             entries.append(cell(value, limits.get(row), target))
@@ -151,12 +153,12 @@ def corner_table(run, corners, limits):
     return table
 
 
-def block_table(run, corners):
+def block_table(run, corners, limits):
     """Rows of (corner, entries) for the block benches."""
     table = []
     for corner in corners:
         entries = []
-        for bench, _, _, formula, pick, target, limit in BLOCKS:
+        for bench, _, _, formula, pick, target, row in BLOCKS:
             folder = pathlib.Path(run) / "spec" / bench
             if not folder.is_dir():
                 entries.append("not run")
@@ -172,7 +174,7 @@ def block_table(run, corners):
                 entries.append("failed")
                 continue
             value, _ = worst(found, pick)
-            entries.append(cell(value, limit, target))
+            entries.append(cell(value, limits.get(row), target))
         table.append((corner, entries))
     return table
 

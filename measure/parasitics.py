@@ -35,7 +35,7 @@ def read_capacitors(path):
     capacitors = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if not fields or not fields[0][0] in "cC":
+        if not fields or fields[0][0] not in "cC":
             continue
         if len(fields) != 4:
             raise MeasureError(f"{path}, line {number}: a capacitor needs two nets and a value")

@@ -36,8 +36,8 @@ def broken_core(which):
     if count != 1:
         sys.exit(f"compensation_loop: no '{branch} {node}' line in tia_core")
     breaker = (f"vbreak {node} {node}_return dc 0 ac {{vtest}}\n"
-               f"ibreak 0 {node}_return dc 0 ac {{itest}}\n.ends tia_core")
-    return text.replace(".ends tia_core_broken", breaker + "_broken"), node
+               f"ibreak 0 {node}_return dc 0 ac {{itest}}\n.ends tia_core_broken")
+    return text.replace(".ends tia_core_broken", breaker), node
 
 
 def broken_top():

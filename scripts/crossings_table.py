@@ -20,12 +20,13 @@ benches/crossings.toml``. Each entry is the worst figure of its row at that corn
 photodiode values the row sweeps. An entry marked (limit) misses the specification's limit, and
 one marked (target) misses only the design target of the error budget (Zt 71.5 dBohm, bandwidth
 175 MHz, peaking 1.5 dB, noise 75 nA, phase margin 50 degrees, sink and tail margins 50 mV,
-stage-3 slew 0.35 V/ns). "failed" means that the bench gave no figure there, and "not run"
-that the bench is not run on that netlist, because the slew bench reads the core's devices by
-name and the extraction renumbers them. The reference's ``vref`` and sink margin are those of
-the block bench that runs it from ``tia_bias``. The power, GBW and compression rows bind only at
-their own corners in sign-off, and the tail margin target only at ss_cold, but the table shows
-them everywhere.
+stage-1 and stage-3 slew 0.35 V/ns). "failed" means that the bench gave no figure there, and
+"not run" that the bench is not run on that netlist, because the slew bench reads the core's
+devices by name and the extraction renumbers them. The reference's ``vref`` and sink margin are
+those of the block bench that runs it from ``tia_bias``, and the slew rates use Cc1 and Cf at
+each corner's capacitor setting. The power, GBW and compression rows bind only at their own
+corners in sign-off, and the tail margin target only at ss_cold, but the table shows them
+everywhere.
 """
 
 
@@ -33,7 +34,7 @@ def section(netlist, folder, corners, limits):
     print(f"crossings: reading {folder}", flush=True)
     names = crossings.corners_run(folder, corners)
     whole = crossings.corner_table(folder, names, limits)
-    blocks = crossings.block_table(folder, names)
+    blocks = crossings.block_table(folder, names, limits)
 
     # Whole TIA
     headings = ["Corner", "Conditions"]

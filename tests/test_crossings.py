@@ -26,6 +26,7 @@ def log(tmp_path, bench, corner, text):
 
 
 LIMITS = {"zt": ("min", 71), "noise": ("max", 90), "peaking": ("max", 2)}
+LIMITS_WITH_STABILITY = dict(LIMITS, stability=("min", 45))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -103,15 +104,25 @@ def test_block_worst_over_runs(tmp_path, order):
     values = [55.0, 48.0][::order]
     for value, name in zip(values, ["tt_cpd_100f", "tt_cpd_300f"]):
         log(tmp_path, "block_core", name, f"loop_pm_deg_300f = {value}\n")
-    table = crossings.block_table(tmp_path / "run", ["tt"])
+    table = crossings.block_table(tmp_path / "run", ["tt"], LIMITS_WITH_STABILITY)
     column = [bench for bench, *_ in crossings.BLOCKS].index("block_core")
     assert table[0][1][column] == "48 (target)"
+
+
+def test_block_limit_comes_from_its_row(tmp_path):
+    run_folder(tmp_path, ["zt,tt cpd=200f,73,dBohm,schematic"])
+    log(tmp_path, "block_core", "tt_cpd_300f", "loop_pm_deg_300f = 40\n")
+    column = [bench for bench, *_ in crossings.BLOCKS].index("block_core")
+    table = crossings.block_table(tmp_path / "run", ["tt"], LIMITS_WITH_STABILITY)
+    assert table[0][1][column] == "40 (limit)"
+    table = crossings.block_table(tmp_path / "run", ["tt"], LIMITS)
+    assert table[0][1][column] == "40 (target)"
 
 
 def test_block_not_run_and_failed(tmp_path):
     run_folder(tmp_path, ["zt,tt cpd=200f,73,dBohm,schematic"])
     log(tmp_path, "block_bias", "tt", "something else = 3\n")
-    table = crossings.block_table(tmp_path / "run", ["tt"])
+    table = crossings.block_table(tmp_path / "run", ["tt"], LIMITS_WITH_STABILITY)
     benches = [bench for bench, *_ in crossings.BLOCKS]
     assert table[0][1][benches.index("block_bias")] == "failed"
     assert table[0][1][benches.index("block_ref")] == "not run"

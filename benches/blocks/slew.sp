@@ -42,9 +42,15 @@ ac lin 1 100meg 100meg
 let cdevices = abs(imag(i(vdsource)) + imag(i(vddrive))) / (2 * pi * 100meg)
 setplot op1
 
-* Add Cc1 (300 fF), Cf (108 fF), the buffer gate and the wire load on cout
-let ccout = ac1.cdevices + 300f + 108f + 29f + 10f
-let slew1 = itail / 300f * 1e-9
+* Add Cc1 and Cf as the kit gives them at this corner, the buffer gate and the wire load on cout
+let cc1 = @c.x1.xopen.xcore.xcc1.c1[capacitance]
+let cf = @c.x1.xopen.xcore.xcf.c1[capacitance]
+let ccout = ac1.cdevices + cc1 + cf + 29f + 10f
+let slew1 = itail / cc1 * 1e-9
+let cc1_ff = cc1 * 1e15
+let cf_ff = cf * 1e15
+echo "cc1_ff = $&cc1_ff"
+echo "cf_ff = $&cf_ff"
 let slew3 = (istage3 - 60u) / ccout * 1e-9
 let ceiling = {vdd} - vdsat3
 let tail_ua = itail * 1e6
