@@ -9,9 +9,15 @@ BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew 
 # Block benches that run on the extracted core; the others read the core's devices by name
 BLOCKS_EXTRACTED := block_core block_bias block_startup block_ref block_buffer
 CROSSINGS := benches/crossings.toml
+DATASHEET_RUNS := build/plots/runs
+SWEEPS := benches/sweeps.toml
+SWEEP_RUNS := build/sweeps
+SWEEP_SUPPLY := 1.62,1.71,1.8,1.89,1.98
+SWEEP_TEMPERATURE := -40,0,27,85,125
+LOCKED_CORNERS = $(shell $(PYTHON) scripts/datasheet_plots.py --config $(CONFIG) --list-corners)
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
-.PHONY: eye test signoff pending blocks crossings layout plots prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks crossings layout plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye: layout
@@ -60,6 +66,27 @@ plots: layout
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) scripts/plot.py response build/signoff/tia.sim.ac/spec/ac doc/plots/zt_tt.png
+
+# Run the datasheet benches at the locked corners on the extracted core and draw them
+datasheet-plots: layout
+	corners=$$($(PYTHON) scripts/datasheet_plots.py --config $(CONFIG) --list-corners) && \
+	signoff sim $(CONFIG) ac noise loop prbs --corner $$corners --samples 0 --out $(DATASHEET_RUNS) -j 3
+	$(PYTHON) scripts/datasheet_plots.py --config $(CONFIG) --out doc/plots $(DATASHEET_RUNS)
+
+# Tabulate the model's poles and zeros at tt against ngspice .pz
+# signoff sim exits non-zero while the pz row is missed; the table records why.
+pole-zero: layout
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out build/pole_zero
+	$(PYTHON) scripts/pole_zero_table.py build/pole_zero/spec/model/tt doc/pole_zero.rst doc/plots/pole_zero_map.png
+
+# Sweep the model over photodiode, supply and temperature at each locked corner, with spot checks
+sweeps: layout
+	signoff sim $(SWEEPS) model_sweep --corner $(LOCKED_CORNERS) --at vdd=$(SWEEP_SUPPLY) --samples 0 --out $(SWEEP_RUNS)/supply -j 4
+	signoff sim $(SWEEPS) model_sweep --corner tt,ss_hot,ff_hot --at temp=$(SWEEP_TEMPERATURE) --samples 0 --out $(SWEEP_RUNS)/temperature -j 4
+	signoff sim $(SWEEPS) model_spot --corner tt,ss_hot,ff_cold --at cpd=50f,500f --samples 0 --out $(SWEEP_RUNS)/spot_photodiode -j 4
+	signoff sim $(SWEEPS) model_spot --corner tt --at vdd=1.62,1.98 --samples 0 --out $(SWEEP_RUNS)/spot_supply -j 2
+	signoff sim $(SWEEPS) model_spot --corner tt --at temp=-40,125 --samples 0 --out $(SWEEP_RUNS)/spot_temperature -j 2
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_RUNS) doc/sweeps.rst doc/plots/sweep_photodiode.png doc/plots/sweep_conditions.png
 
 # Regenerate the PRBS7 photocurrent source
 prbs-stimulus:

@@ -51,6 +51,29 @@ def input_noise(noise_frequency, onoise, ac_frequency, zt_real, zt_imaginary, ba
     return output_rms / midband
 
 
+def input_density(noise_frequency, onoise, ac_frequency, zt_real, zt_imaginary):
+    """Output noise density over |Zt| at each noise frequency, in A/sqrt(Hz).
+
+    |Zt| is interpolated in dB against log frequency, which leaves it as
+    simulated where the two sweeps share a point. Returns the frequencies and
+    the density.
+    """
+    noise_frequency = np.asarray(noise_frequency, dtype=float)
+    onoise = np.asarray(onoise, dtype=float)
+    require_increasing(noise_frequency, "noise frequency")
+    if noise_frequency.shape != onoise.shape:
+        raise MeasureError(f"{len(noise_frequency)} noise frequencies for {len(onoise)} densities")
+    if np.any(onoise <= 0):
+        raise MeasureError("output noise density is zero or negative at some frequency")
+
+    # Read |Zt| at the noise frequencies
+    ac_frequency, level_db = magnitude_db(ac_frequency, zt_real, zt_imaginary)
+    require_span(ac_frequency, noise_frequency[0], noise_frequency[-1], "ac frequency",
+                 relative=FREQUENCY_TOLERANCE)
+    level = np.interp(np.log10(noise_frequency), np.log10(ac_frequency), level_db)
+    return noise_frequency, onoise / 10 ** (level / 20)
+
+
 NOISE_PART = re.compile(r"\.(id|1overf|ig[bds]|rb(db|pb|pd|ps|sb)|\w+_thermal)$")
 
 

@@ -70,6 +70,49 @@ def test_garbled_density_fails():
         input_noise(NOISE_SWEEP[::-1], np.full_like(NOISE_SWEEP, 1e-6), *flat_zt(1e3))
 
 
+def test_density_over_flat_zt():
+    onoise = np.full_like(NOISE_SWEEP, 3e-6)
+    frequency, density = noise.input_density(NOISE_SWEEP, onoise, *flat_zt(1.5e3))
+    assert np.array_equal(frequency, NOISE_SWEEP)
+    assert density == pytest.approx(np.full_like(NOISE_SWEEP, 2e-9), rel=1e-12)
+
+
+def test_density_takes_zt_point_by_point_on_a_shared_sweep():
+    # One pole at 200 MHz, on the noise bench's own grid
+    zt = 2e3 / (1 + 1j * NOISE_SWEEP / 200e6)
+    onoise = 1e-6 * (1 + NOISE_SWEEP / 1e8)
+    _, density = noise.input_density(NOISE_SWEEP, onoise, NOISE_SWEEP, zt.real, zt.imag)
+    assert density == pytest.approx(onoise / np.abs(zt), rel=1e-9)
+
+
+def test_density_on_a_coarser_ac_sweep_follows_a_power_law():
+    # |Zt| = 1e11 / f is a straight line in dB against log f, so it interpolates exactly
+    sweep = np.logspace(5, 10, 6)
+    zt = 1e11 / sweep
+    _, density = noise.input_density(NOISE_SWEEP, np.full_like(NOISE_SWEEP, 1e-6), sweep, zt, np.zeros(6))
+    assert density == pytest.approx(1e-6 * NOISE_SWEEP / 1e11, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(2e5, 1e10), (1e5, 5e8)])
+def test_density_needs_zt_over_the_noise_sweep(start, stop):
+    sweep = np.logspace(np.log10(start), np.log10(stop), 60)
+    with pytest.raises(MeasureError, match="is needed"):
+        noise.input_density(NOISE_SWEEP, np.full_like(NOISE_SWEEP, 1e-6), sweep, np.ones(60), np.zeros(60))
+
+
+def test_garbled_density_sweep_fails():
+    onoise = np.full_like(NOISE_SWEEP, 1e-6)
+    for value in (0.0, -1e-9):
+        onoise[10] = value
+        with pytest.raises(MeasureError, match="zero or negative"):
+            noise.input_density(NOISE_SWEEP, onoise, *flat_zt(1e3))
+    onoise[10] = 1e-6
+    with pytest.raises(MeasureError, match="densities"):
+        noise.input_density(NOISE_SWEEP, onoise[:-1], *flat_zt(1e3))
+    with pytest.raises(MeasureError, match="does not increase"):
+        noise.input_density(NOISE_SWEEP[::-1], onoise, *flat_zt(1e3))
+
+
 SUMMARY = """onoise_total = 5.000000e-04
 onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8 = 3.000000e-04
 onoise_total.m.x1.xm1.msky130_fd_pr__nfet_01v8.id = 2.900000e-04

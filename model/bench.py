@@ -1,0 +1,173 @@
+"""Model against the transistors"""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure import response
+from measure.startup import DEAD_BIAS
+from measure.table import MeasureError, read_table
+from model import netlist, roots, tia
+from model import operating_point as op
+
+TOP = "cells/tia.spice"
+ROOT_LIMIT = 3.0
+PZ_CORNER = "tt"
+
+
+def bandwidth_error_pct(modelled, measured):
+    """Absolute error of the model's bandwidth against the transistors', in percent."""
+    if not (measured > 0 and modelled > 0):
+        raise MeasureError(f"bandwidths must be positive (model {modelled:g}, transistors {measured:g})")
+    return 100 * abs(modelled / measured - 1)
+
+
+def setting_from_environment():
+    """Files and conditions that signoff gives a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+    photodiode = netlist.value_of(os.environ.get("SIGNOFF_CPD", "200f"))
+    return {
+        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        "cells": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "setting": tia.Setting(temperature=float(os.environ["SIGNOFF_TEMP"]), photodiode=photodiode),
+    }
+
+
+def bench_lines(setting):
+    return [f".param cpd={setting.photodiode:.6g}",
+            "vdd vdd 0 {vdd}",
+            "x1 in out vdd 0 tia",
+            "ipd in 0 dc 0 ac 1",
+            "cpd in 0 {cpd}",
+            f"cload out 0 {setting.load:.6g}"]
+
+
+def operating_point(run, items, transistor_ac=True):
+    """Every element's small-signal values, and the transistors' own Zt when asked."""
+    names = op.vectors(items)
+    control = ["op"] + [f"print {name}" for name in names]
+    if transistor_ac:
+        control += ["set wr_singlescale", "set wr_vecnames", "ac dec 40 100k 10g",
+                    "let zt_re = real(v(out))", "let zt_im = imag(v(out))",
+                    "wrdata ac.txt zt_re zt_im"]
+    deck = op.deck_text("Operating point and transimpedance", run["header"], run["cells"], TOP,
+                        bench_lines(run["setting"]), control)
+    text = op.run_ngspice(deck, run["folder"], "operating_point")
+    printed = op.read_printed(text, names)
+    bias = printed[op.BIAS_VECTOR]
+    if bias < DEAD_BIAS:
+        raise MeasureError(f"bias not up: {bias * 1e6:.4g} uA in the reference device")
+    op.progress(f"bias up at {bias * 1e6:.3f} uA")
+    return op.element_values(items, printed)
+
+
+def pole_zero_run(run):
+    """ngspice .pz of the closed loop, from the photodiode current to the output."""
+    control = ["op", "pz in 0 out 0 cur pz", "print all"]
+    deck = op.deck_text("Poles and zeros of the closed loop", run["header"], run["cells"], TOP,
+                        bench_lines(run["setting"]), control)
+    text = op.run_ngspice(deck, run["folder"], "pole_zero")
+    gave_up = "iteration limit reached" in text
+    if gave_up:
+        op.progress(".pz hit its iteration limit; a root it missed below the limit "
+                    "shows as a count mismatch")
+    return roots.read_pz(text), gave_up
+
+
+def root_record(values):
+    return [[float(value.real), float(value.imag)] for value in values]
+
+
+def compare_roots(model, reference, gbw):
+    """pz_error_pct of the closed-loop roots below ROOT_LIMIT times GBW."""
+    limit = ROOT_LIMIT * gbw
+    reference_poles, reference_zeros = reference
+    model_poles, model_zeros = model.closed_loop_roots()
+    worst, pole_pairs, zero_pairs = roots.compare(
+        reference_poles, reference_zeros, model_poles, model_zeros, limit)
+    for kind, pairs in (("pole", pole_pairs), ("zero", zero_pairs)):
+        for ours, theirs in pairs:
+            op.progress(f"{kind} ngspice {roots.hertz(ours) / 1e6:10.4g} MHz  "
+                        f"model {roots.hertz(theirs) / 1e6:10.4g} MHz")
+    record = {"limit_hz": limit, "pole_pairs": [root_record(pair) for pair in pole_pairs],
+              "zero_pairs": [root_record(pair) for pair in zero_pairs]}
+    return worst, record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-pz", action="store_true", help="skip .pz even at tt")
+    options = parser.parse_args(argv)
+    try:
+        run = setting_from_environment()
+        subcircuits = netlist.read_files(run["cells"], TOP)
+        items = tia.elements(subcircuits, tia.INPUT, tia.INPUT)
+        op.progress(f"{len(items)} elements at {run['corner']}, "
+                    f"photodiode {run['setting'].photodiode * 1e15:.0f} fF")
+
+        # Build the model from the operating point
+        values = operating_point(run, items)
+        model = tia.Model(subcircuits, values, run["setting"])
+
+        # Compare the bandwidth with the transistors
+        transistor = read_table(run["folder"] / "ac.txt", ["frequency", "zt_re", "zt_im"])
+        measured = response.transimpedance(transistor["frequency"], transistor["zt_re"],
+                                           transistor["zt_im"])
+        modelled = model.figures(transistor["frequency"])
+        bw_error = bandwidth_error_pct(modelled["bw_mhz"], measured["bw_mhz"])
+        loop = model.loop_figures()
+        noise_total, shares = model.input_noise()
+        figures = [("bw_error_pct", bw_error),
+                   ("model_bw_mhz", modelled["bw_mhz"]),
+                   ("transistor_bw_mhz", measured["bw_mhz"]),
+                   ("model_zt_dbohm", modelled["zt_dbohm"]),
+                   ("model_peaking_db", modelled["peaking_db"]),
+                   ("model_pm_deg", loop["pm_deg"]),
+                   ("model_gbw_mhz", loop["gbw_hz"] / 1e6),
+                   ("model_noise_na", noise_total * 1e9)]
+        for name, share in shares[:6]:
+            op.progress(f"noise share {100 * share:5.1f} %  {name}")
+        record = {"corner": run["corner"], "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),
+                  "temp": run["setting"].temperature, "cpd_ff": run["setting"].photodiode * 1e15,
+                  "figures": dict(figures), "noise_shares": shares}
+
+        # Compare the roots at the typical corner
+        pz_failure = None
+        if run["corner"] == PZ_CORNER and not options.no_pz:
+            reference, gave_up = pole_zero_run(run)
+            record["ngspice_roots"] = [root_record(values) for values in reference]
+            try:
+                pz_error, record["pz"] = compare_roots(model, reference, loop["gbw_hz"])
+                figures.append(("pz_error_pct", pz_error))
+            except MeasureError as error:
+                pz_failure = f"{error}{' (.pz gave up at its iteration limit)' if gave_up else ''}"
+                record["pz_failure"] = pz_failure
+        (run["folder"] / "model.json").write_text(json.dumps(record, indent=1))
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    # A count mismatch leaves pz_error_pct unprinted, which fails its row, and keeps the
+    # bandwidth figures, which a non-zero exit would void
+    if pz_failure:
+        print(f"model: no pz_error_pct, the pole-zero comparison failed: {pz_failure}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

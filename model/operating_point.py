@@ -1,0 +1,133 @@
+"""Operating-point runs that feed the model"""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+from measure.table import MeasureError, read_text
+from model import netlist
+
+MOS_VALUES = ["vds", "vdsat", "id", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs"] + [
+    f"c{x}{y}" for x in "gdsb" for y in "gdsb"]
+PRINTED = re.compile(r"^(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.M)
+BIAS_VECTOR = "@m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]"
+# The bias resistor carries a dc current, which gives the body's temperature factor
+BODY_PROBE = ("x1.xopen.xbias.xr", "v(x1.xopen.xbias.nres)", "@r.x1.xopen.xbias.xr.rbody[i]")
+ERRORS = re.compile(r"^(error|.*\berror:|.*singular matrix|.*simulation\(s\) aborted|"
+                    r".*timestep too small)", re.I | re.M)
+TIMEOUT = 600
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def vectors(elements):
+    """The @-vectors that give each element's small-signal values."""
+    names = [BIAS_VECTOR, BODY_PROBE[1], BODY_PROBE[2]]
+    for element in elements:
+        prefix = netlist.ngspice_name(element) if element.kind != "cap" else None
+        if element.kind == "mos":
+            names += [f"{prefix}[{value}]" for value in MOS_VALUES]
+        elif element.kind == "mim":
+            names.append(f"{prefix}[capacitance]")
+        elif element.kind == "res":
+            names += [f"@r.{prefix}.rhead[resistance]", f"@r.{prefix}.rbody[resistance]",
+                      f"@c.{prefix}.xc0.c0[capacitance]", f"@c.{prefix}.xc1.c0[capacitance]"]
+    return names
+
+
+def run_ngspice(deck, folder, name):
+    """Run a deck in the folder; its log, or a MeasureError on any failure."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    progress(f"running ngspice on {path}")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{path}: ngspice ran past {TIMEOUT} s") from None
+    except OSError as error:
+        raise MeasureError(f"cannot start ngspice ({error})") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise MeasureError(f"{path}: ngspice exited with {result.returncode}, see {log}")
+    failure = ERRORS.search(text)
+    if failure:
+        raise MeasureError(f"{path}: {failure.group(0).strip()} (see {log})")
+    return text
+
+
+def read_printed(text, names):
+    """Values of printed @-vectors; every name asked for must be there."""
+    values = {}
+    for name, value in PRINTED.findall(text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"printed value of {name} is not a number ({value})") from None
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise MeasureError(f"{len(missing)} values were not printed, first {missing[0]}")
+    return {name: values[name.lower()] for name in names}
+
+
+def body_factor(elements, printed):
+    """Temperature factor of the res_high_po body, from the bias resistor's dc drop.
+
+    ngspice reports a resistor's value at the model's own temperature, so the
+    body's tc1 and tc2 are read back from R(T) = V / I of a resistor that carries
+    current. The heads have no temperature coefficient.
+    """
+    path, voltage, current = BODY_PROBE
+    if not any(element.path == path for element in elements):
+        raise MeasureError(f"no bias resistor {path} to read the temperature factor from")
+    prefix = f"@r.{path}"
+    if abs(printed[current]) < 1e-9:
+        raise MeasureError(f"bias resistor carries {printed[current]:g} A, too little to measure")
+    head = printed[f"{prefix}.rhead[resistance]"]
+    body = printed[f"{prefix}.rbody[resistance]"]
+    factor = (abs(printed[voltage] / printed[current]) - head) / body
+    if not 0.5 < factor < 1.5:
+        raise MeasureError(f"resistor temperature factor {factor:.3f} is out of range")
+    return factor
+
+
+def element_values(elements, printed):
+    """Small-signal values of each element, from the printed vectors."""
+    factor = body_factor(elements, printed)
+    result = {}
+    for element in elements:
+        if element.kind == "cap":
+            continue
+        prefix = netlist.ngspice_name(element)
+        if element.kind == "mos":
+            result[element.path] = {value: printed[f"{prefix}[{value}]"] for value in MOS_VALUES}
+        elif element.kind == "mim":
+            result[element.path] = {"c": printed[f"{prefix}[capacitance]"]}
+        elif element.kind == "res":
+            result[element.path] = {
+                "r": printed[f"@r.{prefix}.rhead[resistance]"]
+                + factor * printed[f"@r.{prefix}.rbody[resistance]"],
+                "c0": printed[f"@c.{prefix}.xc0.c0[capacitance]"],
+                "c1": printed[f"@c.{prefix}.xc1.c0[capacitance]"]}
+    return result
+
+
+def deck_text(title, header, cells, top, bench, control):
+    """A deck from the kit header, the cells, the top levels and a bench."""
+    lines = [f"* {title}", f".include {pathlib.Path(header).resolve()}",
+             f".include {pathlib.Path(cells).resolve()}", f".include {pathlib.Path(top).resolve()}"]
+    lines += bench
+    lines += [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_text(path):
+    """Fail early on an unreadable input file."""
+    read_text(path)
+    return path

@@ -1,0 +1,124 @@
+"""Where each pole and zero comes from"""
+
+import math
+import pathlib
+
+import numpy as np
+import scipy.linalg
+
+from model import netlist, tia
+from model import operating_point as op
+
+STEP = 0.01
+
+
+def load(folder, temperature):
+    """The model rebuilt from a model bench run folder."""
+    folder = pathlib.Path(folder)
+    subcircuits = netlist.read_files(folder / "cells.spice", "cells/tia.spice")
+    items = tia.elements(subcircuits, tia.INPUT, tia.INPUT)
+    printed = op.read_printed(op.read_text(folder / "operating_point.log"), op.vectors(items))
+    values = op.element_values(items, printed)
+    return tia.Model(subcircuits, values, tia.Setting(temperature))
+
+
+def hertz(root):
+    return abs(root) / (2 * math.pi)
+
+
+def damping(root):
+    return -root.real / abs(root) if abs(root) else 1.0
+
+
+def nearest(root, candidates):
+    """The candidate closest to a root in the complex plane."""
+    candidates = np.asarray(candidates)
+    return candidates[np.argmin(np.abs(candidates - root))]
+
+
+def beside(root, candidates):
+    """The candidate closest in log frequency, from the same half plane."""
+    same = [value for value in candidates if np.sign(value.real) == np.sign(root.real) and abs(value)]
+    if not same or not abs(root):
+        return None
+    return min(same, key=lambda value: abs(math.log(abs(value) / abs(root))))
+
+
+def sensitivities(roots_of, baseline, roles):
+    """d log|root| / d log(role's size) for each root and role.
+
+    A role's size scales everything it stamps (a transistor's gm, gds and
+    capacitances together, a resistor's conductance, a capacitor's value).
+    """
+    table = np.zeros((len(baseline), len(roles)))
+    for column, name in enumerate(roles):
+        moved = roots_of({name: 1 + STEP})
+        for row, root in enumerate(baseline):
+            partner = nearest(root, moved)
+            table[row, column] = math.log(abs(partner) / abs(root)) / math.log(1 + STEP)
+    return table
+
+
+def node_shares(network, root):
+    """Share of a pole's stored energy at each node, largest first."""
+    g_matrix, c_matrix = network.matrices()
+    values, vectors = scipy.linalg.eig(-g_matrix, c_matrix)
+    vector = vectors[:, np.argmin(np.abs(values - root))][:len(network.nodes)]
+    energy = np.abs(vector) ** 2 * np.abs(np.diag(c_matrix))[:len(network.nodes)]
+    order = np.argsort(-energy)
+    return [(network.nodes[index], energy[index] / energy.sum()) for index in order]
+
+
+def short_node(name):
+    return name.replace(tia.PREFIX, "").replace("xcore.", "")
+
+
+def describe(roots, kind, roots_of, network, roles, others, limit):
+    """Rows for the roots below the limit: frequency, damping, nodes, origin, neighbour."""
+    upper = [root for root in roots if root.imag >= 0 and hertz(root) < limit]
+    upper.sort(key=abs)
+    table = sensitivities(roots_of, upper, roles)
+    rows = []
+    for position, root in enumerate(upper):
+        order = np.argsort(-np.abs(table[position]))[:2]
+        origin = [(roles[index], table[position, index]) for index in order]
+        neighbour = beside(root, others)
+        row = {"kind": kind, "root": root, "hertz": hertz(root), "damping": damping(root),
+               "rhp": root.real > 0, "origin": origin}
+        if neighbour is not None:
+            row["neighbour_hertz"] = hertz(neighbour)
+            row["separation"] = abs(hertz(neighbour) / hertz(root) - 1)
+        if kind == "pole" and network is not None:
+            row["nodes"] = [(short_node(name), share) for name, share in node_shares(network, root)[:2]]
+        rows.append(row)
+    return rows
+
+
+def closed_loop_rows(model, limit):
+    poles, zeros = model.closed_loop_roots()
+    roles = model.roles()
+
+    def poles_of(scale):
+        return model.closed_loop_roots(scale)[0]
+
+    def zeros_of(scale):
+        return model.closed_loop_roots(scale)[1]
+
+    network = model.closed_loop()
+    return (describe(poles, "pole", poles_of, network, roles, zeros, limit)
+            + describe(zeros, "zero", zeros_of, None, roles, poles, limit))
+
+
+def amplifier_rows(model, limit):
+    poles, zeros = model.amplifier_roots()
+    roles = model.roles()
+
+    def poles_of(scale):
+        return model.amplifier_roots(scale)[0]
+
+    def zeros_of(scale):
+        return model.amplifier_roots(scale)[1]
+
+    network = model.amplifier(grounded=True)
+    return (describe(poles, "pole", poles_of, network, roles, zeros, limit)
+            + describe(zeros, "zero", zeros_of, None, roles, poles, limit))
