@@ -20,6 +20,8 @@ RPM_SPACE = 0.9
 BAR = 0.5
 PAD = 0.4
 PLATE_CLEAR = 1.4
+# Space the cout stack and track by the wide-metal rule, as the cm1 run is over 3 um wide.
+METAL_SPACE = 0.4
 
 
 def rect(cell, layer, box):
@@ -89,17 +91,35 @@ def draw(cell):
     # Join cm1 and cm2 from the resistors' far heads to their plates
     # cm2 rises clear of Cc1's bottom plate, which must stay 1.2 um from other met3.
     head = passives.via_stack(cell, rc1["high"][1], tech.MET1, tech.MET3)
-    rect(cell, tech.MET3, (head[0], head[1], x_cap + 0.01, head[3]))
+    cm1 = rect(cell, tech.MET3, (head[0], head[1], x_cap + 0.01, head[3]))
     head = passives.via_stack(cell, rc2["high"][1], tech.MET1, tech.MET3)
     low = cc2["bottom"][1][1]
     rect(cell, tech.MET3, (head[0], head[1], head[2], low + 1.0))
-    rect(cell, tech.MET3, (head[0], low, x_cap + 0.01, low + 1.0))
+    cm2 = rect(cell, tech.MET3, (head[0], low, x_cap + 0.01, low + 1.0))
+
+    # Lift Rf's upper via stack above any cm run it would touch
+    # The cm1 and cm2 runs cross Rf's column on metal3. Where one would meet the stack,
+    # the stack moves up onto a metal1 extension of the head, beyond the end of the poly.
+    high = rf["high"][1]
+    stack = high
+    for run in sorted((cm1, cm2), key=lambda box: box[1]):
+        if stack[1] < run[3] + METAL_SPACE and run[1] - METAL_SPACE < stack[3]:
+            lift = run[3] + METAL_SPACE - stack[1]
+            stack = (stack[0], stack[1] + lift, stack[2], stack[3] + lift)
+    if stack != high:
+        rect(cell, tech.MET1, (high[0], high[1], high[2], stack[3]))
+
+    # Keep the cout track above the split-node heads
+    # The track runs at the stack's height, but its lower edge stays METAL_SPACE above
+    # Rc2's head, so a short Rf cannot pull it into the fbl and fbr wiring.
+    floor = mos.snap(rc2["low"][1][3] + METAL_SPACE + BAR)
+    head = passives.via_stack(cell, stack, tech.MET1, tech.MET4)
+    y = max((head[1] + head[3]) / 2, floor)
 
     # Join cout: Rf's upper head, Cc1's top plate and Cf's bottom plate
     # Cf's bottom plate is reached by a metal3 tab right of its CAPM, where via3 may sit.
-    head = passives.via_stack(cell, rf["high"][1], tech.MET1, tech.MET4)
     top_cc1, bottom_cf = cc1["top"][1], cf["bottom"][1]
-    rect(cell, tech.MET4, (head[0], top_cc1[3] - 1.0, head[2], head[3]))
+    rect(cell, tech.MET4, (head[0], min(top_cc1[3] - 1.0, head[1]), head[2], max(head[3], y + BAR)))
     rect(cell, tech.MET4, (head[0], top_cc1[3] - 1.0, top_cc1[0] + 1.0, top_cc1[3]))
     middle = (bottom_cf[1] + bottom_cf[3]) / 2
     tab = rect(cell, tech.MET3, (bottom_cf[2] - 0.01, middle - BAR, bottom_cf[2] + 1.0, middle + BAR))
@@ -108,7 +128,6 @@ def draw(cell):
 
     # Run cout to the transistors' cout link
     link = find_link(transistors, "cout")
-    y = (head[1] + head[3]) / 2
     pad = drop(cell, link, y)
     cout = rect(cell, tech.MET4, (pad[0], y - BAR, head[0] + 0.01, y + BAR))
 
