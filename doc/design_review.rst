@@ -34,9 +34,10 @@ Findings on the plan
      - A pole at 2.2 GBW leaves 44.8 degrees at tt, 200 fF.
      - serious
      - The loop margin is read at every unity crossing of \|T\|, and the worst is 56.1 degrees
-       (ff_hot, 300 fF), 52.6 at the worst crossing. The pole positions themselves wait for the
-       model.
-     - ``stability`` row; ``test_second_crossing_margin``; ``pz`` row (pending)
+       (ff_hot, 300 fF), 52.6 at the worst crossing. The model's pole-zero table places the
+       amplifier's non-dominant pair at 1438 MHz (damping 0.39) with the split-node zero at
+       1313 MHz beside it, and the next pair at 3687 MHz, 3 GBW (``doc/pole_zero.rst``, model).
+     - ``stability`` row; ``test_second_crossing_margin``; ``make pole-zero``
    * - 3
      - Bode margin blind to right-half-plane poles
      - Cc1 on ``fbr`` turns the outer loop positive and a plain Bode reading passes.
@@ -66,9 +67,12 @@ Findings on the plan
      - Model rows one-sided and pole matching undefined
      - A signed error of -30 % passes a one-sided bound.
      - moderate
-     - Not built yet. The model bench will report absolute errors and match roots below
-       3 GBW by log-frequency.
-     - ``model_bw`` and ``pz`` rows (pending)
+     - The model bench prints absolute errors. Roots below 3 GBW are paired by nearest
+       log-frequency within the same half plane, and an unpaired root is a count mismatch. The
+       bandwidth error is 0.11 % or less at the five corners. The pz row is missed because
+       ngspice's ``.pz`` gives up and leaves out a pole pair (design note "ngspice .pz misses
+       roots of the whole TIA").
+     - ``model_bw`` row; ``pz`` row (open); ``tests/test_roots.py``, ``tests/test_model.py``
    * - 7
      - Split node passes only part of the current
      - Equal halves give g r near 1, so only half of the injected current reaches ``o1``.
@@ -208,3 +212,38 @@ Cases found while building
      - Two redraws kept, one failed DRC. The rows hold on the extracted core with the schematic
        margins, so the misses stay listed.
      - ``scripts/parasitics.py``; crossings; open item ``parasitic_budgets``
+   * - 23
+     - ngspice ``.pz`` misses roots
+     - At tt, ``.pz`` of the closed loop gives up at its iteration limit and returns 12 poles
+       below 3 GBW, where the model has 14. The missing pair at 1367 MHz shows in the
+       transistors' own ``.ac``, which the model follows within 0.4 dB up to 2 GHz.
+     - moderate
+     - Four recorded attempts (both kinds in one run, separate runs, other ports, the schematic
+       core) gave no complete list. The row stays open as out of reach, with the model within
+       2.1 % of every root that ``.pz`` returns.
+     - ``pz`` row (open); ``doc/pole_zero.rst``
+   * - 24
+     - Planned Rf fault is caught by LVS
+     - The plan's fault draws Rf too short in the layout script only, on the ground that LVS
+       does not compare resistor bodies. signoff's LVS compares resistor W and L within 1 %, so
+       Rf drawn at l=23.25 already fails LVS and the extraction is refused, and no simulation
+       sees it.
+     - minor
+     - The planted fault sizes Rf at l=13.55 in the schematic and the drawing alike, a slip
+       that LVS cannot see. The layout script was first made to hold for any Rf length from
+       12 to 24 um (the ``cout`` stack and track used to follow Rf's head into the ``cm1`` and
+       ``cm2`` wiring), with the drawn GDS unchanged at 23.55. With the fault, zt falls to
+       69.04 dBohm at tt and 70.42 at ss_hot, and the model's figures move with it (Zt
+       69.04 dBohm, bandwidth 426 MHz against 290 MHz, at tt).
+     - planted fault ``feedback_resistor_short`` (``zt`` row); model bench on the faulted copy
+   * - 25
+     - Model noise reads low
+     - The model carries white channel noise (2/3 gd0 in saturation, rising to gd0 at vds = 0)
+       and 4kT/R. It gives 35.8 nA at tt against 44.6 nA from the noise bench, because it
+       leaves out flicker noise (about 9 % of the output noise power at tt, schematic noise
+       breakdown) and the short-channel excess of the kit's thermal noise model. Rf's own
+       share agrees exactly (23.9 nA of each total).
+     - minor
+     - The model's noise is used for trends only, and the sweep table says so. The noise row is
+       judged on the noise bench.
+     - ``noise`` row; ``doc/sweeps.rst``

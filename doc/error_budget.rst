@@ -74,9 +74,12 @@ Bandwidth at ``out``, 200 fF   175 MHz          291 MHz tt, 213 MHz ss_hot (sign
                                                 (crossings, extracted)
 ============================== ================ ==========================================
 
-The plan asks for effective non-dominant poles at 3 GBW or more. They are not read out yet,
-because the pole-zero table comes with the small-signal model. The margins of both compensation
-branches are read instead, each broken at its return to the split node inside the closed TIA.
+The plan asks for effective non-dominant poles at 3 GBW or more. The pole-zero table of the
+model (``make pole-zero``, tt, extracted core) places the amplifier's first non-dominant pair
+at 1438 MHz (1.17 GBW, damping 0.39) with the split-node zero at 1313 MHz beside it, and the
+next pair at 3687 MHz (3.0 GBW). The zero takes most of the first pair's phase, so the loop
+keeps 56 degrees or more at every corner. The margins of both compensation branches are also
+read, each broken at its return to the split node inside the closed TIA.
 
 Peaking
 -------

@@ -68,6 +68,8 @@ def operating_point(run, items, transistor_ac=True):
     if bias < DEAD_BIAS:
         raise MeasureError(f"bias not up: {bias * 1e6:.4g} uA in the reference device")
     op.progress(f"bias up at {bias * 1e6:.3f} uA")
+    run["levels"] = {name: printed[name] for name in op.LEVELS}
+    op.progress("dc levels " + ", ".join(f"{name} {value:.4f} V" for name, value in run["levels"].items()))
     return op.element_values(items, printed)
 
 
@@ -139,7 +141,7 @@ def main(argv=None):
             op.progress(f"noise share {100 * share:5.1f} %  {name}")
         record = {"corner": run["corner"], "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),
                   "temp": run["setting"].temperature, "cpd_ff": run["setting"].photodiode * 1e15,
-                  "figures": dict(figures), "noise_shares": shares}
+                  "levels": run["levels"], "figures": dict(figures), "noise_shares": shares}
 
         # Compare the roots at the typical corner
         pz_failure = None

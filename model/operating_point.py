@@ -17,6 +17,7 @@ BODY_PROBE = ("x1.xopen.xbias.xr", "v(x1.xopen.xbias.nres)", "@r.x1.xopen.xbias.
 ERRORS = re.compile(r"^(error|.*\berror:|.*singular matrix|.*simulation\(s\) aborted|"
                     r".*timestep too small)", re.I | re.M)
 TIMEOUT = 600
+LEVELS = ["v(in)", "v(out)"]
 
 
 def progress(message):
@@ -25,7 +26,7 @@ def progress(message):
 
 def vectors(elements):
     """The @-vectors that give each element's small-signal values."""
-    names = [BIAS_VECTOR, BODY_PROBE[1], BODY_PROBE[2]]
+    names = [BIAS_VECTOR, BODY_PROBE[1], BODY_PROBE[2]] + LEVELS
     for element in elements:
         prefix = netlist.ngspice_name(element) if element.kind != "cap" else None
         if element.kind == "mos":

@@ -6,7 +6,7 @@ import pathlib
 import numpy as np
 import scipy.linalg
 
-from model import netlist, tia
+from model import netlist, roots, tia
 from model import operating_point as op
 
 STEP = 0.01
@@ -36,12 +36,16 @@ def nearest(root, candidates):
     return candidates[np.argmin(np.abs(candidates - root))]
 
 
-def beside(root, candidates):
-    """The candidate closest in log frequency, from the same half plane."""
-    same = [value for value in candidates if np.sign(value.real) == np.sign(root.real) and abs(value)]
-    if not same or not abs(root):
-        return None
-    return min(same, key=lambda value: abs(math.log(abs(value) / abs(root))))
+def partners(poles, zeros, limit):
+    """Each pole's and zero's partner of the other kind, paired one to one, closest first."""
+    upper_poles = [root for root in poles if root.imag >= 0]
+    upper_zeros = [root for root in zeros if root.imag >= 0]
+    pairs, _ = roots.pair_up(upper_poles, upper_zeros, limit)
+    found = {}
+    for pole, zero in pairs:
+        found[pole] = zero
+        found[zero] = pole
+    return found
 
 
 def sensitivities(roots_of, baseline, roles):
@@ -73,16 +77,16 @@ def short_node(name):
     return name.replace(tia.PREFIX, "").replace("xcore.", "")
 
 
-def describe(roots, kind, roots_of, network, roles, others, limit):
-    """Rows for the roots below the limit: frequency, damping, nodes, origin, neighbour."""
-    upper = [root for root in roots if root.imag >= 0 and hertz(root) < limit]
+def describe(found, kind, roots_of, network, roles, partner, limit):
+    """Rows for the roots below the limit: frequency, damping, nodes, origin, partner."""
+    upper = [root for root in found if root.imag >= 0 and hertz(root) < limit]
     upper.sort(key=abs)
     table = sensitivities(roots_of, upper, roles)
     rows = []
     for position, root in enumerate(upper):
         order = np.argsort(-np.abs(table[position]))[:2]
         origin = [(roles[index], table[position, index]) for index in order]
-        neighbour = beside(root, others)
+        neighbour = partner.get(root)
         row = {"kind": kind, "root": root, "hertz": hertz(root), "damping": damping(root),
                "rhp": root.real > 0, "origin": origin}
         if neighbour is not None:
@@ -105,8 +109,9 @@ def closed_loop_rows(model, limit):
         return model.closed_loop_roots(scale)[1]
 
     network = model.closed_loop()
-    return (describe(poles, "pole", poles_of, network, roles, zeros, limit)
-            + describe(zeros, "zero", zeros_of, None, roles, poles, limit))
+    partner = partners(poles, zeros, limit)
+    return (describe(poles, "pole", poles_of, network, roles, partner, limit)
+            + describe(zeros, "zero", zeros_of, None, roles, partner, limit))
 
 
 def amplifier_rows(model, limit):
@@ -120,5 +125,6 @@ def amplifier_rows(model, limit):
         return model.amplifier_roots(scale)[1]
 
     network = model.amplifier(grounded=True)
-    return (describe(poles, "pole", poles_of, network, roles, zeros, limit)
-            + describe(zeros, "zero", zeros_of, None, roles, poles, limit))
+    partner = partners(poles, zeros, limit)
+    return (describe(poles, "pole", poles_of, network, roles, partner, limit)
+            + describe(zeros, "zero", zeros_of, None, roles, partner, limit))

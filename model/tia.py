@@ -185,9 +185,9 @@ class Model:
                 "gbw_hz": loop.open_loop_gbw(voltage_run), "frequency": frequency, "loop": ratio}
 
     def closed_loop_roots(self, scale=None):
-        """Poles and zeros of Zt, in rad/s."""
-        network = self.closed_loop(scale)
-        return network.natural_frequencies(), network.transmission_zeros(INPUT, OUTPUT)
+        """Poles and zeros of Zt, in rad/s, from its state-space form."""
+        system = self.closed_loop(scale).state_space(INPUT, OUTPUT)
+        return np.sort_complex(system.poles()), np.sort_complex(system.zeros())
 
     def amplifier_roots(self, scale=None):
         """Poles and zeros of the amplifier gain v(cout) / v(inn), in rad/s."""

@@ -31,7 +31,7 @@ def origin_text(row):
 
 def partner_text(row):
     if "neighbour_hertz" not in row:
-        return ""
+        return "none within a factor of 2"
     text = f"{megahertz(row['neighbour_hertz'])} ({100 * row['separation']:.1f} %)"
     return text + ", doublet" if row["separation"] < DOUBLET else text
 
@@ -43,7 +43,7 @@ def amplifier_lines(rows):
         body.append([row["kind"], megahertz(row["hertz"]), f"{row['damping']:.2f}",
                      "right" if row["rhp"] else "left", nodes, origin_text(row), partner_text(row)])
     return rst_table(["Root", "MHz", "Damping", "Half plane", "Energy at", "Most sensitive to",
-                  "Nearest other kind, MHz"], body)
+                  "Partner, MHz"], body)
 
 
 def closed_loop_lines(rows, reference, limit):
@@ -65,7 +65,7 @@ def closed_loop_lines(rows, reference, limit):
                      "right" if row["rhp"] else "left", ngspice, error, origin_text(row),
                      partner_text(row)])
     return rst_table(["Root", "Model MHz", "Damping", "Half plane", ".pz MHz", "Error %",
-                  "Most sensitive to", "Nearest other kind, MHz"], body)
+                  "Most sensitive to", "Partner, MHz"], body)
 
 
 def draw_map(path, amplifier, closed, limit):
@@ -136,8 +136,10 @@ def main():
         "",
         "*Most sensitive to* gives the one or two parts whose size moves the root most, as",
         "d log f / d log size (a part's size scales all it stamps). *Energy at* gives the nodes",
-        "that hold most of a pole's stored energy. A zero and a pole closer than 5 % form a",
-        "doublet, which cancels in the response.",
+        "that hold most of a pole's stored energy. *Partner* is the root of the other kind that",
+        "sits beside it, paired one to one by nearest log frequency (within a factor of 2) with",
+        "its distance. A zero and a pole closer than 5 % form a doublet, which cancels in the",
+        "response.",
         "",
         "Amplifier",
         "---------",

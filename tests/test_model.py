@@ -285,3 +285,13 @@ def test_sweep_point_needs_its_figures_and_limits():
         sweep.point_misses({key: value for key, value in GOOD.items() if key != "noise_na"}, LIMITS)
     with pytest.raises(MeasureError, match="no limit"):
         sweep.point_misses(GOOD, {"zt": ("min", 71)})
+
+
+def test_state_space_roots_match_the_pencil():
+    # Two poles and the series-branch zero, both ways
+    network = two_stage()
+    network.conductance("b", "m", 1e-2)
+    network.capacitance("m", "0", 1e-12)
+    system = network.state_space("a", "b")
+    assert np.sort_complex(system.poles()) == pytest.approx(network.natural_frequencies(), rel=1e-9)
+    assert np.sort_complex(system.zeros()) == pytest.approx(network.transmission_zeros("a", "b"), rel=1e-9)

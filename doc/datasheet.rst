@@ -1,0 +1,176 @@
+Receive TIA for SKY130: datasheet
+=================================
+
+The IP converts the current of a photodiode into a single-ended voltage for the limiting
+stage of an optical link. It gives at least 71 dBohm and 150 MHz with a 200 fF photodiode at
+every corner from 1.62 to 1.98 V and -40 to 125 C, and draws 2.6 mW at 1.8 V. The core is a
+three-stage amplifier with reversed nested indirect compensation on split-length NMOS input
+devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 108 fF MIM capacitor. A
+beta-multiplier bias, a replica reference for the non-inverting input and an NMOS source
+follower complete it. Only the core (``tia_core``) is drawn in this release.
+
+Block diagram
+-------------
+
+::
+
+                   Cf 108 fF (cap_mim_m3_1)
+               +---------||---------+
+               |  Rf 5.7 kohm (res_high_po)
+               +-------/\/\/\-------+
+               |                    |
+ photodiode    |   +------------+   |   +------------+
+ cathode ---->-+---| inn        |   +---| in         |
+   (in)            |  tia_core  |-------| tia_buffer |---> out (150 fF)
+        vref ----->| inp   cout |       +------------+
+                   +------------+             ^
+   +-----------+     ^     ^ nbias, pbias     | nbias
+   | tia_bias  |-----+-----+------------------+
+   | beta mult.|---> tia_ref ---> vref (RC filtered)
+   +-----------+
+
+The photodiode's anode goes to ``vss``, so the photocurrent leaves ``in``. The feedback holds
+``in`` at the reference level near 1.0 V, and ``out`` rises with light from its dark level.
+
+Pins
+----
+
+The cell to instantiate is ``tia`` (``cells/tia.spice``), which includes the four leaf cells.
+
+====== ====== ========= ======================================================================
+Pin    Type   Direction Allowed range and use
+====== ====== ========= ======================================================================
+in     analog input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V over the corners
+                        (operating point of the model bench, sign-off run).
+                        Photocurrent 0 to 60 uA peak, out of the pin. Photodiode capacitance 100
+                        to 300 fF (specified), 50 to 500 fF (modelled only).
+out    analog output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
+                        corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
+vdd    supply input     1.62 to 1.98 V.
+vss    ground input     0 V. The substrate is tapped to ``vss`` only.
+====== ====== ========= ======================================================================
+
+Operating conditions
+--------------------
+
+=============================== ======= ======= ======= ===========================================
+Condition                       Minimum Typical Maximum Note
+=============================== ======= ======= ======= ===========================================
+Supply voltage (V)              1.62    1.8     1.98
+Temperature (C)                 -40     27      125     Junction
+Photodiode capacitance (fF)     100     200     300     Specified range; the model covers 50 to 500
+Output load (fF)                        150             The limiting stage, as in every bench
+Photocurrent, peak (uA)         0               60      No dc photocurrent cancellation
+Data rate (Mb/s)                        250             PRBS7, 4 ns bits
+=============================== ======= ======= ======= ===========================================
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the five corners of the specification (tt at 1.8 V and 27 C;
+ss at 1.62 V with high passives at -40 and 125 C; ff at 1.98 V with low passives at -40 and
+125 C). Typical is tt. The photodiode is 200 fF unless a row says otherwise. The last column
+names the netlist and the run.
+
+* **sign-off**: ``signoff run signoff/tia.toml`` of 2026-12-25, extracted ``tia_core`` with the
+  other three blocks as schematics.
+* **corner runs**: ``signoff sim signoff/tia.toml dc startup --corner`` the five corners, the
+  same netlists, 2026-12-25.
+* **model**: the model bench inside the sign-off run, or ``make sweeps`` (``doc/sweeps.rst``).
+
+======================================== ======== ======== ======== ====================================
+Characteristic                           Minimum  Typical  Maximum  Source
+======================================== ======== ======== ======== ====================================
+Midband transimpedance (dBohm)           72.00    73.54    74.94    extracted, sign-off (ff_cold, ss_hot)
+-3 dB bandwidth (MHz)                    212.8    290.6    374.4    extracted, sign-off (ss_hot, ff_cold)
+Peaking, 100 to 300 fF (dB)              0        0.21     0.93     extracted, sign-off (max ff_hot, 300 fF)
+Input noise, 1 to 200 MHz (nA rms)       37.7     44.6     54.1     extracted, sign-off (ss_cold, ff_hot)
+Phase margin, 100 to 300 fF (deg)        56.1     63.5     76.3     extracted, sign-off (ff_hot 300 fF, ss_hot 100 fF)
+Amplifier GBW (MHz)                      971      1218     1541     extracted, sign-off loop bench (ss_hot, ff_cold)
+Eye opening, PRBS7 at 20 and 60 uA (%)   99.3     99.8     99.8     extracted, sign-off (ss_hot, 60 uA)
+Gain compression at 60 uA, ss_cold (dB)           -0.21             extracted, sign-off
+Same, 16 mismatch samples (dB)           -0.26             -0.17    extracted, sign-off
+Supply power, dark (mW)                  1.64     2.64     4.37     extracted, corner runs (ss_cold, ff_hot)
+Start-up after the supply ramp (us)               0        0        extracted, sign-off
+Output dark level (V)                    0.18     0.24     0.33     extracted, corner runs (ss_cold, ff_hot)
+Untrimmed output offset, 3 sigma (mV)             17.4              extracted, sign-off, 30 samples at tt
+Untrimmed output offset, mean (mV)                5.9               extracted, sign-off, 30 samples at tt
+Model bandwidth error (%)                0.03     0.06     0.11     model against extracted, sign-off
+======================================== ======== ======== ======== ====================================
+
+A start-up time of 0 us means that the bias is up before the supply ramp reaches 1.62 V. The
+offset is the spread of the dark output level about the replica's level, which the limiting
+stage must accept or trim. Bandwidth beyond the specification's 150 MHz is wanted (a stretch
+goal of 250 MHz), and it is missed at ss_hot.
+
+Plots
+-----
+
+Transimpedance at every corner, 200 fF, extracted core (``make datasheet-plots``):
+
+.. image:: plots/zt_corners.png
+
+The eye at the worst corner, ss_hot with 60 uA (``make datasheet-plots``, extracted core). Note
+that the settled levels overshoot by 6 to 13 % of the swing for about 2 ns after a long run of
+equal bits, which the eye opening does not count:
+
+.. image:: plots/eye_worst.png
+
+Input-referred noise density at every corner (``make datasheet-plots``, extracted core, output
+noise divided by \|Zt\|):
+
+.. image:: plots/noise_density.png
+
+Loop gain and phase by Tian's method at every corner, 200 fF (``make datasheet-plots``,
+extracted core):
+
+.. image:: plots/loop_corners.png
+
+Poles and zeros at tt from the model (``make pole-zero``). The table with the origin of each
+root is in the pole-zero table (``doc/pole_zero.rst``):
+
+.. image:: plots/pole_zero_map.png
+
+Bandwidth and peaking against photodiode capacitance at each corner, from the model
+(``make sweeps``):
+
+.. image:: plots/sweep_photodiode.png
+
+Layout of ``tia_core`` (``make plots``):
+
+.. image:: plots/tia_core_layout.png
+
+Area
+----
+
+``tia_core`` measures 68.8 by 52.2 um (3593 um2, bounding box of the drawing). ``tia_bias``,
+``tia_ref`` and ``tia_buffer`` are not drawn in this release, so the area of the whole IP is
+not known. Their largest parts are the 2 pF MIM and the 250 kohm ``res_high_po`` of the
+reference filter and the 1 pF MIM and 100 kohm resistor of the ``nbias`` filter.
+
+Model
+-----
+
+``python3 -m model.bench`` builds a small-signal model of the whole TIA from an operating
+point of the same netlists at each corner: every transistor's gm, gds, gmbs and charge
+derivatives, every resistor (with its body's temperature factor read from the bias resistor)
+and every capacitor, including the extracted wiring. Its bandwidth agrees with the
+transistors' ``.ac`` within 0.11 % at every corner and at ten spot checks outside them. Its
+noise is white channel noise and 4kT/R only, so it reads about 20 % below the noise bench and
+serves trends. The sweeps over photodiode capacitance, supply and temperature are in the
+model sweep table (``doc/sweeps.rst``); the only miss there is 2.01 dB of peaking at ff_hot,
+1.62 V, 125 C with a 500 fF photodiode, outside the specified range.
+
+Not specified or not measured
+-----------------------------
+
+* Supply rejection, output impedance and the response to a dc photocurrent are not measured.
+  This release has no dc photocurrent cancellation, so a dc current shifts the output level by
+  Zt times the current.
+* Overload beyond 60 uA and the recovery from it are not measured.
+* The blocks other than ``tia_core`` are simulated as schematics with estimated wire loads.
+  Their layout, and the area and parasitics that come with it, are not done.
+* The pole-zero comparison with ngspice ``.pz`` is missed: ``.pz`` gives up and leaves out a
+  pole pair at 1367 MHz (see the pole-zero table). The model's roots agree within 2.1 % with
+  every root that ``.pz`` returns.
+* ESD protection and the input pad are not part of the IP.
