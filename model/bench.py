@@ -7,8 +7,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 from measure import response
 from measure.startup import DEAD_BIAS
 from measure.table import MeasureError, read_table

@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from measure.table import MeasureError, read_text
+from measure.table import MeasureError
 from model import netlist
 
 MOS_VALUES = ["vds", "vdsat", "id", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs"] + [
@@ -127,8 +127,3 @@ def deck_text(title, header, cells, top, bench, control):
     lines += [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 
-
-def check_text(path):
-    """Fail early on an unreadable input file."""
-    read_text(path)
-    return path

@@ -6,6 +6,7 @@ import pathlib
 import numpy as np
 import scipy.linalg
 
+from measure.table import read_text
 from model import netlist, roots, tia
 from model import operating_point as op
 
@@ -17,13 +18,9 @@ def load(folder, temperature):
     folder = pathlib.Path(folder)
     subcircuits = netlist.read_files(folder / "cells.spice", "cells/tia.spice")
     items = tia.elements(subcircuits, tia.INPUT, tia.INPUT)
-    printed = op.read_printed(op.read_text(folder / "operating_point.log"), op.vectors(items))
+    printed = op.read_printed(read_text(folder / "operating_point.log"), op.vectors(items))
     values = op.element_values(items, printed)
     return tia.Model(subcircuits, values, tia.Setting(temperature))
-
-
-def hertz(root):
-    return abs(root) / (2 * math.pi)
 
 
 def damping(root):
@@ -79,7 +76,7 @@ def short_node(name):
 
 def describe(found, kind, roots_of, network, roles, partner, limit):
     """Rows for the roots below the limit: frequency, damping, nodes, origin, partner."""
-    upper = [root for root in found if root.imag >= 0 and hertz(root) < limit]
+    upper = [root for root in found if root.imag >= 0 and roots.hertz(root) < limit]
     upper.sort(key=abs)
     table = sensitivities(roots_of, upper, roles)
     rows = []
@@ -87,11 +84,11 @@ def describe(found, kind, roots_of, network, roles, partner, limit):
         order = np.argsort(-np.abs(table[position]))[:2]
         origin = [(roles[index], table[position, index]) for index in order]
         neighbour = partner.get(root)
-        row = {"kind": kind, "root": root, "hertz": hertz(root), "damping": damping(root),
+        row = {"kind": kind, "root": root, "hertz": roots.hertz(root), "damping": damping(root),
                "rhp": root.real > 0, "origin": origin}
         if neighbour is not None:
-            row["neighbour_hertz"] = hertz(neighbour)
-            row["separation"] = abs(hertz(neighbour) / hertz(root) - 1)
+            row["neighbour_hertz"] = roots.hertz(neighbour)
+            row["separation"] = abs(roots.hertz(neighbour) / roots.hertz(root) - 1)
         if kind == "pole" and network is not None:
             row["nodes"] = [(short_node(name), share) for name, share in node_shares(network, root)[:2]]
         rows.append(row)

@@ -1,7 +1,6 @@
 """Small-signal and noise model of the TIA"""
 
 import dataclasses
-import math
 
 import numpy as np
 
@@ -257,7 +256,3 @@ def channel_factor(device):
     share = abs(device["vds"]) / device["vdsat"] if device["vdsat"] > 0 else 1.0
     eta = max(0.0, 1 - share)
     return 2 / 3 * conductance * (1 + eta + eta ** 2) / (1 + eta)
-
-
-def hertz(roots):
-    return np.abs(roots) / (2 * math.pi)
