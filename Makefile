@@ -14,7 +14,7 @@ SWEEPS := benches/sweeps.toml
 SWEEP_RUNS := build/sweeps
 SWEEP_SUPPLY := 1.62,1.71,1.8,1.89,1.98
 SWEEP_TEMPERATURE := -40,0,27,85,125
-LOCKED_CORNERS = $(shell $(PYTHON) scripts/datasheet_plots.py --config $(CONFIG) --list-corners)
+LOCKED_CORNERS = $(shell $(PYTHON) scripts/crossings_table.py --config $(CONFIG) --list-corners)
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
 .PHONY: eye test signoff pending blocks crossings layout plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
@@ -69,8 +69,7 @@ plots: layout
 
 # Run the datasheet benches at the locked corners on the extracted core and draw them
 datasheet-plots: layout
-	corners=$$($(PYTHON) scripts/datasheet_plots.py --config $(CONFIG) --list-corners) && \
-	signoff sim $(CONFIG) ac noise loop prbs --corner $$corners --samples 0 --out $(DATASHEET_RUNS) -j 3
+	signoff sim $(CONFIG) ac noise loop prbs --corner $(LOCKED_CORNERS) --samples 0 --out $(DATASHEET_RUNS) -j 3
 	$(PYTHON) scripts/datasheet_plots.py --config $(CONFIG) --out doc/plots $(DATASHEET_RUNS)
 
 # Tabulate the model's poles and zeros at tt against ngspice .pz

@@ -3,10 +3,8 @@
 import pathlib
 import re
 
-from measure.table import MeasureError, read_text
+from measure.table import MeasureError, read_text, spice_number
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)(?:[fF])?$")
 
 # Budgets of the extracted core (fF): a group of nets against every other net,
 # or the coupling between two nets
@@ -18,14 +16,6 @@ BUDGETS = [
     ("fbl", ("fbl",), None, 10.0),
     ("fbr", ("fbr",), None, 10.0),
 ]
-
-
-def value_of(text):
-    """A SPICE number with an optional scale suffix, in base units."""
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise MeasureError(f"not a capacitance value ({text})")
-    return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
 def read_capacitors(path):
@@ -40,9 +30,9 @@ def read_capacitors(path):
         if len(fields) != 4:
             raise MeasureError(f"{path}, line {number}: a capacitor needs two nets and a value")
         try:
-            farads = value_of(fields[3])
-        except MeasureError as error:
-            raise MeasureError(f"{path}, line {number}: {error}") from None
+            farads = spice_number(fields[3])
+        except MeasureError:
+            raise MeasureError(f"{path}, line {number}: not a capacitance value ({fields[3]})") from None
         if farads < 0:
             raise MeasureError(f"{path}, line {number}: negative capacitance")
         capacitors.append((fields[1], fields[2], farads))

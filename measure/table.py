@@ -2,15 +2,27 @@
 
 import math
 import pathlib
+import re
 
 import numpy as np
 
 TIME_TOLERANCE = 1e-12
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "": 1.0}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)(?:f|ohm|v|a|s|hz)?$")
 FREQUENCY_TOLERANCE = 1e-6
 
 
 class MeasureError(ValueError):
     """A measurement could not be made from its inputs."""
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix and an optional unit (2.5fF, 10kohm), in base units."""
+    match = SPICE_NUMBER.match(text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a number ({text})")
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def read_text(path):

@@ -9,7 +9,7 @@ import sys
 
 from measure import response
 from measure.startup import DEAD_BIAS
-from measure.table import MeasureError, read_table
+from measure.table import MeasureError, read_table, spice_number
 from model import netlist, roots, tia
 from model import operating_point as op
 
@@ -31,7 +31,7 @@ def setting_from_environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
-    photodiode = netlist.value_of(os.environ.get("SIGNOFF_CPD", "200f"))
+    photodiode = spice_number(os.environ.get("SIGNOFF_CPD", "200f"))
     return {
         "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
         "cells": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
@@ -132,9 +132,12 @@ def main(argv=None):
                    ("transistor_bw_mhz", measured["bw_mhz"]),
                    ("model_zt_dbohm", modelled["zt_dbohm"]),
                    ("model_peaking_db", modelled["peaking_db"]),
-                   ("model_pm_deg", loop["pm_deg"]),
                    ("model_gbw_mhz", loop["gbw_hz"] / 1e6),
                    ("model_noise_na", noise_total * 1e9)]
+        if loop["pm_deg"] is None:
+            op.progress(f"no model phase margin: {loop['no_margin']}")
+        else:
+            figures.append(("model_pm_deg", loop["pm_deg"]))
         for name, share in shares[:6]:
             op.progress(f"noise share {100 * share:5.1f} %  {name}")
         record = {"corner": run["corner"], "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),

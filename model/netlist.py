@@ -3,11 +3,8 @@
 import dataclasses
 import re
 
-from measure.table import MeasureError, read_text
+from measure.table import MeasureError, read_text, spice_number
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*$")
 
 MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$")
@@ -32,14 +29,6 @@ class Subcircuit:
     name: str
     ports: list
     lines: list
-
-
-def value_of(text):
-    """A SPICE number with its scale suffix, in base units."""
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise MeasureError(f"not a number ({text})")
-    return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
 def logical_lines(text):
@@ -151,7 +140,7 @@ def flatten(subcircuits, lines, prefix="", mapping=None):
             if len(fields) != 4:
                 raise MeasureError(f"capacitor {path} needs two nets and a value")
             elements.append(Element("cap", path, (node(fields[1]), node(fields[2])), "",
-                                    value_of(fields[3]), {}, tuple(fields[1:3])))
+                                    spice_number(fields[3]), {}, tuple(fields[1:3])))
         elif letter in "vi":
             elements.append(Element("source", path, (node(fields[1]), node(fields[2]))))
         else:

@@ -5,7 +5,6 @@ import json
 import os
 import sys
 
-from measure import loop
 from measure.crossings import missed
 from measure.table import MeasureError
 from model import bench, netlist, tia
@@ -39,8 +38,10 @@ def evaluate(model):
         figures = model.figures()
         margins = model.loop_figures()
         noise_total, _ = model.input_noise()
-    except (MeasureError, loop.NoMargin) as error:
+    except MeasureError as error:
         return {"failure": str(error)}
+    if margins["pm_deg"] is None:
+        return {"failure": margins["no_margin"]}
     return {"zt_dbohm": figures["zt_dbohm"], "bw_mhz": figures["bw_mhz"],
             "peaking_db": figures["peaking_db"], "pm_deg": margins["pm_deg"],
             "gbw_mhz": margins["gbw_hz"] / 1e6, "noise_na": noise_total * 1e9}

@@ -176,12 +176,20 @@ class Model:
         return runs
 
     def loop_figures(self):
-        """Phase margin and GBW as the loop bench reads them."""
+        """GBW and phase margin as the loop bench reads them.
+
+        A loop not shown stable has no margin; pm_deg is then None and the reason
+        is given, while the GBW still stands.
+        """
         voltage_run, current_run = self.tian_runs()
         frequency, ratio = loop.return_ratio(voltage_run, current_run)
-        margin, crossover = loop.phase_margin(frequency, ratio)
-        return {"pm_deg": margin, "crossover_hz": crossover,
-                "gbw_hz": loop.open_loop_gbw(voltage_run), "frequency": frequency, "loop": ratio}
+        figures = {"gbw_hz": loop.open_loop_gbw(voltage_run), "frequency": frequency, "loop": ratio,
+                   "pm_deg": None, "no_margin": None}
+        try:
+            figures["pm_deg"], figures["crossover_hz"] = loop.phase_margin(frequency, ratio)
+        except loop.NoMargin as error:
+            figures["no_margin"] = str(error)
+        return figures
 
     def closed_loop_roots(self, scale=None):
         """Poles and zeros of Zt, in rad/s, from its state-space form."""

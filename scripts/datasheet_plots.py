@@ -203,15 +203,11 @@ def main():
     parser.add_argument("--config", default="signoff/tia.toml")
     parser.add_argument("--limits", default="signoff/tia.limits.toml")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
-    parser.add_argument("--list-corners", action="store_true", help="print the corner names and stop")
     parser.add_argument("runs", nargs="?", help="folder given to signoff sim --out")
     args = parser.parse_args()
 
     try:
         corners = list(crossings.corners_of(args.config))
-        if args.list_corners:
-            print(",".join(corners))
-            return 0
         if not args.runs:
             parser.error("give the run folder")
         runs = Runs(args.runs, args.config)

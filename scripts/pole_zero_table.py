@@ -112,7 +112,7 @@ def main():
         gbw = record["figures"]["model_gbw_mhz"] * 1e6
         limit = LIMIT_GBW * gbw
         reference = [np.array([complex(*pair) for pair in side]) for side in record["ngspice_roots"]]
-        model = origins.load(options.run, 27.0)
+        model = origins.load(options.run, record["temp"])
 
         progress("finding the origin of each root")
         amplifier = origins.amplifier_rows(model, limit)

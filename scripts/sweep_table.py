@@ -84,7 +84,7 @@ def spot_rows(records):
     return rows
 
 
-def draw(photodiode_plot, conditions_plot, supply, temperature, order):
+def draw(photodiode_plot, conditions_plot, supply, temperature, order, limits):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -98,8 +98,8 @@ def draw(photodiode_plot, conditions_plot, supply, temperature, order):
         cpd = [point["cpd_ff"] for point in points]
         axes[0].plot(cpd, [point["bw_mhz"] for point in points], marker="o", label=corner)
         axes[1].plot(cpd, [point["peaking_db"] for point in points], marker="o", label=corner)
-    axes[0].axhline(150, color="0.5", linestyle="--", linewidth=0.8)
-    axes[1].axhline(2, color="0.5", linestyle="--", linewidth=0.8)
+    axes[0].axhline(limits["bw"][1], color="0.5", linestyle="--", linewidth=0.8)
+    axes[1].axhline(limits["peaking"][1], color="0.5", linestyle="--", linewidth=0.8)
     axes[0].set_ylabel("bandwidth (MHz)")
     axes[1].set_ylabel("peaking (dB)")
     for axis in axes:
@@ -123,7 +123,7 @@ def draw(photodiode_plot, conditions_plot, supply, temperature, order):
                       [nominal(record).get("bw_mhz", float("nan")) for record in own], marker="o", label=corner)
         axis.set_xlabel(label)
         axis.grid(alpha=0.3)
-        axis.axhline(150, color="0.5", linestyle="--", linewidth=0.8)
+        axis.axhline(limits["bw"][1], color="0.5", linestyle="--", linewidth=0.8)
     axes[0].set_ylabel("bandwidth at 200 fF (MHz)")
     axes[1].legend(fontsize=8)
     figure.suptitle("Model, extracted core, supply and temperature swept at each corner", fontsize=10)
@@ -210,7 +210,7 @@ def main():
     ]
     options.table.write_text("\n".join(lines))
     progress(f"wrote {options.table}")
-    draw(options.photodiode_plot, options.conditions_plot, supply, temperature, order)
+    draw(options.photodiode_plot, options.conditions_plot, supply, temperature, order, limits)
     progress(f"wrote {options.photodiode_plot} and {options.conditions_plot}")
 
 

@@ -169,15 +169,6 @@ def test_bandwidth_error_needs_positive_values():
 
 # Netlist reading
 
-def test_values_with_suffixes():
-    assert netlist.value_of("150f") == pytest.approx(150e-15)
-    assert netlist.value_of("2meg") == pytest.approx(2e6)
-    assert netlist.value_of("3m") == pytest.approx(3e-3)
-    assert netlist.value_of("1.5e-15") == pytest.approx(1.5e-15)
-    with pytest.raises(MeasureError):
-        netlist.value_of("abc")
-
-
 NETLIST = """* cells
 .subckt inner a b vss
 xm a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15

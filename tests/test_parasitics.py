@@ -16,18 +16,6 @@ def write(tmp_path, text):
     return path
 
 
-@pytest.mark.parametrize("text, farads", [("1.5f", 1.5e-15), ("2e-15", 2e-15), ("3p", 3e-12),
-                                          ("0.25F", 0.25e-15), ("4.0fF", 4e-15)])
-def test_values_with_suffixes(text, farads):
-    assert parasitics.value_of(text) == pytest.approx(farads)
-
-
-@pytest.mark.parametrize("text", ["abc", "1.2.3f", "", "f"])
-def test_garbled_value_fails(text):
-    with pytest.raises(MeasureError):
-        parasitics.value_of(text)
-
-
 def test_reads_capacitors_and_skips_devices():
     capacitors = parasitics.read_capacitors(CASES / "extracted_small.spice")
     assert len(capacitors) == 6

@@ -5,7 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from measure.table import MeasureError, read_table, require_increasing, window_mean
+from measure.table import MeasureError, read_table, require_increasing, spice_number, window_mean
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 GOOD = " time            vout           \n 0.0e+00  1.0e+00 \n 1.0e-09  2.0e+00 \n 2.0e-09  4.0e+00 \n"
@@ -89,3 +89,16 @@ def test_window_mean_weights_by_time():
         window_mean(time, level, 1.5, 2.5)
     with pytest.raises(MeasureError, match="empty"):
         window_mean(time, level, 1.5, 1.5)
+
+
+@pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("2e-15", 2e-15), ("3p", 3e-12),
+                                         ("0.25F", 0.25e-15), ("4.0fF", 4e-15), ("150f", 150e-15),
+                                         ("2meg", 2e6), ("3m", 3e-3), ("5.7kohm", 5.7e3)])
+def test_spice_numbers_with_suffixes(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["abc", "1.2.3f", "", "f", "1x", "2pq"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(MeasureError):
+        spice_number(text)
