@@ -233,8 +233,9 @@ Cases found while building
        that LVS cannot see. The layout script was first made to hold for any Rf length from
        12 to 24 um (the ``cout`` stack and track used to follow Rf's head into the ``cm1`` and
        ``cm2`` wiring), with the drawn GDS unchanged at 23.55. With the fault, zt falls to
-       69.04 dBohm at tt and 70.42 at ss_hot, and the model's figures move with it (Zt
-       69.04 dBohm, bandwidth 426 MHz against 290 MHz, at tt).
+       67.5 to 70.4 dBohm over the five corners (the sign-off run's fault check, extracted),
+       and the model's figures move with it (Zt 69.04 dBohm, bandwidth 426 MHz against
+       290 MHz at tt, model bench run by ``signoff sim`` on a faulted copy, extracted).
      - planted fault ``feedback_resistor_short`` (``zt`` row); model bench on the faulted copy
    * - 25
      - Model noise reads low
