@@ -4,7 +4,7 @@
 
 * Supply and device under test
 vdd vdd 0 {vdd}
-x1 in out vdd 0 tia
+x1 in out vdd vdd 0 tia
 
 * Photodiode and limiting-stage load
 ipd in 0 dc 0 ac 1

@@ -4,7 +4,7 @@
 
 * Supply and device under test
 vdd vdd 0 {vdd}
-x1 in out vdd 0 tia
+x1 in out vdd vdd 0 tia
 
 * Photocurrent square with 150 ps edges
 ipd in 0 pwl(0 0 100n 0 100.15n {iamp} 400n {iamp} 400.15n 0)

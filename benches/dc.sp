@@ -4,7 +4,7 @@
 
 * Supply ramp, then hold
 vdd vdd 0 pwl(0 0 1u {vdd})
-x1 in out vdd 0 tia
+x1 in out vdd vdd 0 tia
 
 * Dark photodiode and limiting-stage load
 cpd in 0 {cpd}

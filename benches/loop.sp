@@ -7,7 +7,7 @@
 
 * Supply and open loop
 vdd vdd 0 {vdd}
-x1 fb inn out vdd 0 tia_open
+x1 fb inn out vdd vdd 0 tia_open
 
 * Break the loop: series voltage and shunt current injection
 vinj inn fb dc 0 ac {vtest}

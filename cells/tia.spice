@@ -1,11 +1,11 @@
 * Receive TIA top levels
 
 * Open loop: fb and inn apart for the loop bench
-.subckt tia_open fb inn out vdd vss
-xbias nbias pbias vdd vss tia_bias
+.subckt tia_open fb inn out en vdd vss
+xbias en nbias pbias pd vdd vss tia_bias
 xref vref nbias pbias vdd vss tia_ref
 xcore inn vref fb cout nbias pbias vdd vss tia_core
-xbuffer cout out nbias vdd vss tia_buffer
+xbuffer cout out nbias pd vdd vss tia_buffer
 
 * Estimate inter-block wire loads
 cw_fb fb vss 8f $ about 40 um of metal 2 from the input pad side to Rf and Cf
@@ -15,9 +15,11 @@ cw_cout cout vss 10f $ core output to the follower gate, about 50 um
 cw_out out vss 6f $ follower source to the output pin
 cw_nbias nbias vss 25f $ gate line across core, reference and buffer, about 120 um
 cw_pbias pbias vss 25f $ gate line across core and reference, about 120 um
+cw_pd pd vss 8f $ power-down line from the bias to the buffer's switches, about 60 um
+cw_en en vss 4f $ enable pin to the bias cell
 .ends tia_open
 
 * Closed loop: the IP as the chip sees it
-.subckt tia in out vdd vss
-xopen in in out vdd vss tia_open
+.subckt tia in out en vdd vss
+xopen in in out en vdd vss tia_open
 .ends tia

@@ -1,6 +1,6 @@
 * Beta-multiplier bias
 
-.subckt tia_bias nbias pbias vdd vss
+.subckt tia_bias en nbias pbias pd vdd vss
 
 * core branches
 xmref ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, so the filtered nbias meets the gate-line contract
@@ -9,10 +9,11 @@ xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 xmpmirror ncore pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, equal branch currents
 xr nres vss vss sky130_fd_pr__res_high_po w=1 l=30.5 $ sets I_u = 10 uA at tt with K = 8
 
-* start-up
-xmpullup start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 uA pull-up
+* start-up, off while pd is high
+xmpullup start pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, about 1 uA pull-up
 xmsense start ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, overpowers the pull-up once the loop conducts
 xmstart pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias down while nbias is dead
+xmhold start pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps leakage from lifting start at ff_hot
 
 * nbias filter
 * The reference device's noise reached the output through every NMOS source.
@@ -20,6 +21,22 @@ xmstart pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * output into a high-impedance gate line and lifts the loop gain near 3 MHz.
 xrfn ncore nbias vss sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm
 xcfn nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, corner near 1.6 MHz
+
+* enable
+* The pull-up keeps an open en high, so the IP starts on a supply ramp by itself.
+* The kit's PMOS stops at l=20, so three in series make the 60 um channel.
+xmenpull1 en vss enpull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.18 uA into an en driven low at tt
+xmenpull2 enpull1 vss enpull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xmenpull3 enpull2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+xmpdp pd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter, twice the NMOS width for a mid-rail threshold
+xmpdn pd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xmactp active pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ restores en for the pbias clamp, so both clamps switch on one edge
+xmactn active pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* power-down clamps
+xmclampp pbias active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds pbias at vdd, so every PMOS source is off
+xmclampc ncore pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loop in its dead state
+xmclampn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so its leakage through the 100 kohm filter moves nbias under 1 mV at ff_hot
 
 * wire load estimates
 cw_ncore ncore vss 2f

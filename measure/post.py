@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import compression, eye, loop, noise, response, startup
+from measure import compression, eye, loop, noise, response, startup, wakeup
 from measure.table import MeasureError, read_table, require_increasing, window_mean
 
 DEAD_BIAS = startup.DEAD_BIAS
@@ -79,9 +79,29 @@ def compression_figures(run, options):
 
 
 def startup_figures(run, options):
-    data = run.table("startup.txt", ["time", "ibias", "istart"])
-    delay = startup.startup_time(data["time"], data["ibias"], data["istart"], run.supply())
-    return [("startup_us", delay * 1e6)]
+    figures = []
+    for name, columns in (("startup_us", ["ibias", "istart"]),
+                          ("startup_open_us", ["ibias_open", "istart_open"])):
+        data = run.table("startup.txt", ["time"] + columns)
+        delay = startup.startup_time(data["time"], data[columns[0]], data[columns[1]], run.supply())
+        figures.append((name, delay * 1e6))
+    return figures
+
+
+def powerdown_figures(run, options):
+    data = run.table("powerdown.txt", ["time", "ivdd", "vout", "ven", "ibias"])
+    result = wakeup.powerdown(data["time"], data["ivdd"], data["vout"], data["ven"], data["ibias"],
+                              run.supply(), DEAD_BIAS)
+    progress(f"en fell at {result['fall'] * 1e6:.4g} us")
+    return [("ibias_ua", result["bias_before"] * 1e6), ("pd_current_ua", result["current"] * 1e6),
+            ("pd_out_mv", result["out"] * 1e3)]
+
+
+def wakeup_figures(run, options):
+    data = run.table("wakeup.txt", ["time", "vout", "ven"])
+    result = wakeup.wakeup(data["time"], data["vout"], data["ven"], run.supply())
+    progress(f"en rose at {result['rise'] * 1e6:.4g} us")
+    return [("wakeup_us", result["wakeup"] * 1e6), ("wakeup_excursion_mv", result["excursion"] * 1e3)]
 
 
 def dc_figures(run, options):
@@ -140,7 +160,11 @@ BENCHES = {
     "startup": startup_figures,
     "loop": loop_figures,
     "dc": dc_figures,
+    "powerdown": powerdown_figures,
+    "wakeup": wakeup_figures,
 }
+# The bias is off at the end of these runs, so they check it before en falls
+OWN_BIAS_CHECK = {"powerdown"}
 
 
 def parse_arguments(argv):
@@ -172,7 +196,7 @@ def main(argv=None):
         run = Run(folder, vdd)
 
         # Check the bias first
-        figures = bias_current(run)
+        figures = [] if options.bench in OWN_BIAS_CHECK else bias_current(run)
         figures += BENCHES[options.bench](run, options)
         for name, value in figures:
             if not np.isfinite(value):

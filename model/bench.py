@@ -44,7 +44,7 @@ def setting_from_environment():
 def bench_lines(setting):
     return [f".param cpd={setting.photodiode:.6g}",
             "vdd vdd 0 {vdd}",
-            "x1 in out vdd 0 tia",
+            "x1 in out vdd vdd 0 tia",
             "ipd in 0 dc 0 ac 1",
             "cpd in 0 {cpd}",
             f"cload out 0 {setting.load:.6g}"]

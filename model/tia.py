@@ -81,7 +81,8 @@ def elements(subcircuits, feedback, amplifier):
     if OPEN_TOP not in subcircuits:
         raise MeasureError(f"no subcircuit {OPEN_TOP} among the cells")
     top = subcircuits[OPEN_TOP]
-    mapping = dict(zip(top.ports, [feedback, amplifier, OUTPUT, SUPPLY, "0"]))
+    # Tie en to the supply, as every bench of the specification does
+    mapping = dict(zip(top.ports, [feedback, amplifier, OUTPUT, SUPPLY, SUPPLY, "0"]))
     return netlist.flatten(subcircuits, top.lines, PREFIX, mapping)
 
 

@@ -61,7 +61,7 @@ def main():
     core, node = broken_core(args.which)
     (folder / "broken.spice").write_text(core + broken_top())
     deck = (f"* {args.which} compensation loop\n.param vtest=1 itest=0\n"
-            f".include {folder}/broken.spice\nvdd vdd 0 {{vdd}}\nx1 in out vdd 0 tia_broken\n"
+            f".include {folder}/broken.spice\nvdd vdd 0 {{vdd}}\nx1 in out vdd vdd 0 tia_broken\n"
             f"cpd in 0 {args.cpd}\ncload out 0 150f\n.control\nset num_threads=1\nset wr_singlescale\n"
             "set wr_vecnames\nac dec 40 10 20g\n" + PROBE.format(node=node, name="voltage.txt") +
             "alterparam vtest=0\nalterparam itest=1\nreset\nac dec 40 10 20g\n" +

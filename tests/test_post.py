@@ -124,10 +124,13 @@ def test_compression(folder):
 def test_startup_takes_the_supply(folder):
     time = np.linspace(0, 15e-6, 15001)
     ibias = 20e-6 * (1 - np.exp(-np.clip(time - 10.2e-6, 0, None) / 0.1e-6))
-    write_table(folder / "startup.txt", {"time": time, "ibias": ibias, "istart": np.zeros_like(time)})
+    ibias_open = 20e-6 * (1 - np.exp(-np.clip(time - 10.5e-6, 0, None) / 0.1e-6))
+    write_table(folder / "startup.txt", {"time": time, "ibias": ibias, "istart": np.zeros_like(time),
+                                         "ibias_open": ibias_open, "istart_open": np.zeros_like(time)})
     result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
     assert result.returncode == 0, result.stderr
     assert figures["startup_us"] == pytest.approx(0.2 + 0.1 * np.log(10), abs=2e-3)
+    assert figures["startup_open_us"] == pytest.approx(0.5 + 0.1 * np.log(10), abs=2e-3)
 
     # An explicit supply wins over the environment
     result, figures = run_post("startup", folder, "--vdd", "1.8", env_extra={"SIGNOFF_VDD": "1.62"})
@@ -136,6 +139,62 @@ def test_startup_takes_the_supply(folder):
     result, figures = run_post("startup", folder)
     assert result.returncode != 0 and not figures
     assert "supply voltage unknown" in result.stderr
+
+
+def test_startup_needs_the_open_enable_run(folder):
+    time = np.linspace(0, 15e-6, 15001)
+    ibias = 20e-6 * (1 - np.exp(-np.clip(time - 10.2e-6, 0, None) / 0.1e-6))
+    write_table(folder / "startup.txt", {"time": time, "ibias": ibias, "istart": np.zeros_like(time)})
+    result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
+    assert result.returncode != 0 and not figures
+    assert "no column ibias_open" in result.stderr
+
+
+def test_powerdown(folder):
+    time = np.linspace(0, 9e-6, 9001)
+    ven = np.where(time < 3e-6, 1.8, 0.0)
+    write_table(folder / "powerdown.txt", {
+        "time": time, "ivdd": np.where(time < 3e-6, -1.5e-3, -0.3e-6),
+        "vout": np.where(time < 3e-6, 0.25, -2e-3), "ven": ven,
+        "ibias": np.where(time < 3e-6, 10e-6, 0.0)})
+    # bias.txt is ignored here; the bias is checked before en falls
+    write_table(folder / "bias.txt", {"ibias": [0.0]})
+    result, figures = run_post("powerdown", folder, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert figures["pd_current_ua"] == pytest.approx(0.3, rel=1e-4)
+    assert figures["pd_out_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["ibias_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_wakeup(folder):
+    time = np.linspace(0, 12e-6, 12001)
+    ven = np.where(time < 2e-6, 0.0, 1.8)
+    vout = 0.25 - 0.25 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.5e-6)
+    write_table(folder / "wakeup.txt", {"time": time, "vout": vout, "ven": ven})
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert figures["wakeup_us"] == pytest.approx(0.5 * np.log(50), abs=2e-3)
+    assert figures["wakeup_excursion_mv"] == 0.0
+
+    # An output that still drifts gives no figure
+    write_table(folder / "wakeup.txt", {"time": time, "vout": vout + 0.01 * time / 1e-6, "ven": ven})
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+    assert "never settles" in result.stderr
+
+
+def test_wakeup_garbled_and_missing(folder):
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+    assert "wakeup.txt" in result.stderr
+    time = np.linspace(0, 12e-6, 121)
+    write_table(folder / "wakeup.txt", {"time": time, "vout": np.zeros_like(time), "ven": np.zeros_like(time)})
+    text = (folder / "wakeup.txt").read_text().splitlines()
+    text[5] = text[5][:20]
+    (folder / "wakeup.txt").write_text("\n".join(text) + "\n")
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+    assert "fields where the header has" in result.stderr
 
 
 def test_dc(folder):

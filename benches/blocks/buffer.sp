@@ -11,7 +11,7 @@ xunit nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 vin in 0 dc 1.0 ac 1 pulse(1.6 1.0 2n 20p 20p 3n 10n)
 
 * block under test into the limiting stage
-xbuffer in out nbias vdd 0 tia_buffer
+xbuffer in out nbias 0 vdd 0 tia_buffer
 cload out 0 150f
 
 .control

@@ -13,13 +13,13 @@ xpunit pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=
 
 * reference with the buffer tied to it
 xref vref nbias pbias vdd 0 tia_ref
-xbuffer vref out nbias vdd 0 tia_buffer
+xbuffer vref out nbias 0 vdd 0 tia_buffer
 cload out 0 150f
 
 * same pair on the bias cell
-xbias cnbias cpbias vdd 0 tia_bias
+xbias vdd cnbias cpbias cpowerdown vdd 0 tia_bias
 xcref cvref cnbias cpbias vdd 0 tia_ref
-xcbuffer cvref cout cnbias vdd 0 tia_buffer
+xcbuffer cvref cout cnbias cpowerdown vdd 0 tia_buffer
 ccload cout 0 150f
 
 .control

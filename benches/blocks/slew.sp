@@ -7,7 +7,7 @@
 
 * Supply, dark photodiode and limiting-stage load
 vdd vdd 0 {vdd}
-x1 in out vdd 0 tia
+x1 in out vdd vdd 0 tia
 cpd in 0 200f
 cload out 0 150f
 

@@ -1,0 +1,93 @@
+"""Power-down levels and wake-up time"""
+
+import numpy as np
+
+from measure.table import MeasureError, require_increasing, window_mean
+
+BAND = 5e-3
+SETTLED_SPAN = 1e-6
+HOLD_AFTER = 5e-6
+HOLD_SPAN = 0.5e-6
+BIAS_BEFORE = 100e-9
+
+
+def prepare(time, *signals):
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if len(time) < 2:
+        raise MeasureError(f"{len(time)} samples, at least 2 needed")
+    for signal in signals:
+        if signal.shape != time.shape:
+            raise MeasureError(f"{signal.size} samples against {time.size} times")
+    require_increasing(time, "time", strict=False)
+    return (time, *signals)
+
+
+def last_crossing(time, signal, level, rising):
+    """Time of the last crossing of a level in one direction, interpolated."""
+    time, signal = prepare(time, signal)
+    above = signal > level
+    steps = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if steps.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    index = int(steps[-1])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def settling_time(time, signal, start, band=BAND, span=SETTLED_SPAN):
+    """Seconds from start to the last entry of the signal into +/-band of its final value.
+
+    The final value is the last sample. A signal that leaves the band within
+    the last span has not settled and gives no figure.
+    """
+    time, signal = prepare(time, signal)
+    if time[-1] - span < start:
+        raise MeasureError(f"run ends at {time[-1]:g} s, too soon after {start:g} s to show settling")
+    final = signal[-1]
+    outside = (np.abs(signal - final) > band) & (time >= start)
+    if np.any(outside & (time >= time[-1] - span)):
+        raise MeasureError(f"output never settles: it leaves +/-{band * 1e3:g} mV of its final "
+                           f"{final:.4g} V within the last {span * 1e6:g} us")
+    if not np.any(outside):
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    edge = final + band if signal[last] > final else final - band
+    fraction = (signal[last] - edge) / (signal[last] - signal[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def excursion(time, signal, start):
+    """Largest rise of the signal above its final value after start, zero if none."""
+    time, signal = prepare(time, signal)
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError(f"no samples after {start:g} s")
+    return max(0.0, float(signal[after].max() - signal[-1]))
+
+
+def wakeup(time, vout, ven, vdd):
+    """Wake-up time from en rising through vdd/2 to the output's settling, and the excursion."""
+    time, vout, ven = prepare(time, vout, ven)
+    rise = last_crossing(time, ven, vdd / 2, rising=True)
+    return {"wakeup": settling_time(time, vout, rise), "excursion": excursion(time, vout, rise),
+            "rise": rise}
+
+
+def powerdown(time, ivdd, vout, ven, ibias, vdd, dead_bias):
+    """Supply current and output level from HOLD_AFTER after en falls to the end of the run.
+
+    ngspice counts a source's current into its positive node, so a supply that
+    delivers power reads negative. The bias must be up just before en falls.
+    """
+    time, ivdd, vout, ven, ibias = prepare(time, ivdd, vout, ven, ibias)
+    fall = last_crossing(time, ven, vdd / 2, rising=False)
+    before = float(np.interp(fall - BIAS_BEFORE, time, ibias))
+    if before < dead_bias:
+        raise MeasureError(f"bias not up before en fell: {before * 1e6:.4g} uA")
+    start = fall + HOLD_AFTER
+    if time[-1] < start + HOLD_SPAN:
+        raise MeasureError(f"run ends at {time[-1]:g} s, before {start + HOLD_SPAN:g} s")
+    held = time >= start
+    return {"current": -window_mean(time, ivdd, start, time[-1]),
+            "out": float(np.abs(vout[held]).max()), "bias_before": before, "fall": fall}

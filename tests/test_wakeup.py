@@ -1,0 +1,149 @@
+"""Power-down and wake-up measurement tests"""
+
+import numpy as np
+import pytest
+
+from measure import wakeup
+from measure.table import MeasureError
+
+US = 1e-6
+DARK = 0.25
+
+
+def grid(end=12 * US, step=1e-9):
+    return np.linspace(0, end, int(round(end / step)) + 1)
+
+
+def enable(time, rise=2 * US, edge=1e-9, vdd=1.8):
+    return vdd * np.clip((time - rise) / edge, 0, 1)
+
+
+def recovery(time, start, tau, amplitude=-DARK):
+    """Output that reaches DARK from DARK + amplitude with one time constant."""
+    return DARK + amplitude * np.exp(-np.clip(time - start, 0, None) / tau)
+
+
+def test_last_crossing_in_each_direction():
+    time = grid(4 * US)
+    pulse = 1.8 * ((time > 1 * US) & (time < 3 * US))
+    rising = wakeup.last_crossing(time, pulse, 0.9, rising=True)
+    falling = wakeup.last_crossing(time, pulse, 0.9, rising=False)
+    assert rising == pytest.approx(1 * US, abs=2e-9)
+    assert falling == pytest.approx(3 * US, abs=2e-9)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        wakeup.last_crossing(time, np.zeros_like(time), 0.9, rising=True)
+
+
+def test_exponential_settling_time():
+    time = grid()
+    vout = recovery(time, 2 * US, 0.5 * US)
+    # 250 mV decays to 5 mV after tau ln 50
+    expected = 0.5 * US * np.log(DARK / wakeup.BAND)
+    assert wakeup.settling_time(time, vout, 2 * US) == pytest.approx(expected, abs=2e-9)
+
+    # A time constant twice as long doubles the figure, on a run long enough to settle
+    time = grid(24 * US)
+    slow = recovery(time, 2 * US, 1.0 * US)
+    assert wakeup.settling_time(time, slow, 2 * US) == pytest.approx(2 * expected, abs=2e-9)
+
+
+def test_settling_from_above_and_below_alike():
+    time = grid()
+    below = recovery(time, 2 * US, 0.5 * US, amplitude=-0.2)
+    above = recovery(time, 2 * US, 0.5 * US, amplitude=0.2)
+    assert wakeup.settling_time(time, below, 2 * US) == pytest.approx(
+        wakeup.settling_time(time, above, 2 * US), abs=2e-9)
+
+
+def test_late_reentry_is_timed():
+    # Settled by 3.6 us, then a 20 mV bump from 5 to 5.5 us
+    time = grid()
+    vout = recovery(time, 2 * US, 0.5 * US)
+    vout += 0.02 * ((time > 5 * US) & (time < 5.5 * US))
+    assert wakeup.settling_time(time, vout, 2 * US) == pytest.approx(3.5 * US, abs=2e-9)
+
+
+def test_signal_that_never_settles_fails():
+    time = grid()
+    drifting = DARK + 0.02 * time / US
+    with pytest.raises(MeasureError, match="never settles"):
+        wakeup.settling_time(time, drifting, 2 * US)
+
+
+def test_short_run_fails():
+    time = grid(2.5 * US)
+    with pytest.raises(MeasureError, match="too soon"):
+        wakeup.settling_time(time, recovery(time, 2 * US, 0.1 * US), 2 * US)
+
+
+def test_wakeup_from_the_enable_edge():
+    time = grid()
+    ven = enable(time, rise=2 * US, edge=1 * US)
+    # en passes vdd/2 half-way up its 1 us edge
+    vout = recovery(time, 2.5 * US, 0.4 * US)
+    result = wakeup.wakeup(time, vout, ven, 1.8)
+    assert result["rise"] == pytest.approx(2.5 * US, abs=2e-9)
+    assert result["wakeup"] == pytest.approx(0.4 * US * np.log(DARK / wakeup.BAND), abs=2e-9)
+    assert result["excursion"] == 0.0
+
+
+def test_excursion_above_the_dark_level():
+    time = grid()
+    vout = recovery(time, 2 * US, 0.2 * US) + 0.6 * np.exp(-((time - 2.3 * US) / (50e-9)) ** 2)
+    result = wakeup.wakeup(time, vout, enable(time), 1.8)
+    assert result["excursion"] == pytest.approx(0.6 - DARK * np.exp(-1.5), abs=2e-3)
+
+    # An excursion before en rises does not count
+    early = vout + 0.9 * np.exp(-((time - 1 * US) / (50e-9)) ** 2)
+    assert wakeup.excursion(time, early, 2 * US) == pytest.approx(result["excursion"], abs=1e-9)
+
+
+def held(time, out_first, out_second, fall=3 * US, vdd=1.8):
+    """A run that powers down at fall, with two output glitches in the held window."""
+    ven = vdd * (time < fall)
+    ivdd = np.where(time < fall, -1.5e-3, -0.2e-6)
+    vout = np.where(time < fall, 0.25, 0.0)
+    vout = vout + out_first * ((time > 8.5 * US) & (time < 8.6 * US))
+    vout = vout + out_second * ((time > 9.0 * US) & (time < 9.1 * US))
+    ibias = np.where(time < fall, 10e-6, 0.0)
+    return ven, ivdd, vout, ibias
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.01), (-0.01, 0.03), (-0.03, 0.01), (0.01, -0.03)])
+def test_powerdown_levels(first, second):
+    time = grid(10 * US)
+    ven, ivdd, vout, ibias = held(time, first, second)
+    result = wakeup.powerdown(time, ivdd, vout, ven, ibias, 1.8, 2e-6)
+    assert result["fall"] == pytest.approx(3 * US, abs=2e-9)
+    assert result["current"] == pytest.approx(0.2e-6, rel=1e-6)
+    assert result["out"] == pytest.approx(0.03, abs=1e-12)
+    assert result["bias_before"] == pytest.approx(10e-6)
+
+
+def test_powerdown_window_starts_after_the_hold_time():
+    # Current settling 4 us after en falls is outside the window
+    time = grid(10 * US)
+    ven, ivdd, vout, ibias = held(time, 0.0, 0.0)
+    ivdd = ivdd - 50e-6 * ((time > 3 * US) & (time < 7.9 * US))
+    result = wakeup.powerdown(time, ivdd, vout, ven, ibias, 1.8, 2e-6)
+    assert result["current"] == pytest.approx(0.2e-6, rel=1e-6)
+
+
+def test_powerdown_needs_the_bias_up_before():
+    time = grid(10 * US)
+    ven, ivdd, vout, ibias = held(time, 0.0, 0.0)
+    with pytest.raises(MeasureError, match="bias not up"):
+        wakeup.powerdown(time, ivdd, vout, ven, 0 * ibias, 1.8, 2e-6)
+
+
+def test_powerdown_run_too_short_fails():
+    time = grid(8 * US)
+    ven, ivdd, vout, ibias = held(time, 0.0, 0.0)
+    with pytest.raises(MeasureError, match="run ends"):
+        wakeup.powerdown(time, ivdd, vout, ven, ibias, 1.8, 2e-6)
+
+
+def test_mismatched_lengths_fail():
+    time = grid(4 * US)
+    with pytest.raises(MeasureError, match="samples"):
+        wakeup.wakeup(time, np.zeros(10), enable(time), 1.8)
