@@ -4,11 +4,12 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/tia.toml
-BENCHES := prbs ac noise compression dc startup loop
+BENCHES := prbs ac noise compression dc startup loop powerdown wakeup
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
 # Block benches that run on the extracted core; the others read the core's devices by name
 BLOCKS_EXTRACTED := block_core block_bias block_startup block_ref block_buffer
 CROSSINGS := benches/crossings.toml
+MODES := benches/modes.toml
 DATASHEET_RUNS := build/plots/runs
 SWEEPS := benches/sweeps.toml
 SWEEP_RUNS := build/sweeps
@@ -17,7 +18,7 @@ SWEEP_TEMPERATURE := -40,0,27,85,125
 LOCKED_CORNERS = $(shell $(PYTHON) scripts/crossings_table.py --config $(CONFIG) --list-corners)
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
-.PHONY: eye test signoff pending blocks crossings layout plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks crossings modes layout plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye: layout
@@ -59,6 +60,10 @@ crossings: layout
 	signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS_EXTRACTED) --corner $(CORNERS_ALL) --samples 0 --out build/crossings/extracted
 	$(PYTHON) scripts/crossings_table.py schematic=build/crossings/schematic extracted=build/crossings/extracted
 
+# Run the PRBS7 stream through a power-down at the locked corners
+modes: layout
+	signoff sim $(MODES) prbs_toggle --corner $(LOCKED_CORNERS) --samples 0 --out build/modes -j 5
+
 # Redraw the committed plots at tt
 plots: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/tia_core.gds doc/plots/tia_core_layout.png
@@ -87,6 +92,7 @@ sweeps: layout
 	signoff sim $(SWEEPS) model_spot --corner tt --at temp=-40,125 --samples 0 --out $(SWEEP_RUNS)/spot_temperature -j 2
 	$(PYTHON) scripts/sweep_table.py $(SWEEP_RUNS) doc/sweeps.rst doc/plots/sweep_photodiode.png doc/plots/sweep_conditions.png
 
-# Regenerate the PRBS7 photocurrent source
+# Regenerate the PRBS7 photocurrent sources
 prbs-stimulus:
 	$(PYTHON) -m measure.prbs > benches/prbs7.inc
+	$(PYTHON) -m measure.prbs --repeats 16 > benches/prbs7_long.inc

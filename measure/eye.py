@@ -24,15 +24,15 @@ def longest_run(bits, value):
     return best_start, best_length
 
 
-def settled_level(time, vout, bits, value):
+def settled_level(time, vout, bits, value, pattern_start=START):
     """Mean output over the last quarter of the longest run of one value."""
     start, length = longest_run(bits, value)
-    end = START + (start + length) * UNIT_INTERVAL
+    end = pattern_start + (start + length) * UNIT_INTERVAL
     return window_mean(time, vout, end - length * UNIT_INTERVAL / 4, end)
 
 
-def eye_opening(time, vout):
-    """Vertical eye of the PRBS7 response, as a share of the settled swing.
+def eye_opening(time, vout, start=START):
+    """Vertical eye of the PRBS7 pattern that begins at start, as a share of the settled swing.
 
     Returns a dict with eye_pct, opening and swing in volts, and the best
     sampling phase in seconds after each bit boundary.
@@ -43,7 +43,7 @@ def eye_opening(time, vout):
     bits = prbs7()
 
     # Measure the settled swing
-    swing = settled_level(time, vout, bits, 1) - settled_level(time, vout, bits, 0)
+    swing = settled_level(time, vout, bits, 1, start) - settled_level(time, vout, bits, 0, start)
     if swing < MIN_SWING:
         raise MeasureError(
             f"settled swing {swing * 1e3:.3g} mV: output flat or inverted "
@@ -52,7 +52,7 @@ def eye_opening(time, vout):
     # Sample every bit at every candidate phase
     phases = np.arange(2 * PHASES_PER_UI) * UNIT_INTERVAL / PHASES_PER_UI
     index = np.arange(SETTLING_BITS, len(bits))
-    sample_times = START + index[None, :] * UNIT_INTERVAL + phases[:, None]
+    sample_times = start + index[None, :] * UNIT_INTERVAL + phases[:, None]
     require_span(time, sample_times.min(), sample_times.max(), "time", tolerance=TIME_TOLERANCE)
     samples = np.interp(sample_times, time, vout)
 

@@ -7,10 +7,11 @@ import sys
 
 import numpy as np
 
-from measure import compression, eye, loop, noise, response, startup, wakeup
+from measure import compression, crossings, eye, loop, noise, prbs, response, startup, wakeup
 from measure.table import MeasureError, read_table, require_increasing, window_mean
 
 DEAD_BIAS = startup.DEAD_BIAS
+WAKEUP_ROWS = "signoff/tia.toml"
 
 
 class Run:
@@ -97,6 +98,31 @@ def powerdown_figures(run, options):
             ("pd_out_mv", result["out"] * 1e3)]
 
 
+def toggle_figures(run, options):
+    data = run.table("toggle.txt", ["time", "vout", "ven", "ibias"])
+    time, vout, vdd = data["time"], data["vout"], run.supply()
+    fall = wakeup.last_crossing(time, data["ven"], vdd / 2, rising=False)
+    rise = wakeup.last_crossing(time, data["ven"], vdd / 2, rising=True)
+    if not fall < rise:
+        raise MeasureError(f"en rises at {rise * 1e6:.4g} us, before it falls at {fall * 1e6:.4g} us")
+
+    # Take the first whole pattern after the wake-up bound
+    bound = crossings.row_limits(WAKEUP_ROWS)["wakeup"][1] * 1e-6
+    start = wakeup.pattern_after(rise + bound, prbs.START, prbs.PERIOD)
+    progress(f"en fell at {fall * 1e6:.4g} us, rose at {rise * 1e6:.4g} us; "
+             f"eye after the pattern at {start * 1e6:.4g} us")
+    before = eye.eye_opening(time, vout)
+    after = eye.eye_opening(time, vout, start)
+
+    # Compare the bias over the two patterns, since the signal ripples it
+    bias = [window_mean(time, data["ibias"], first, first + prbs.PERIOD) for first in (prbs.START, start)]
+    if bias[0] < DEAD_BIAS:
+        raise MeasureError(f"bias not up before en fell: {bias[0] * 1e6:.4g} uA")
+    return [("eye_before_pct", before["eye_pct"]), ("eye_after_pct", after["eye_pct"]),
+            ("swing_before_mv", before["swing"] * 1e3), ("swing_after_mv", after["swing"] * 1e3),
+            ("bias_after_pct", 100 * bias[1] / bias[0])]
+
+
 def wakeup_figures(run, options):
     data = run.table("wakeup.txt", ["time", "vout", "ven"])
     result = wakeup.wakeup(data["time"], data["vout"], data["ven"], run.supply())
@@ -162,6 +188,7 @@ BENCHES = {
     "dc": dc_figures,
     "powerdown": powerdown_figures,
     "wakeup": wakeup_figures,
+    "prbs_toggle": toggle_figures,
 }
 # The bias is off at the end of these runs, so they check it before en falls
 OWN_BIAS_CHECK = {"powerdown"}

@@ -91,3 +91,10 @@ def powerdown(time, ivdd, vout, ven, ibias, vdd, dead_bias):
     held = time >= start
     return {"current": -window_mean(time, ivdd, start, time[-1]),
             "out": float(np.abs(vout[held]).max()), "bias_before": before, "fall": fall}
+
+
+def pattern_after(moment, first, period):
+    """Start of the first pattern, of those at first + k period, that begins at or after moment."""
+    if not period > 0:
+        raise MeasureError(f"pattern period must be positive, got {period:g}")
+    return first + max(0, int(np.ceil((moment - first) / period - 1e-9))) * period

@@ -9,6 +9,7 @@ from measure.table import MeasureError
 
 PRINTED_ROOT = re.compile(r"^(pole|zero)\((\d+)\)\s*=\s*(\S+?)\s*,\s*(\S+)\s*$", re.M)
 PARTNER_SPAN = 2.0
+UNPAIRED_PCT = 100.0
 
 
 def read_pz(text):
@@ -75,19 +76,6 @@ def pair_up(reference, model, limit_hz):
     return sorted(pairs, key=lambda pair: hertz(pair[0])), lonely
 
 
-def match(reference, model, limit_hz, kind="root"):
-    """Pairs of roots below limit_hz; a root left without a partner is a count mismatch."""
-    pairs, lonely = pair_up(reference, model, limit_hz)
-    if lonely:
-        below_reference = sum(hertz(root) < limit_hz for root in reference)
-        below_model = sum(hertz(root) < limit_hz for root in model)
-        listed = ", ".join(f"{side} {hertz(root) / 1e6:.4g} MHz" for side, root in lonely)
-        raise MeasureError(
-            f"{kind} count mismatch below {limit_hz / 1e6:.4g} MHz: ngspice {below_reference}, "
-            f"model {below_model}; unpaired {listed}")
-    return pairs
-
-
 def error_pct(pairs):
     """Largest relative frequency error of paired roots, in percent."""
     if not pairs:
@@ -96,8 +84,18 @@ def error_pct(pairs):
 
 
 def compare(reference_poles, reference_zeros, model_poles, model_zeros, limit_hz):
-    """Worst error of poles and zeros below the limit, with the pairs."""
-    pole_pairs = match(reference_poles, model_poles, limit_hz, "pole")
-    zero_pairs = match(reference_zeros, model_zeros, limit_hz, "zero")
-    worst = error_pct(pole_pairs + zero_pairs)
-    return worst, pole_pairs, zero_pairs
+    """Worst error of poles and zeros below the limit, with the pairs and the unpaired roots.
+
+    A root below the limit with no partner on the other side counts as an
+    error of UNPAIRED_PCT, so a count mismatch still gives a figure, and fails.
+    Unpaired roots are (kind, side, root).
+    """
+    pole_pairs, lonely_poles = pair_up(reference_poles, model_poles, limit_hz)
+    zero_pairs, lonely_zeros = pair_up(reference_zeros, model_zeros, limit_hz)
+    lonely = [("pole", side, root) for side, root in lonely_poles]
+    lonely += [("zero", side, root) for side, root in lonely_zeros]
+    errors = [100 * abs(hertz(theirs) / hertz(ours) - 1) for ours, theirs in pole_pairs + zero_pairs]
+    errors += [UNPAIRED_PCT] * len(lonely)
+    if not errors:
+        raise MeasureError(f"no roots below {limit_hz / 1e6:.4g} MHz to compare")
+    return max(errors), pole_pairs, zero_pairs, lonely

@@ -13,6 +13,7 @@ from measure.table import MeasureError, read_text  # noqa: E402
 from model import origins, roots  # noqa: E402
 
 LIMIT_GBW = 3.0
+NETLISTS = {"transistors": "transistors", "linear": "linear small-signal netlist"}
 DOUBLET = 0.05
 
 
@@ -120,9 +121,22 @@ def main():
     except (MeasureError, KeyError, ValueError) as error:
         sys.exit(f"pole_zero_table: {error}")
 
-    failure = record.get("pz_failure")
-    verdict = (f"The comparison fails: {failure}." if failure else
-               f"The worst error is {record['figures'].get('pz_error_pct', float('nan')):.2f} %.")
+    netlist = record.get("pz_netlist")
+    runs = record.get("pz_runs", {})
+    if netlist not in NETLISTS or set(runs) != set(NETLISTS):
+        sys.exit(f"pole_zero_table: {options.run} does not say on which netlists .pz ran")
+    verdict = [f"The row's figure comes from .pz on the {NETLISTS[netlist]}."]
+    for name, words in NETLISTS.items():
+        result = runs[name]
+        unpaired = len(result["unpaired"])
+        returned = result["returned_pct"]
+        text = f"On the {words}, .pz "
+        text += "gave up at its iteration limit, " if result["gave_up"] else "ran to its end, "
+        text += (f"{unpaired} roots below the bound have no partner, so the error reads "
+                 f"{result['worst_pct']:.0f} %" if unpaired else f"the worst error is {result['worst_pct']:.2f} %")
+        if returned is not None and unpaired:
+            text += f", and the paired roots agree within {returned:.2f} %"
+        verdict.append(text + ".")
     lines = [
         "Poles and zeros at tt",
         "=====================",
@@ -153,9 +167,14 @@ def main():
         "Closed loop against ngspice",
         "---------------------------",
         "",
-        "The transimpedance from the photodiode current to ``out``, against ngspice ``.pz`` of the",
-        "same circuit on the transistors, paired by nearest log frequency in the same half plane.",
-        verdict,
+        "The transimpedance from the photodiode current to ``out``, against ngspice ``.pz``, paired",
+        "by nearest log frequency in the same half plane. The bench runs ``.pz`` on two netlists of",
+        "the same operating point: the transistors themselves, and a linear netlist that the model",
+        "writes from its own equations (each transistor's gm, gmbs, gds and charge derivatives,",
+        "with every resistor, MIM and extracted wiring capacitor). The table shows the partners",
+        "from the netlist that gives the row's figure. A root with no partner counts as 100 %.",
+        "",
+        *verdict,
         "",
     ]
     lines.append(closed_loop_lines(closed, reference, limit))

@@ -121,3 +121,45 @@ def test_short_run_fails():
     keep = TIME <= 705e-9
     with pytest.raises(MeasureError, match="is needed"):
         eye_opening(TIME[keep], filtered(1e-9)[keep])
+
+
+def first_order_stream(tau, repeats, step=STEP):
+    """First-order response to several patterns back to back."""
+    end = prbs.START + repeats * prbs.PERIOD + prbs.TAIL
+    time = np.arange(int(round(end / step)) + 1) * step
+    source = prbs.stimulus(time, repeats=repeats)
+    a = np.exp(-step / tau)
+    ramp = tau / step * (1 - a)
+    output = np.zeros_like(source)
+    for n in range(len(source) - 1):
+        output[n + 1] = (a * output[n] + source[n + 1] - a * source[n]
+                         - ramp * (source[n + 1] - source[n]))
+    return time, output
+
+
+def test_eye_of_a_later_pattern():
+    # The second pattern of a stream has the same eye as the first
+    time, response = first_order_stream(1e-9, 3)
+    first = eye_opening(time, 0.9 + 0.3 * response)
+    second = eye_opening(time, 0.9 + 0.3 * response, start=prbs.START + prbs.PERIOD)
+    assert second["eye_pct"] == pytest.approx(first["eye_pct"], abs=0.05)
+    assert second["swing"] == pytest.approx(0.3, rel=2e-4)
+
+
+def test_eye_of_a_later_pattern_sees_its_own_damage():
+    # Halve the swing of the second pattern and slow it down: only its eye moves
+    time, fast = first_order_stream(1e-9, 3)
+    _, slow = first_order_stream(2e-9, 3)
+    second = (time >= prbs.START + prbs.PERIOD) & (time < prbs.START + 2 * prbs.PERIOD)
+    vout = np.where(second, 0.9 + 0.15 * slow, 0.9 + 0.3 * fast)
+    later = eye_opening(time, vout, start=prbs.START + prbs.PERIOD)
+    residue = lambda tau: (tau / prbs.EDGE) * (np.exp(prbs.EDGE / tau) - 1) * np.exp(-prbs.UNIT_INTERVAL / tau)
+    assert later["swing"] == pytest.approx(0.15, rel=2e-3)
+    assert later["eye_pct"] == pytest.approx(100 * (1 - 2 * residue(2e-9)), abs=0.5)
+    assert eye_opening(time, vout)["eye_pct"] == pytest.approx(100 * (1 - 2 * residue(1e-9)), abs=0.05)
+
+
+def test_eye_of_a_pattern_past_the_run_fails():
+    time, response = first_order_stream(1e-9, 2)
+    with pytest.raises(MeasureError):
+        eye_opening(time, response, start=prbs.START + 2 * prbs.PERIOD)

@@ -183,6 +183,41 @@ def test_wakeup(folder):
     assert "never settles" in result.stderr
 
 
+def toggle_run(folder, bias_after=9e-6):
+    """A stream through a power-down from 1 to 2 us, first-order response of 1 ns."""
+    step = 50e-12
+    time = np.arange(int(round(7.9e-6 / step)) + 1) * step
+    vout = 0.25 + 0.3 * first_order(time, prbs.stimulus(time, repeats=16), 1e-9)
+    down = (time > 1e-6) & (time < 2.5e-6)
+    vout[down] = 0.0
+    ven = np.where(down & (time < 2e-6), 0.0, 1.8)
+    ibias = np.where(time < 3e-6, 10e-6, bias_after)
+    write_table(folder / "toggle.txt", {"time": time, "vout": vout, "ven": ven, "ibias": ibias})
+    return time
+
+
+def test_prbs_toggle(folder):
+    toggle_run(folder)
+    result, figures = run_post("prbs_toggle", folder, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+
+    # The first whole pattern at or after 7 us begins at 200 ns + 14 periods
+    assert "eye after the pattern at 7.312 us" in result.stderr
+    residue = (1e-9 / prbs.EDGE) * (np.exp(prbs.EDGE / 1e-9) - 1) * np.exp(-prbs.UNIT_INTERVAL / 1e-9)
+    for name in ("eye_before_pct", "eye_after_pct"):
+        assert figures[name] == pytest.approx(100 * (1 - 2 * residue), abs=0.1)
+    assert figures["swing_after_mv"] == pytest.approx(300, rel=1e-3)
+    assert figures["bias_after_pct"] == pytest.approx(90.0, rel=1e-6)
+
+
+def test_prbs_toggle_needs_its_columns(folder):
+    time = np.linspace(0, 1e-6, 11)
+    write_table(folder / "toggle.txt", {"time": time, "vout": time, "ven": time})
+    result, figures = run_post("prbs_toggle", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+    assert "no column ibias" in result.stderr
+
+
 def test_wakeup_garbled_and_missing(folder):
     result, figures = run_post("wakeup", folder, "--vdd", "1.8")
     assert result.returncode != 0 and not figures

@@ -66,6 +66,32 @@ def test_include_file_is_current():
     assert "{ipp}" in committed
 
 
+def test_repeated_patterns_run_back_to_back():
+    bits = np.tile(prbs.prbs7(), 3)
+    mid_bit = prbs.START + (np.arange(3 * 127) + 0.5) * prbs.UNIT_INTERVAL
+    assert np.array_equal(prbs.stimulus(mid_bit, repeats=3), bits)
+
+    # The second pattern is the first one a period later
+    time = prbs.START + np.linspace(0, prbs.PERIOD, 5001)[:-1]
+    assert np.allclose(prbs.stimulus(time + prbs.PERIOD, repeats=2), prbs.stimulus(time, repeats=2),
+                       rtol=0, atol=1e-6)
+    assert prbs.PERIOD == pytest.approx(508e-9)
+
+    # Dark after the last pattern
+    end = prbs.START + 3 * prbs.PERIOD
+    assert prbs.stimulus([end + 1e-9, end + prbs.TAIL], repeats=3).tolist() == [0, 0]
+    assert prbs.corners(3)[-1][0] == pytest.approx(end + prbs.TAIL)
+
+
+def test_long_include_file_is_current():
+    committed = (ROOT / "benches" / "prbs7_long.inc").read_text()
+    first = committed.splitlines()[0]
+    repeats = int(first.split(",")[1].split()[0])
+    assert repeats > 1
+    assert committed == prbs.include_text(repeats=repeats)
+    assert f"--repeats {repeats} > benches/prbs7_long.inc" in committed
+
+
 def test_ngspice_reads_include(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed to check the include file"

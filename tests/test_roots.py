@@ -42,69 +42,90 @@ def test_garbled_pz_fails(text, message):
         roots.read_pz(text)
 
 
+def poles_only(reference, model):
+    """Worst error and unpaired roots of a comparison of poles alone."""
+    worst, pole_pairs, _, lonely = roots.compare(reference, [], model, [], LIMIT)
+    return worst, pole_pairs, lonely
+
+
 def test_matching_known_error():
-    reference = [real(100), real(1000)]
-    model = [real(110), real(950)]
-    pairs = roots.match(reference, model, LIMIT)
+    worst, pairs, lonely = poles_only([real(100), real(1000)], [real(110), real(950)])
+    assert worst == pytest.approx(10.0, rel=1e-9)
     assert roots.error_pct(pairs) == pytest.approx(10.0, rel=1e-9)
+    assert not lonely
 
 
 def test_matching_is_order_free():
     # The same roots listed in either order pair the same way
     reference = [real(100), real(1000)]
-    forward = roots.error_pct(roots.match(reference, [real(110), real(950)], LIMIT))
-    backward = roots.error_pct(roots.match(reference, [real(950), real(110)], LIMIT))
-    swapped = roots.error_pct(roots.match([real(1000), real(100)], [real(110), real(950)], LIMIT))
+    forward = poles_only(reference, [real(110), real(950)])[0]
+    backward = poles_only(reference, [real(950), real(110)])[0]
+    swapped = poles_only([real(1000), real(100)], [real(110), real(950)])[0]
     assert forward == backward == swapped
 
 
 @pytest.mark.parametrize("model, worst", [([real(100), real(1300)], 30.0),
                                           ([real(130), real(1000)], 30.0)])
 def test_worst_pair_either_position(model, worst):
-    pairs = roots.match([real(100), real(1000)], model, LIMIT)
-    assert roots.error_pct(pairs) == pytest.approx(worst, rel=1e-9)
+    assert poles_only([real(100), real(1000)], model)[0] == pytest.approx(worst, rel=1e-9)
 
 
-def test_missing_root_is_a_count_mismatch():
-    with pytest.raises(MeasureError, match="count mismatch"):
-        roots.match([real(100), real(1000)], [real(100)], LIMIT)
-    with pytest.raises(MeasureError, match="count mismatch"):
-        roots.match([real(100)], [real(100), real(1000)], LIMIT)
+def test_halved_root_is_caught():
+    # A model pole at half the frequency is a 50 % error, whichever side holds it
+    assert poles_only([real(400)], [real(200)])[0] == pytest.approx(50.0, rel=1e-9)
+    assert poles_only([real(200)], [real(400)])[0] == pytest.approx(100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("reference, model, side", [
+    ([real(100), real(1000)], [real(100)], "ngspice"),
+    ([real(100)], [real(100), real(1000)], "model"),
+])
+def test_missing_root_counts_as_unpaired(reference, model, side):
+    worst, pairs, lonely = poles_only(reference, model)
+    assert worst == roots.UNPAIRED_PCT
+    assert len(pairs) == 1 and roots.error_pct(pairs) == 0.0
+    assert [(kind, where) for kind, where, _ in lonely] == [("pole", side)]
+    assert roots.hertz(lonely[0][2]) == pytest.approx(1000e6, rel=1e-9)
 
 
 def test_root_far_off_is_unpaired():
     # A factor of 2.5 is beyond the partner span, so it is not taken as a match
-    with pytest.raises(MeasureError, match="count mismatch"):
-        roots.match([real(100)], [real(250)], LIMIT)
+    worst, pairs, lonely = poles_only([real(100)], [real(250)])
+    assert worst == roots.UNPAIRED_PCT and not pairs and len(lonely) == 2
 
 
 def test_half_plane_must_agree():
-    with pytest.raises(MeasureError, match="count mismatch"):
-        roots.match([real(500)], [real(500, sign=+1)], LIMIT)
+    worst, pairs, lonely = poles_only([real(500)], [real(500, sign=+1)])
+    assert worst == roots.UNPAIRED_PCT and not pairs
 
 
 def test_partner_may_lie_above_limit():
-    pairs = roots.match([real(2900)], [real(3100)], LIMIT)
-    assert roots.error_pct(pairs) == pytest.approx(100 * (3100 / 2900 - 1), rel=1e-9)
+    worst, _, lonely = poles_only([real(2900)], [real(3100)])
+    assert worst == pytest.approx(100 * (3100 / 2900 - 1), rel=1e-9) and not lonely
 
 
 def test_roots_above_limit_are_ignored():
-    pairs = roots.match([real(100), real(9000)], [real(105)], LIMIT)
-    assert len(pairs) == 1
+    worst, pairs, lonely = poles_only([real(100), real(9000)], [real(105)])
+    assert len(pairs) == 1 and not lonely
+    assert worst == pytest.approx(5.0, rel=1e-9)
 
 
 def test_poles_and_zeros_do_not_mix():
     # A model that calls a zero a pole fails, although the frequencies agree
-    with pytest.raises(MeasureError, match="count mismatch"):
-        roots.compare([real(100)], [real(500)], [real(100), real(500)], [], LIMIT)
+    worst, pole_pairs, zero_pairs, lonely = roots.compare([real(100)], [real(500)],
+                                                          [real(100), real(500)], [], LIMIT)
+    assert worst == roots.UNPAIRED_PCT
+    assert sorted((kind, side) for kind, side, _ in lonely) == [("pole", "model"), ("zero", "ngspice")]
 
 
 def test_complex_pair_against_two_real_roots():
     pair = [complex(-0.3, 0.95) * 1000 * MHZ, complex(-0.3, -0.95) * 1000 * MHZ]
-    pairs = roots.match(pair, [real(990), real(1010)], LIMIT)
-    assert len(pairs) == 2
+    worst, pairs, lonely = poles_only(pair, [real(990), real(1010)])
+    assert len(pairs) == 2 and not lonely
 
 
 def test_error_needs_pairs():
     with pytest.raises(MeasureError):
         roots.error_pct([])
+    with pytest.raises(MeasureError, match="no roots"):
+        roots.compare([real(9000)], [], [real(9100)], [], LIMIT)

@@ -147,3 +147,13 @@ def test_mismatched_lengths_fail():
     time = grid(4 * US)
     with pytest.raises(MeasureError, match="samples"):
         wakeup.wakeup(time, np.zeros(10), enable(time), 1.8)
+
+
+def test_pattern_after():
+    first, period = 200e-9, 508e-9
+    assert wakeup.pattern_after(0.0, first, period) == first
+    assert wakeup.pattern_after(first + period, first, period) == pytest.approx(first + period)
+    assert wakeup.pattern_after(first + period + 1e-12, first, period) == pytest.approx(first + 2 * period)
+    assert wakeup.pattern_after(7.002e-6, first, period) == pytest.approx(first + 14 * period)
+    with pytest.raises(MeasureError):
+        wakeup.pattern_after(1e-6, first, 0.0)

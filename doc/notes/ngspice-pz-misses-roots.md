@@ -2,37 +2,36 @@
 
 Seen in the model bench at tt, extracted core (`signoff sim signoff/tia.toml model --corner tt`).
 `.pz` of the closed loop, photodiode current in and `out` out, prints "Pole-zero iteration
-limit reached; giving up" for both poles and zeros. It returns 12 poles below 3 GBW (3680 MHz),
-where the model has 14, so `pz_error_pct` is not printed and the pz row is missed.
+limit reached; giving up" for both poles and zeros. Since the power-down devices joined the bias,
+it returns 9 of the model's 17 poles below 3 GBW (3680 MHz) and 10 of its 16 zeros.
 
 ## Cause
 
-The poles that ngspice leaves out are a complex pair at 1367 MHz with damping 0.35. Most of
-its stored energy sits at `cout`, `o1`, `out` and `o2`, so it is the inner-loop mode of the
-signal path and not a bias-line doublet. The transistors' own `.ac` shows it: the model's Zt
-and ngspice's `.ac` agree within 0.4 dB and 3 degrees from 1 to 2 GHz, where the pair bends
-the response. The zero list also lacks the right-half-plane zero at 2883 MHz and the complex
-pair at 3028 MHz. ngspice's root search (Muller's method with deflation, 200 iterations at
-most) loses its way near a complex pair once many nearby roots have been divided out, and the
-extracted netlist gives it about 500 unknowns, most of them the body-resistor nodes of the
-kit's transistors.
+The roots that ngspice leaves out are complex pairs and right-half-plane zeros: the closed loop's
+dominant pair at 253.6 MHz (damping 0.64), the inner-loop pair at 1367 MHz (damping 0.35), the
+pair at 3670 MHz, the right-half-plane zero at 2883 MHz and the zero pair at 3028 MHz. The
+model holds them, and its bandwidth agrees with the transistors' `.ac` within 0.06 % in the
+same run. ngspice's root search
+(Muller's method with deflation, a fixed trial limit) loses its way near a complex pair once many
+nearby roots have been divided out.
 
-On the roots that ngspice does return below 3 GBW (12 poles and 10 zeros), the model agrees
-within 2.1 %.
+The extracted netlist has about 500 unknowns, most of them the kit's internal device nodes, which
+was first taken as the cause. A linear netlist of the same operating point, with 67 unknowns,
+finds the dominant pair and the poles at 1831 and 2621 MHz, but it still misses the inner pair,
+the 3670 MHz pair and the two highest zeros. So the search itself, not the netlist size, loses
+them.
 
 ## Attempts
 
-1. `pz in 0 out 0 cur pz` on the closed loop, extracted core: 12 of 14 poles, the 1367 MHz pair
-   missing.
-2. Poles and zeros in separate runs (`cur pol`, `cur zer`): the same roots and the same
-   warning.
-3. Poles through other ports (current into `o1`, `o2` and `cout`, since the natural
-   frequencies do not depend on the port): the same 15 poles each time.
-4. The schematic core (fewer devices, so fewer body nodes): only 6 poles, the search gives up
-   earlier.
+Seven attempts are recorded, one file each, beside this note under `pz-attempts`: the closed loop,
+poles and zeros in separate runs, poles through other ports, the schematic core, ideal gate lines
+and reference, the open-loop amplifier, and the linear netlist.
 
 ## Status
 
-The pz row stays open, printed as missed, with the figures above. The comparison is left as
-the plan defines it (a count mismatch fails), and `doc/pole_zero.rst` lists every root with
-the ngspice partner it has or "not found".
+The pz row stays open as out of reach. The model bench prints `pz_error_pct` from the transistor
+`.pz` with every unpaired root counted as 100 %, so the row reads 100 % and is missed, and it
+prints the agreement on the roots that `.pz` does return as `pz_returned_error_pct` (2.04 %).
+It also runs the linear netlist each time, and takes the figure from it instead should it ever
+return every root. `doc/pole_zero.rst` lists every root with the ngspice partner it has or
+"not found", and names the netlist.
