@@ -7,7 +7,8 @@ every corner from 1.62 to 1.98 V and -40 to 125 C, and draws 2.6 mW at 1.8 V. Th
 three-stage amplifier with reversed nested indirect compensation on split-length NMOS input
 devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 108 fF MIM capacitor. A
 beta-multiplier bias, a replica reference for the non-inverting input and an NMOS source
-follower complete it. Only the core (``tia_core``) is drawn in this release.
+follower complete it. An enable pin powers the IP down to under 0.5 uA. Only the core
+(``tia_core``) is drawn in this release.
 
 Block diagram
 -------------
@@ -24,10 +25,12 @@ Block diagram
    (in)            |  tia_core  |-------| tia_buffer |---> out (150 fF)
         vref ----->| inp   cout |       +------------+
                    +------------+             ^
-   +-----------+     ^     ^ nbias, pbias     | nbias
+   +-----------+     ^     ^ nbias, pbias     | nbias, pd
    | tia_bias  |-----+-----+------------------+
    | beta mult.|---> tia_ref ---> vref (RC filtered)
    +-----------+
+         ^
+        en (weak pull-up inside)
 
 The photodiode's anode goes to ``vss``, so the photocurrent leaves ``in``. The feedback holds
 ``in`` at the reference level near 1.0 V, and ``out`` rises with light from its dark level.
@@ -46,6 +49,13 @@ in     analog input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V o
                         to 300 fF (specified), 50 to 500 fF (modelled only).
 out    analog output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
                         corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
+                        Held at ``vss`` while ``en`` is low.
+en     digital input    Enable, a CMOS level in the ``vdd`` domain. High runs the IP, low
+                        powers it down. A weak pull-up inside (three PMOS in series, 0.18 uA
+                        at tt into an ``en`` held low) keeps an open ``en`` high, so an
+                        unconnected pin runs the IP and it starts on the supply ramp. The
+                        switching threshold is that of a minimum inverter, near half of
+                        ``vdd``; there is no hysteresis.
 vdd    supply input     1.62 to 1.98 V.
 vss    ground input     0 V. The substrate is tapped to ``vss`` only.
 ====== ====== ========= ======================================================================
@@ -77,6 +87,8 @@ names the netlist and the run.
 * **corner runs**: ``signoff sim signoff/tia.toml dc startup --corner`` the five corners, the
   same netlists, 2026-12-25.
 * **model**: the model bench inside the sign-off run, or ``make sweeps`` (``doc/sweeps.rst``).
+* **modes**: ``make modes`` (``signoff sim benches/modes.toml prbs_toggle`` at the five corners),
+  the same netlists, 2026-12-25.
 
 ======================================== ======== ======== ======== ====================================
 Characteristic                           Minimum  Typical  Maximum  Source
@@ -93,15 +105,46 @@ Same, 16 mismatch samples (dB)           -0.26             -0.17    extracted, s
 Supply power, dark (mW)                  1.64     2.64     4.37     extracted, corner runs (ss_cold, ff_hot)
 Start-up after the supply ramp (us)               0        0        extracted, sign-off
 Output dark level (V)                    0.18     0.24     0.33     extracted, corner runs (ss_cold, ff_hot)
-Untrimmed output offset, 3 sigma (mV)             17.4              extracted, sign-off, 30 samples at tt
-Untrimmed output offset, mean (mV)                5.9               extracted, sign-off, 30 samples at tt
+Untrimmed output offset, 3 sigma (mV)             22.3              extracted, sign-off, 30 samples at tt
+Untrimmed output offset, mean (mV)                7.0               extracted, sign-off, 30 samples at tt
 Model bandwidth error (%)                0.03     0.06     0.11     model against extracted, sign-off
 ======================================== ======== ======== ======== ====================================
 
 A start-up time of 0 us means that the bias is up before the supply ramp reaches 1.62 V. The
 offset is the spread of the dark output level about the replica's level, which the limiting
-stage must accept or trim. Bandwidth beyond the specification's 150 MHz is wanted (a stretch
+stage must accept or trim. Over 200 samples at tt it is 5.6 mV mean and 20.1 mV 3 sigma
+(outside CI, see the error budget). Bandwidth beyond the specification's 150 MHz is wanted (a stretch
 goal of 250 MHz), and it is missed at ss_hot.
+
+Power-down
+----------
+
+Every figure below has ``en`` driven low through 2 kohm, or rising from low, with a 200 fF dark
+photodiode and 150 fF on ``out`` (sign-off run, extracted core, the project's own rows).
+Wake-up is timed from ``en`` crossing half of ``vdd`` to the last entry of ``out`` into 5 mV
+of its dark level.
+
+========================================== ======== ======== ======== ===========================================
+Characteristic                             Minimum  Typical  Maximum  Condition
+========================================== ======== ======== ======== ===========================================
+Supply current, ``en`` low (uA)            0.11     0.18     0.44     From 5 us after ``en`` falls (ss_cold, ff_hot)
+``out`` level, ``en`` low (mV)                      0.0001   0.05     Distance from ``vss`` (ff_hot)
+Wake-up, ``en`` edge of 1 ns or 1 us (us)  2.52     3.11     4.07     From settled power-down (ff_cold, ss_hot)
+Wake-up after ``en`` low for 20 ns (us)    1.45     1.77     2.10     From normal operation (ff_cold, ss_cold)
+Wake-up after ``en`` low for 2 us (us)     2.09     2.71     3.58     From normal operation (ff_cold, ss_hot)
+Wake-up, ``en`` low through the ramp (us)  2.32     3.07     4.01     10 us supply ramp, ``en`` rises 2 us later
+Start-up with ``en`` open (us)                      0        0        10 us supply ramp
+Rise of ``out`` during wake-up (mV)        271      603      643      ``en`` edges of 1 ns and 1 us
+Rise of ``out`` after ``en`` pulses (mV)   313      878      1401     ``en`` low for 20 ns to 2 us (ff_hot)
+Eye after wake-up, PRBS7 60 uA (%)         99.52    99.92    99.94    modes: first whole pattern 5 us after ``en`` rises
+========================================== ======== ======== ======== ===========================================
+
+Note that ``out`` pulses upward during wake-up. The ``pbias`` line returns within nanoseconds,
+while the filtered ``nbias`` takes about 0.2 us, so the core output is pulled high until the
+stage-2 sink is back. The pulse lasts 0.2 to 0.6 us and can reach 1.4 V above the dark level
+after a short ``en`` pulse at ff_hot. The limiting stage must ignore ``out`` until the wake-up
+time has passed. The current drawn while ``en`` is held low is the pull-up's current plus
+leakage; with ``en`` open or high the pull-up draws nothing.
 
 Plots
 -----
@@ -170,7 +213,10 @@ Not specified or not measured
 * Overload beyond 60 uA and the recovery from it are not measured.
 * The blocks other than ``tia_core`` are simulated as schematics with estimated wire loads.
   Their layout, and the area and parasitics that come with it, are not done.
-* The pole-zero comparison with ngspice ``.pz`` is missed: ``.pz`` gives up and leaves out a
-  pole pair at 1367 MHz (see the pole-zero table). The model's roots agree within 2.1 % with
-  every root that ``.pz`` returns.
+* The pole-zero comparison with ngspice ``.pz`` is missed and reads 100 %. ``.pz`` gives up on
+  the transistors and leaves out 14 roots below 3 GBW, among them the dominant pair and the
+  inner-loop pair at 1367 MHz, and on the model's own linear netlist it still leaves out five
+  (see the pole-zero table). The model's roots agree within 2.04 % with the 19 roots that
+  ``.pz`` returns on the transistors.
+* The ``en`` input has no hysteresis, and ``en`` edges slower than 1 us are not simulated.
 * ESD protection and the input pad are not part of the IP.

@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the specification
 and the plan, and again after the typical-corner release, with the layout plan. Each finding
 below gives its failing case, its severity, what was done and the test or run that now covers
-it. Cases 1 to 10 are the first round and cases 11 to 16 the second. Later cases, found while
-the circuit and the layout were built, follow in the same form. Figures are from
+it. Cases 1 to 10 are the first round and cases 11 to 16 the second. Cases found while the
+circuit and the layout were built follow in the same form, and the third round, on the
+power-down mode and the pole-zero check, closes the page. Figures are from
 ``signoff run signoff/tia.toml`` of 2026-12-25 on the extracted ``tia_core`` unless a row names
 another run. "Crossings" means ``make crossings`` of the same day (``doc/crossings.rst``).
 
@@ -248,3 +249,70 @@ Cases found while building
      - The model's noise is used for trends only, and the sweep table says so. The noise row is
        judged on the noise bench.
      - ``noise`` row; ``doc/sweeps.rst``
+
+Third round: power-down and the pole-zero check
+-----------------------------------------------
+
+The plan gained power-down, and one more attempt at the pole-zero check. Figures are from
+``signoff run signoff/tia.toml`` of 2026-12-25 (extracted ``tia_core``, the other leaves as
+schematics), and the mode-change runs from ``make modes`` of the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 20 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 26
+     - ``en`` has no defined state
+     - An ``en`` left open, or driven from a register that resets low, leaves start-up to the
+       chip's software, and an ``en`` at mid-rail half-enables the clamps and the start-up
+       branch together.
+     - serious
+     - Three PMOS of l=20 in series pull ``en`` up (0.18 uA into an ``en`` driven low at tt).
+       One inverter makes ``pd`` and a second restores ``en`` for the ``pbias`` clamp, so both
+       clamps and the start-up gating switch on one edge. With ``en`` open the bias is up
+       before the supply reaches 1.62 V at every corner. A 1 us ``en`` edge wakes the IP in at
+       most 4.07 us (ss_hot).
+     - ``startup_open`` row; ``wakeup`` row with 1 ns and 1 us edges; ``wakeup_ramp`` row
+   * - 29
+     - pz declared out of reach before its cause was attacked
+     - The missing roots were traced to a netlist of about 500 unknowns, and no attempt had
+       removed the kit's internal device nodes while keeping the signal path.
+     - serious
+     - The model bench writes its closed-loop network at the tt operating point as a linear
+       netlist (23 nodes, 67 unknowns) and runs ``.pz`` on it beside the transistors. It
+       finds the dominant pair that the transistor run now misses, but it still gives up and
+       misses the inner-loop pair at 1367 MHz, the pair at 3670 MHz and three zeros. Seven
+       attempts are recorded. ``pz_error_pct`` counts each unpaired root as 100 %, so the row
+       prints 100 % and stays open as out of reach; the 19 roots that ``.pz`` returns on the
+       transistors agree with the model within 2.04 %.
+     - ``pz`` row (open); ``tests/test_linear.py``; attempt records beside the design note
+       "ngspice .pz misses roots of the whole TIA"
+   * - 30
+     - The planted power-down fault could pass
+     - With ``start`` held low and only the pull-up left on, the fault adds about 1 uA; with
+       only the pull-up switched, ``start`` floats and leakage may fire ``xmstart``.
+     - serious
+     - The design does both (pull-up gate on ``pd``, ``xmhold`` on ``start``). The fault puts
+       the branch back as it was before the mode. Its ``xmstart`` then pulls ``pbias`` against
+       the clamp and the supply draws 1.2 to 1.7 mA in power-down (separate runs of the
+       ``powerdown`` bench on the faulted cell at tt, ff_hot and ss_cold, outside CI), against
+       0.18 uA without it.
+     - planted fault ``startup_ungated`` (``pd_current_typical`` row)
+   * - 31
+     - Output pulse during wake-up
+     - ``pbias`` returns in nanoseconds and the filtered ``nbias`` only after about 0.2 us, so
+       the stage-3 source pulls ``cout``, and with it ``out``, high while the stage-2 sink is
+       still off. After a 20 ns ``en`` pulse at ff_hot, ``out`` rises 1.40 V above its dark
+       level and stays more than 0.1 V above it for 0.23 us.
+     - moderate
+     - Reported, not fixed. The limiting stage must ignore ``out`` for the wake-up time, which
+       the datasheet says. Releasing the ``pbias`` clamp only once ``nbias`` is up would
+       remove the pulse at the cost of one more comparator, and is left for a later release.
+     - ``wakeup_excursion`` and ``wakeup_pulse_excursion`` rows (reported)
+

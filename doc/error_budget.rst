@@ -173,12 +173,33 @@ Buffer sink                         500 uA         457 uA (buffer bench)
 Power, tt                           2.9 mW         2.64 mW (sign-off run, dark transient)
 =================================== ============== ==========================================
 
+Power-down
+----------
+
+With ``en`` driven low, the supply current is the pull-up on ``en`` plus leakage. The pull-up
+is a stack of three PMOS of w=0.42 l=20 (0.18 uA at tt), and leakage is led by the 400 um
+stage-3 source, whose gate the clamp holds at ``vdd`` and whose drain the buffer's switch holds
+at ``vss``. Wake-up is set by the reference filter (250 kohm and 2 pF, a 0.5 us time constant
+at tt), which must bring ``vref`` from near ``vss`` to within a few millivolts of its level,
+about 5.3 time constants. The figures are from the sign-off run (extracted core).
+
+=================================== ============== ==========================================
+Item                                Bound          Measured
+=================================== ============== ==========================================
+Supply current, tt                  1 uA           0.18 uA
+Supply current, every corner        25 uA          0.44 uA (ff_hot)
+``out`` from ``vss``                50 mV          0.05 mV (ff_hot)
+Wake-up, every case and corner      5 us           4.07 us (ss_hot, 1 us ``en`` edge)
+=================================== ============== ==========================================
+
 Offset
 ------
 
 The untrimmed output offset is taken at ``out`` against the replica's source in ``tia_ref``,
-the level the dark output is designed to rest at. Over 30 fixed-seed samples at tt it is
-5.9 mV mean and 17.4 mV 3 sigma (sign-off run, extracted core). The input pair's offset
+the level the dark output is designed to rest at. Over the 30 fixed-seed samples of the
+sign-off run at tt it is 7.0 mV mean and 22.3 mV 3 sigma (extracted core). Over 200 samples
+(``signoff sim signoff/tia.toml dc --corner tt --samples 200``, outside CI) it is 5.6 mV mean
+and 20.1 mV 3 sigma, which is the better estimate. The input pair's offset
 appears at ``cout`` with a gain of one, because Rf carries no dark current, and the follower's
 threshold appears at ``out`` against the replica's.
 
@@ -199,7 +220,7 @@ Stage-2 PMOS                          1.5          4.78 mV      0.56 mV (over a 
 Sum                                                             5.40 mV, 16.2 mV 3 sigma
 ===================================== ============ ============ ============================
 
-The estimate of 16.2 mV 3 sigma sits 7 % under the 17.4 mV of the 30 samples. The replica and
+The estimate of 16.2 mV 3 sigma sits 19 % under the 20.1 mV of the 200 samples. The replica and
 the mirror set the spread, so a wider replica (at the same density) and a longer mirror are
 the devices to change if a trim-free offset is ever bound.
 

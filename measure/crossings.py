@@ -20,6 +20,9 @@ ROWS = [
     ("compression", "Compr.", "dB", max, None),
     ("startup", "Start-up", "us", max, None),
     ("power", "Power", "mW", max, None),
+    ("pd_current", "PD current", "uA", max, None),
+    ("wakeup", "Wake-up", "us", max, None),
+    ("startup_open", "Start-up, en open", "us", max, None),
 ]
 
 # Block figures: (bench, heading, unit, formula of printed figures, worst, design target,

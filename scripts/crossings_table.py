@@ -26,7 +26,8 @@ devices by name and the extraction renumbers them. The reference's ``vref`` and 
 those of the block bench that runs it from ``tia_bias``, and the slew rates use Cc1 and Cf at
 each corner's capacitor setting. The power, GBW and compression rows bind only at their own
 corners in sign-off, and the tail margin target only at ss_cold, but the table shows them
-everywhere.
+everywhere. The power-down current, the wake-up time (1 ns and 1 us ``en`` edges) and the
+start-up with ``en`` open are the project's own rows, held to their own limits.
 """
 
 
@@ -59,7 +60,8 @@ def section(netlist, folder, corners, limits):
 def main():
     parser = argparse.ArgumentParser(description="Write the corner and crossing table.")
     parser.add_argument("--config", default="benches/crossings.toml")
-    parser.add_argument("--limits", default="signoff/tia.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/tia.limits.toml", "signoff/tia.toml"],
+                        help="files whose rows give the limits: the locked rows and the project's own")
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("--list-corners", action="store_true", help="print the corner names and stop")
     parser.add_argument("runs", nargs="*", help="NETLIST=FOLDER of a signoff sim run")
@@ -71,7 +73,9 @@ def main():
         return
     if not args.runs:
         parser.error("give at least one run")
-    limits = crossings.row_limits(args.limits)
+    limits = {}
+    for path in args.limits:
+        limits.update(crossings.row_limits(path))
     text = INTRO
     for run in args.runs:
         netlist, _, folder = run.partition("=")

@@ -13,16 +13,21 @@ STEP = 10e-12
 TIME = np.arange(int(round(prbs.STOP / STEP)) + 1) * STEP
 
 
-@functools.lru_cache(maxsize=None)
-def filtered(tau, delay_steps=0):
-    """First-order response to the unit stimulus, exact for linear segments."""
-    source = prbs.stimulus(TIME)
-    a = np.exp(-STEP / tau)
-    ramp = tau / STEP * (1 - a)
+def first_order(source, step, tau):
+    """First-order response to a sampled source, exact for linear segments."""
+    a = np.exp(-step / tau)
+    ramp = tau / step * (1 - a)
     output = np.zeros_like(source)
     for n in range(len(source) - 1):
         output[n + 1] = (a * output[n] + source[n + 1] - a * source[n]
                          - ramp * (source[n + 1] - source[n]))
+    return output
+
+
+@functools.lru_cache(maxsize=None)
+def filtered(tau, delay_steps=0):
+    """First-order response to the unit stimulus."""
+    output = first_order(prbs.stimulus(TIME), STEP, tau)
     if delay_steps:
         output = np.concatenate((np.zeros(delay_steps), output[:-delay_steps]))
     return output
@@ -127,14 +132,7 @@ def first_order_stream(tau, repeats, step=STEP):
     """First-order response to several patterns back to back."""
     end = prbs.START + repeats * prbs.PERIOD + prbs.TAIL
     time = np.arange(int(round(end / step)) + 1) * step
-    source = prbs.stimulus(time, repeats=repeats)
-    a = np.exp(-step / tau)
-    ramp = tau / step * (1 - a)
-    output = np.zeros_like(source)
-    for n in range(len(source) - 1):
-        output[n + 1] = (a * output[n] + source[n + 1] - a * source[n]
-                         - ramp * (source[n + 1] - source[n]))
-    return time, output
+    return time, first_order(prbs.stimulus(time, repeats=repeats), step, tau)
 
 
 def test_eye_of_a_later_pattern():
