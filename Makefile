@@ -3,6 +3,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+DRAWN := tia_core
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop powerdown wakeup
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
@@ -18,16 +19,20 @@ SWEEP_TEMPERATURE := -40,0,27,85,125
 LOCKED_CORNERS = $(shell $(PYTHON) scripts/crossings_table.py --config $(CONFIG) --list-corners)
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
-.PHONY: eye test signoff pending blocks crossings modes layout plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks crossings modes layout klayout-python plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye: layout
 	signoff sim $(CONFIG) prbs --corner $(CORNER)
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
 
-# Draw the core
+# Draw every drawn leaf
 layout:
-	$(KLAYOUT_PYTHON) layout/tia_core.py
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# Print the Python that has the klayout module
+klayout-python:
+	@echo $(KLAYOUT_PYTHON)
 
 # Install the Python packages the project imports
 setup:
@@ -66,7 +71,7 @@ modes: layout
 
 # Redraw the committed plots at tt
 plots: layout
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/tia_core.gds doc/plots/tia_core_layout.png
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
 	signoff sim $(CONFIG) ac --corner tt

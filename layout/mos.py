@@ -1,25 +1,10 @@
-"""MOS rows of the TIA core"""
+"""MOS rows, tap rings and metal links"""
 
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 import tech
-
-# Device sizes: terminals, finger width and length in um, finger count
-DEVICES = {
-    "xinp_sat": dict(kind="n", d="dio", g="inp", s="fbl", w=10.0, l=0.15, nf=6),
-    "xinn_sat": dict(kind="n", d="o1", g="inn", s="fbr", w=10.0, l=0.15, nf=6),
-    "xinp_lin": dict(kind="n", d="fbl", g="inp", s="tail", w=10.0, l=0.5, nf=4),
-    "xinn_lin": dict(kind="n", d="fbr", g="inn", s="tail", w=10.0, l=0.5, nf=4),
-    "xtail": dict(kind="n", d="tail", g="nbias", s="vss", w=2.0, l=0.5, nf=40),
-    "xsink2": dict(kind="n", d="o2", g="nbias", s="vss", w=2.0, l=0.5, nf=10),
-    "xdrive3": dict(kind="n", d="cout", g="o2", s="vss", w=9.0, l=0.15, nf=5),
-    "xload_dio": dict(kind="p", d="dio", g="dio", s="vdd", w=10.0, l=0.15, nf=2),
-    "xload_out": dict(kind="p", d="o1", g="dio", s="vdd", w=10.0, l=0.15, nf=2),
-    "xdrive2": dict(kind="p", d="o2", g="o1", s="vdd", w=5.0, l=0.15, nf=2),
-    "xsource3": dict(kind="p", d="cout", g="pbias", s="vdd", w=8.0, l=0.5, nf=50),
-}
 
 RAIL = {"n": "vss", "p": "vdd"}
 
@@ -110,10 +95,11 @@ def dummy(kind):
     return [rail, "dummy", rail]
 
 
-def row(cell, kind, x, edge, side, l, islands, gate_order=None, strap_order=None):
+def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_order=None):
     """Draw diffusion islands left to right from x; side is where the gate contacts go.
 
-    Each island is (tokens, w). Gates and contacts are drawn, implants and wells are not.
+    Each island is (tokens, w), and devices gives each finger's terminals. Gates and
+    contacts are drawn, implants and wells are not.
     """
     sign = 1 if side == "top" else -1
 
@@ -156,7 +142,7 @@ def row(cell, kind, x, edge, side, l, islands, gate_order=None, strap_order=None
                 span = lengths[side_index]
                 share = 1.0 if side_index in (0, len(gate_devices)) else 0.5
                 perimeter = 2 * (span + w)
-                key = "d" if nets[side_index] == DEVICES[device]["d"] else "s"
+                key = "d" if nets[side_index] == devices[device]["d"] else "s"
                 entry["a" + key] += share * span * w
                 entry["p" + key] += share * perimeter
 
@@ -164,7 +150,7 @@ def row(cell, kind, x, edge, side, l, islands, gate_order=None, strap_order=None
         for device, gate_x in gates:
             put(tech.POLY, gate_x, -w - ENDCAP, gate_x + l, BAR)
         for device, gate_x in gates:
-            net = rail if device == "dummy" else DEVICES[device]["g"]
+            net = rail if device == "dummy" else devices[device]["g"]
             if runs and runs[-1]["net"] == net and runs[-1]["island"] == len(diffusion):
                 runs[-1]["x1"] = gate_x + l
             else:
@@ -421,9 +407,9 @@ def join(cell, pairs, taken):
     return links
 
 
-def fingers(device, count=None, start="s"):
+def fingers(devices, device, count=None, start="s"):
     """Alternating columns of one device, starting from its source or drain"""
-    size = DEVICES[device]
+    size = devices[device]
     nets = [size[start], size["d" if start == "s" else "s"]]
     tokens = [nets[0]]
     for index in range(size["nf"] if count is None else count):
@@ -441,14 +427,14 @@ def chain(*parts):
     return tokens
 
 
-def interleave(first, second):
+def interleave(devices, first, second):
     """Single fingers of two devices with a common source in the order ABBA ABBA ..."""
     order = []
-    for index in range(DEVICES[first]["nf"] // 2):
+    for index in range(devices[first]["nf"] // 2):
         order += [first, second, second, first]
-    tokens = [DEVICES[first]["d"]]
+    tokens = [devices[first]["d"]]
     for device in order:
-        size = DEVICES[device]
+        size = devices[device]
         tokens += [device, size["s"] if tokens[-1] == size["d"] else size["d"]]
     return tokens
 
@@ -488,246 +474,3 @@ class Group:
     junctions: dict
     links: list
     rings: list = field(default_factory=list)
-
-
-def input_pair(cell, x, y, taken=None):
-    """Saturated and triode halves of the input pair in their own p-tap ring.
-
-    x, y is the lower left corner of the ring.
-    """
-    taken = [] if taken is None else taken
-    sat, lin = DEVICES["xinp_sat"], DEVICES["xinp_lin"]
-
-    sat_islands, lin_islands = pair_islands()
-
-    # Rows face each other across the gate tracks, inn shared between them
-    content = max(width(sat["l"], sat_islands), width(lin["l"], lin_islands))
-    left = x + TAP + RING_CLEAR
-    lin_edge = y + TAP + RING_CLEAR + ENDCAP + lin["w"]
-    sat_edge = lin_edge + 2 * (GATE_LINE + TRACK_PITCH)
-    lin_row = row(cell, "n", snap(left + (content - width(lin["l"], lin_islands)) / 2), snap(lin_edge),
-                  "top", lin["l"], lin_islands, gate_order=["inp", "inn"],
-                  strap_order=["fbl", "fbr", "tail"])
-    sat_row = row(cell, "n", snap(left + (content - width(sat["l"], sat_islands)) / 2), snap(sat_edge),
-                  "bottom", sat["l"], sat_islands, gate_order=["inp", "inn"],
-                  strap_order=["fbl", "fbr", "dio", "o1"])
-    npc_cover(cell, sat_row.npc + lin_row.npc)
-    implant(cell, "n", [sat_row, lin_row])
-
-    # Ring, dummies tied to it
-    top = sat_edge + sat["w"] + ENDCAP
-    ring = tap_ring(cell, "n", (snap(left - RING_CLEAR), snap(y + TAP), snap(left + content + RING_CLEAR),
-                                snap(top + RING_CLEAR)))
-    for item in (sat_row, lin_row):
-        for strap in item.straps.get("vss", []):
-            middle = (item.box[0] + item.box[2]) / 2
-            tie(cell, strap, ring, "left" if strap[0] < middle else "right")
-
-    # Split nodes and the inp gate lines
-    links = []
-    for net in ("fbl", "fbr"):
-        first, second = sat_row.strap(net), lin_row.strap(net)
-        links.append(link(cell, free_x(first, second, taken), first, second))
-    first, second = sat_row.gates["inp"][0], lin_row.gates["inp"][0]
-    links.append(link(cell, free_x(first, second, taken), first, second))
-
-    rows = [sat_row, lin_row]
-    return Group(box=ring.outer, straps=collect(rows, "straps"), gates=collect(rows, "gates"),
-                 junctions=merge_junctions(*rows), links=links, rings=[ring])
-
-
-def current_sources(cell, x, y, taken=None):
-    """Tail and sink2 on one gate line, and the stage-3 drive over sink2.
-
-    x, y is the lower left corner of the drawing; no ring is drawn.
-    """
-    taken = [] if taken is None else taken
-    tail, sink = DEVICES["xtail"], DEVICES["xsink2"]
-    if tail["w"] != sink["w"] or tail["l"] != sink["l"]:
-        raise ValueError("tail and sink2 must share the gate-line unit")
-
-    # Tail fingers then sink2 on one diffusion
-    tokens = fingers("xtail")
-    sink_tokens = fingers("xsink2")
-    if tokens[-1] != sink_tokens[0]:
-        tokens = fingers("xtail", start="d")
-    islands = [(dummy("n"), tail["w"]), (chain(tokens, sink_tokens), tail["w"]), (dummy("n"), tail["w"])]
-    tail_edge = y + ENDCAP + tail["w"]
-    tail_row = row(cell, "n", x, snap(tail_edge), "top", tail["l"], islands,
-                   strap_order=["vss", "tail", "o2"])
-
-    # Stage-3 drive over sink2, gate line facing it
-    drive = DEVICES["xdrive3"]
-    drive_islands = [(dummy("n"), drive["w"]), (fingers("xdrive3"), drive["w"]), (dummy("n"), drive["w"])]
-    drive_width = width(drive["l"], drive_islands)
-    sink_strap = tail_row.strap("o2")
-    drive_x = snap(min((sink_strap[0] + sink_strap[2] - drive_width) / 2, tail_row.box[2] - drive_width))
-    drive_edge = tail_edge + 2 * GATE_LINE + TRACK + 0.8
-    drive_row = row(cell, "n", drive_x, snap(drive_edge), "bottom", drive["l"], drive_islands,
-                    strap_order=["vss", "cout"])
-    npc_cover(cell, tail_row.npc + drive_row.npc)
-    implant(cell, "n", [tail_row, drive_row])
-
-    # Join sink2 to the stage-3 gate, its track widened to take two links
-    gate = drive_row.gates["o2"][0]
-    first = rect(cell, tech.MET2, drive_row.box[0], gate[1], drive_row.box[2], gate[3])
-    drive_row.gates["o2"] = [first]
-    second = sink_strap
-    links = [link(cell, free_x(first, second, taken, near=second[2]), first, second)]
-
-    rows = [tail_row, drive_row]
-    return Group(box=bbox(r.box for r in rows), straps=collect(rows, "straps"),
-                 gates=collect(rows, "gates"), junctions=merge_junctions(*rows), links=links)
-
-
-def pmos_rows(cell, x, y, mirror_x, drive_x, source_x=None, taken=None):
-    """Stage-3 source row over the mirror and stage 2, in one n-well with an n-tap ring.
-
-    x, y is the lower left corner of the ring; mirror_x and drive_x place the
-    mirror (with its dummies) and xdrive2, source_x the stage-3 row.
-    """
-    taken = [] if taken is None else taken
-    load, drive, source = DEVICES["xload_dio"], DEVICES["xdrive2"], DEVICES["xsource3"]
-
-    # Mirror A B B A with dummies, stage 2 on its own diffusion
-    mirror_islands = [(dummy("p"), load["w"]), (interleave("xload_dio", "xload_out"), load["w"]),
-                      (dummy("p"), load["w"])]
-    mirror_edge = y + TAP + RING_CLEAR + ENDCAP + load["w"]
-    mirror_row = row(cell, "p", mirror_x, snap(mirror_edge), "top", load["l"], mirror_islands,
-                     gate_order=["dio", "o1"], strap_order=["dio", "o1", "vdd"])
-    drive_row = row(cell, "p", drive_x, snap(mirror_edge), "top", drive["l"],
-                    [(fingers("xdrive2"), drive["w"])], gate_order=["dio", "o1"],
-                    strap_order=["o2", "vdd"])
-
-    # Stage-3 source, gate line facing the mirror
-    source_islands = [(dummy("p"), source["w"]), (fingers("xsource3"), source["w"]),
-                      (dummy("p"), source["w"])]
-    source_edge = mirror_edge + 2 * (GATE_LINE + TRACK_PITCH)
-    left = x + TAP + RING_CLEAR if source_x is None else source_x
-    source_row = row(cell, "p", left, snap(source_edge), "bottom", source["l"], source_islands,
-                     strap_order=["cout", "vdd"])
-    rows = [mirror_row, drive_row, source_row]
-    npc_cover(cell, [b for r in rows for b in r.npc])
-    implant(cell, "p", rows)
-
-    # Ring and well, rails tied to it
-    box = bbox(r.box for r in rows)
-    ring = tap_ring(cell, "p", (snap(box[0] - RING_CLEAR), snap(y + TAP), snap(box[2] + RING_CLEAR),
-                                snap(box[3] + RING_CLEAR)))
-    for item in rows:
-        for strap in item.straps.get("vdd", []):
-            near_left = strap[0] - ring.inner[0] < ring.inner[2] - strap[2]
-            tie(cell, strap, ring, "left" if near_left else "right")
-
-    # Carry o1 from the mirror to the stage-2 gate
-    o1_gate = drive_row.gates["o1"][0]
-    o1_strap = mirror_row.strap("o1")
-    reach = rect(cell, tech.MET2, o1_strap[0], o1_gate[1], o1_gate[2], o1_gate[3])
-    links = [link(cell, free_x(reach, o1_strap, taken, net="o1"), reach, o1_strap)]
-
-    gates = collect(rows, "gates")
-    gates["o1"] = [reach]
-    return Group(box=ring.outer, straps=collect(rows, "straps"), gates=gates,
-                 junctions=merge_junctions(*rows), links=links, rings=[ring])
-
-
-def pair_islands():
-    """Diffusion islands of the saturated and the triode row"""
-    sat, lin = DEVICES["xinp_sat"], DEVICES["xinp_lin"]
-    if sat["nf"] % 2 or lin["nf"] % 4:
-        raise ValueError("the pair needs an even saturated and a 4n triode finger count")
-
-    # Saturated halves: islands A B B A, dummies at both ends
-    half = sat["nf"] // 2
-    sat_islands = [(dummy("n"), sat["w"])]
-    for device in ("xinp_sat", "xinn_sat", "xinn_sat", "xinp_sat"):
-        sat_islands.append((fingers(device, half), sat["w"]))
-    sat_islands.append((dummy("n"), sat["w"]))
-
-    # Triode halves: units of two fingers around a shared tail, A B B A repeated
-    units = []
-    for index in range(lin["nf"] // 4):
-        units += ["xinp_lin", "xinn_lin", "xinn_lin", "xinp_lin"]
-    lin_tokens = chain(*[fingers(device, 2) for device in units])
-    lin_islands = [(dummy("n"), lin["w"]), (lin_tokens, lin["w"]), (dummy("n"), lin["w"])]
-    return sat_islands, lin_islands
-
-
-def pair_width():
-    sat_islands, lin_islands = pair_islands()
-    content = max(width(DEVICES["xinp_sat"]["l"], sat_islands),
-                  width(DEVICES["xinp_lin"]["l"], lin_islands))
-    return content + 2 * (RING_CLEAR + TAP)
-
-
-def nmos_block(cell, x, y, taken=None):
-    """Current sources with the input pair over the tail fingers, in one p-tap ring.
-
-    x, y is the lower left corner of the ring.
-    """
-    taken = [] if taken is None else taken
-    sources = current_sources(cell, x + TAP + RING_CLEAR, y + TAP + RING_CLEAR, taken)
-
-    # Input pair right of the tail fingers' middle, next to the stage-3 drive
-    tail = DEVICES["xtail"]
-    pair_y = y + TAP + RING_CLEAR + ENDCAP + tail["w"] + GATE_LINE + TRACK / 2 + RING_CLEAR
-    drive_left = sources.gates["o2"][0][0]
-    pair_x = drive_left - 0.5 - pair_width()
-    pair = input_pair(cell, snap(pair_x), snap(pair_y), taken)
-
-    # Outer ring, rails tied to it and the pair's ring bridged to it
-    inner = tech.grow(bbox([sources.box, pair.box]), RING_CLEAR)
-    ring = tap_ring(cell, "n", (snap(x + TAP), snap(y + TAP), snap(inner[2]), snap(inner[3])))
-    for strap in sources.straps["vss"]:
-        near_left = strap[0] - ring.inner[0] < ring.inner[2] - strap[2]
-        tie(cell, strap, ring, "left" if near_left else "right")
-    top = pair.rings[0].sides["top"]
-    for cx in cuts(top[0] + 1.0, top[2] - 1.0, 0.5, 3.0):
-        rect(cell, tech.MET1, cx - 0.25, top[1], cx + 0.25, ring.sides["top"][3])
-    rect(cell, tech.PSDM, top[0] - IMPLANT, top[1], top[2] + IMPLANT, ring.sides["top"][3])
-
-    # Tail node
-    first, second = pair.straps["tail"][0], sources.straps["tail"][0]
-    links = sources.links + pair.links + [link(cell, free_x(first, second, taken), first, second)]
-
-    groups = [sources, pair]
-    return Group(box=ring.outer, straps=collect(groups, "straps"), gates=collect(groups, "gates"),
-                 junctions=dict(sources.junctions, **pair.junctions), links=links, rings=[ring])
-
-
-def core_transistors(cell, x, y):
-    """Every transistor of tia_core: the NMOS block with the n-well rows over it.
-
-    x, y is the lower left corner of the p-tap ring. Returns the nets of both
-    blocks; dio, o1, o2 and cout are joined here.
-    """
-    taken = []
-    nmos = nmos_block(cell, x, y, taken)
-
-    # Mirror over the saturated halves, stage 2 over the stage-3 drive
-    load, drive, source = DEVICES["xload_dio"], DEVICES["xdrive2"], DEVICES["xsource3"]
-    mirror_islands = [(dummy("p"), 0), (interleave("xload_dio", "xload_out"), 0), (dummy("p"), 0)]
-    mirror_width = width(load["l"], mirror_islands)
-    sat_dio = nmos.straps["dio"][0]
-    mirror_x = snap((sat_dio[0] + sat_dio[2] - mirror_width) / 2)
-    drive_gate = nmos.gates["o2"][0]
-    drive_x = snap(drive_gate[0])
-    drive_x = max(drive_x, mirror_x + mirror_width + GAP + 0.3)
-    source_islands = [(dummy("p"), 0), (fingers("xsource3"), 0), (dummy("p"), 0)]
-    source_x = snap((nmos.box[0] + nmos.box[2] - width(source["l"], source_islands)) / 2)
-    pmos = pmos_rows(cell, x, snap(nmos.box[3] + 1.0), mirror_x, drive_x, source_x, taken)
-
-    # Nets between the blocks
-    links = nmos.links + pmos.links
-    pairs = {
-        "dio": (sat_dio, pmos.straps["dio"][0]),
-        "o1": (nmos.straps["o1"][0], pmos.straps["o1"][0]),
-        "cout": (nmos.straps["cout"][0], pmos.straps["cout"][0]),
-        "o2": (drive_gate, pmos.straps["o2"][0]),
-    }
-    links += list(join(cell, pairs, taken).values())
-
-    groups = [nmos, pmos]
-    return Group(box=bbox([nmos.box, pmos.box]), straps=collect(groups, "straps"),
-                 gates=collect(groups, "gates"), junctions=dict(nmos.junctions, **pmos.junctions),
-                 links=links, rings=nmos.rings + pmos.rings)

@@ -1,4 +1,4 @@
-"""Passives of the TIA core"""
+"""Poly resistors, MIMs and via stacks"""
 
 import math
 
@@ -6,17 +6,8 @@ import klayout.db as db
 
 import tech
 
-# Sizes as w, l in um, equal to cells/tia_core.spice
 # Magic reads a drawn res_high_po body 0.16 um shorter than its marker and wants
 # at least 0.35 um of it, so an l under 0.51 fails its DRC (P+ poly.1a).
-SIZES = {
-    "xcc2": (13.0, 13.0),
-    "xrc2": (5.73, 0.51),
-    "xcc1": (12.2, 12.2),
-    "xrc1": (5.73, 0.51),
-    "xrf": (1.41, 23.55),
-    "xcf": (7.2, 7.2),
-}
 
 # MIM plates
 CAPM_INSET = 0.14
