@@ -3,7 +3,8 @@
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
-DRAWN := tia_core
+# Every leaf with a layout script is drawn
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/tia_*.py))))
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop powerdown wakeup
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
