@@ -5,6 +5,7 @@
 * Supply and device under test
 vdd vdd 0 {vdd}
 x1 in out vdd vdd 0 tia
+.include benches/bias_probe.inc
 
 * Photodiode and limiting-stage load
 ipd in 0 dc 0 ac 1
@@ -18,7 +19,7 @@ set wr_vecnames
 
 * Check the bias
 op
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata bias.txt ibias
 
 * Sweep the transimpedance

@@ -5,6 +5,7 @@
 * Supply and device under test
 vdd vdd 0 {vdd}
 x1 in out vdd vdd 0 tia
+.include benches/bias_probe.inc
 
 * Photocurrent square with 150 ps edges
 ipd in 0 pwl(0 0 100n 0 100.15n {iamp} 400n {iamp} 400.15n 0)
@@ -15,7 +16,7 @@ cload out 0 150f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(out) i(vprobe_bias)
 
 * Run the small square
 tran 50p 700n
@@ -28,7 +29,7 @@ reset
 tran 50p 700n
 let vout = v(out)
 wrdata large.txt vout
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata bias.txt ibias
 .endc
 .end

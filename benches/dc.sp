@@ -5,6 +5,7 @@
 * Supply ramp, then hold
 vdd vdd 0 pwl(0 0 1u {vdd})
 x1 in out vdd vdd 0 tia
+.include benches/bias_probe.inc
 
 * Dark photodiode and limiting-stage load
 cpd in 0 {cpd}
@@ -16,14 +17,16 @@ set wr_singlescale
 set wr_vecnames
 
 * Settle from power-up, dark
-save v(out) v(x1.xopen.xref.vhead) i(vdd) @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-tran 5n 4u
+* The reference filter and the bias loop settle over several microseconds, so the
+* run lasts 16 us and the figures come from its second half.
+save v(out) v(x1.xopen.xref.vhead) i(vdd) i(vprobe_bias)
+tran 5n 16u
 let ivdd = i(vdd)
 let vout = v(out)
 * Compare with the replica's source, the level the output is designed for
 let vlevel = v(x1.xopen.xref.vhead)
 wrdata dc.txt ivdd vout vlevel
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata bias.txt ibias
 .endc
 .end

@@ -9,6 +9,11 @@
 vdd vdd 0 {vdd}
 x1 fb inn out vdd vdd 0 tia_open
 
+* Bias probe: a unit of the nbias gate line, outside the IP
+eprobe probe_mid 0 vdd 0 0.5
+vprobe_bias probe_mid probe_bias 0
+xprobe_bias probe_bias x1.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Break the loop: series voltage and shunt current injection
 vinj inn fb dc 0 ac {vtest}
 iinj 0 fb dc 0 ac {itest}
@@ -25,7 +30,7 @@ set wr_vecnames
 
 * Check the bias
 op
-let ibias = @m.x1.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata bias.txt ibias
 
 * Inject voltage

@@ -10,6 +10,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 ven endrive 0 pwl(0 0 1u {vdd} {tfall} {vdd} {tfall + 1n} 0)
 ren endrive en 2k $ output resistance of the chip's driver
 x1 in out en vdd 0 tia
+.include benches/bias_probe.inc
 
 * Dark photodiode and limiting-stage load
 cpd in 0 {cpd}
@@ -23,13 +24,13 @@ set wr_vecnames
 * Power down and hold
 * Gear integration, because trapezoidal ringing on the supply current is larger than
 * the leakage being measured.
-save v(out) v(en) i(vdd) @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(en) i(vdd) i(vprobe_bias)
 option method=gear
 tran 2n $&tstop 0 20n
 let ivdd = i(vdd)
 let vout = v(out)
 let ven = v(en)
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata powerdown.txt ivdd vout ven ibias
 .endc
 .end

@@ -5,6 +5,7 @@
 * Supply and device under test
 vdd vdd 0 {vdd}
 x1 in out vdd vdd 0 tia
+.include benches/bias_probe.inc
 
 * Photodiode, PRBS7 photocurrent with 150 ps edges
 .include benches/prbs7.inc
@@ -17,13 +18,13 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the pattern
-save v(out) @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(out) i(vprobe_bias)
 tran 20p 740n
 let vout = v(out)
 wrdata prbs.txt vout
 
 * Keep the bias at the end of the run
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata bias.txt ibias
 .endc
 .end

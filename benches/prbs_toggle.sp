@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 ven endrive 0 pwl(0 {vdd} {tfall} {vdd} {tfall + 1n} 0 {tlow + tfall + 1n} 0 {tlow + tfall + 2n} {vdd})
 ren endrive en 2k $ output resistance of the chip's driver
 x1 in out en vdd 0 tia
+.include benches/bias_probe.inc
 
 * Photodiode, 16 PRBS7 patterns back to back with 150 ps edges
 .include benches/prbs7_long.inc
@@ -19,11 +20,11 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the stream through power-down and wake-up
-save v(out) v(en) @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(en) i(vprobe_bias)
 tran 20p 7.9u
 let vout = v(out)
 let ven = v(en)
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata toggle.txt vout ven ibias
 wrdata bias.txt ibias
 .endc

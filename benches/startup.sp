@@ -10,6 +10,13 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 x1 in out vdd vdd 0 tia
 x2 in_open out_open en_open vdd 0 tia
+.include benches/bias_probe.inc
+
+* Bias probes on x2, as on x1
+vprobe_bias_open probe_mid probe_bias_open 0
+xprobe_bias_open probe_bias_open x2.xopen.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vprobe_start_open probe_mid probe_start_open 0
+xprobe_start_open probe_start_open x2.xopen.xbias.start 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dark photodiodes and limiting-stage loads
 cpd in 0 {cpd}
@@ -23,13 +30,12 @@ set wr_singlescale
 set wr_vecnames
 
 * Ramp the supply
-save @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.x1.xopen.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
-save @m.x2.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.x2.xopen.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save i(vprobe_bias) i(vprobe_start) i(vprobe_bias_open) i(vprobe_start_open)
 tran 2n $&tstop 0 2n
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let istart = @m.x1.xopen.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
-let ibias_open = @m.x2.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let istart_open = @m.x2.xopen.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
+let istart = i(vprobe_start)
+let ibias_open = i(vprobe_bias_open)
+let istart_open = i(vprobe_start_open)
 wrdata startup.txt ibias istart ibias_open istart_open
 wrdata bias.txt ibias
 .endc

@@ -14,6 +14,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ven endrive 0 pwl(0 0 {tramp} {vstart} {tfall} {vstart} {tfall + tedge} 0 {trise} 0 {trise + tedge} {vdd})
 ren endrive en 2k $ output resistance of the chip's driver
 x1 in out en vdd 0 tia
+.include benches/bias_probe.inc
 
 * Dark photodiode and limiting-stage load
 cpd in 0 {cpd}
@@ -25,12 +26,12 @@ set wr_singlescale
 set wr_vecnames
 
 * Wake and settle
-save v(out) v(en) @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(en) i(vprobe_bias)
 tran 1n $&tstop 0 10n
 let vout = v(out)
 let ven = v(en)
 wrdata wakeup.txt vout ven
-let ibias = @m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
 wrdata bias.txt ibias
 .endc
 .end

@@ -62,7 +62,7 @@ def operating_point(run, items, transistor_ac=True):
                         bench_lines(run["setting"]), control)
     text = op.run_ngspice(deck, run["folder"], "operating_point")
     printed = op.read_printed(text, names)
-    bias = printed[op.BIAS_VECTOR]
+    bias = printed[op.bias_vector(items)]
     if bias < DEAD_BIAS:
         raise MeasureError(f"bias not up: {bias * 1e6:.4g} uA in the reference device")
     op.progress(f"bias up at {bias * 1e6:.3f} uA")

@@ -11,9 +11,8 @@ from model import netlist
 MOS_VALUES = ["vds", "vdsat", "id", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs"] + [
     f"c{x}{y}" for x in "gdsb" for y in "gdsb"]
 PRINTED = re.compile(r"^(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.M)
-BIAS_VECTOR = "@m.x1.xopen.xbias.xmref.msky130_fd_pr__nfet_01v8[id]"
-# The bias resistor carries a dc current, which gives the body's temperature factor
-BODY_PROBE = ("x1.xopen.xbias.xr", "v(x1.xopen.xbias.nres)", "@r.x1.xopen.xbias.xr.rbody[i]")
+# The bias cell's devices are found by their nets, since an extracted cell renumbers them
+BIAS_CELL = "x1.xopen.xbias."
 ERRORS = re.compile(r"^(error|.*\berror:|.*singular matrix|.*simulation\(s\) aborted|"
                     r".*timestep too small)", re.I | re.M)
 TIMEOUT = 600
@@ -24,9 +23,35 @@ def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
+def only(found, what):
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} devices look like the {what}, one expected")
+    return found[0]
+
+
+def bias_vector(elements):
+    """The drain current of the bias core's reference diode (gate and drain on ncore)."""
+    core = BIAS_CELL + "ncore"
+    found = [element for element in elements if element.kind == "mos"
+             and element.path.startswith(BIAS_CELL) and element.nodes[:3] == (core, core, "0")]
+    return f"{netlist.ngspice_name(only(found, 'bias reference device'))}[id]"
+
+
+def bias_resistor(elements):
+    """The bias resistor (nres to vss), its node voltage and its body current.
+
+    It carries a dc current, which gives the body's temperature factor.
+    """
+    found = [element for element in elements if element.kind == "res"
+             and element.path.startswith(BIAS_CELL) and set(element.nodes[:2]) == {BIAS_CELL + "nres", "0"}]
+    element = only(found, "bias resistor")
+    return element, f"v({BIAS_CELL}nres)", f"@r.{netlist.ngspice_name(element)}.rbody[i]"
+
+
 def vectors(elements):
     """The @-vectors that give each element's small-signal values."""
-    names = [BIAS_VECTOR, BODY_PROBE[1], BODY_PROBE[2]] + LEVELS
+    _, voltage, current = bias_resistor(elements)
+    names = [bias_vector(elements), voltage, current] + LEVELS
     for element in elements:
         prefix = netlist.ngspice_name(element) if element.kind != "cap" else None
         if element.kind == "mos":
@@ -84,10 +109,8 @@ def body_factor(elements, printed):
     body's tc1 and tc2 are read back from R(T) = V / I of a resistor that carries
     current. The heads have no temperature coefficient.
     """
-    path, voltage, current = BODY_PROBE
-    if not any(element.path == path for element in elements):
-        raise MeasureError(f"no bias resistor {path} to read the temperature factor from")
-    prefix = f"@r.{path}"
+    element, voltage, current = bias_resistor(elements)
+    prefix = f"@r.{netlist.ngspice_name(element)}"
     if abs(printed[current]) < 1e-9:
         raise MeasureError(f"bias resistor carries {printed[current]:g} A, too little to measure")
     head = printed[f"{prefix}.rhead[resistance]"]

@@ -223,12 +223,40 @@ def test_read_printed_values_and_missing():
         op.read_printed("@m.x1.m1[gm] = 1.5e-0x\n", ["@m.x1.m1[gm]"])
 
 
+BIAS = op.BIAS_CELL
+
+
+def bias_resistor(path=BIAS + "x7", model="sky130_fd_pr__res_high_po"):
+    return netlist.Element("res", path, (BIAS + "nres", "0", "0"), model)
+
+
 def body_probe(voltage, current):
-    path, node, branch = op.BODY_PROBE
-    items = [netlist.Element("res", path, ("n", "0", "0"), "sky130_fd_pr__res_high_po")]
+    items = [bias_resistor()]
+    _, node, branch = op.bias_resistor(items)
+    prefix = f"@r.{BIAS}x7"
     printed = {node: voltage, branch: current,
-               f"@r.{path}.rhead[resistance]": 200.0, f"@r.{path}.rbody[resistance]": 9800.0}
+               f"{prefix}.rhead[resistance]": 200.0, f"{prefix}.rbody[resistance]": 9800.0}
     return items, printed
+
+
+def test_bias_devices_found_by_their_nets():
+    # Extracted cells renumber devices, so names say nothing
+    core = BIAS + "ncore"
+    reference = netlist.Element("mos", BIAS + "x3", (core, core, "0", "0"), "sky130_fd_pr__nfet_01v8")
+    mirror = netlist.Element("mos", BIAS + "x4", (BIAS + "pbias", core, BIAS + "nres", "0"),
+                             "sky130_fd_pr__nfet_01v8")
+    filtered = netlist.Element("res", BIAS + "x9", (core, BIAS + "nbias", "0"), "sky130_fd_pr__res_high_po_0p35")
+    items = [mirror, reference, filtered, bias_resistor(model="sky130_fd_pr__res_high_po_1p41")]
+    assert op.bias_vector(items) == f"@m.{BIAS}x3.msky130_fd_pr__nfet_01v8[id]"
+    element, node, branch = op.bias_resistor(items)
+    assert element.path == BIAS + "x7"
+    assert node == f"v({BIAS}nres)" and branch == f"@r.{BIAS}x7.x0.rbody[i]"
+
+    # None or two of a kind fail
+    with pytest.raises(MeasureError, match="0 devices look like the bias reference"):
+        op.bias_vector([mirror])
+    with pytest.raises(MeasureError, match="2 devices look like the bias resistor"):
+        op.bias_resistor(items + [bias_resistor(BIAS + "x8")])
 
 
 @pytest.mark.parametrize("voltage, factor", [(0.1, 1.0), (0.1049, 1.05)])
@@ -243,7 +271,7 @@ def test_body_factor_needs_current_and_a_sane_value():
         op.body_factor(*body_probe(0.1, 0.0))
     with pytest.raises(MeasureError, match="out of range"):
         op.body_factor(*body_probe(0.3, 1e-5))
-    with pytest.raises(MeasureError, match="no bias resistor"):
+    with pytest.raises(MeasureError, match="0 devices look like the bias resistor"):
         op.body_factor([], body_probe(0.1, 1e-5)[1])
 
 
