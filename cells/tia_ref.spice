@@ -8,16 +8,16 @@ xmreplica vraw vraw vhead vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as
 xrhead vhead vss vss sky130_fd_pr__res_high_po w=1 l=12 $ I_u times R of the bias resistor type, tracks the sink's Vdsat; 12 squares lift vref so the stage-1 tail stays 50 mV out of triode at ss_cold
 
 * noise filter
-xrfilter1 vraw vf1 vss sky130_fd_pr__res_high_po w=0.35 l=27 $ about 250 kohm in ten straight 27 um segments, corner near 300 kHz with the 2 pF below
-xrfilter2 vf1 vf2 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter3 vf2 vf3 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter4 vf3 vf4 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter5 vf4 vf5 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter6 vf5 vf6 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter7 vf6 vf7 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter8 vf7 vf8 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter9 vf8 vf9 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xrfilter10 vf9 vref vss sky130_fd_pr__res_high_po w=0.35 l=27
+xrfilter1 vraw vf1 vss sky130_fd_pr__res_high_po w=0.35 l=26.1 $ 270 kohm at tt, corner near 300 kHz with the 2 pF below; ten straight segments, 0.9 um shorter each for the extra heads
+xrfilter2 vf1 vf2 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter3 vf2 vf3 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter4 vf3 vf4 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter5 vf4 vf5 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter6 vf5 vf6 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter7 vf6 vf7 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter8 vf7 vf8 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter9 vf8 vf9 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
+xrfilter10 vf9 vref vss sky130_fd_pr__res_high_po w=0.35 l=26.1
 xcfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 
 .ends tia_ref

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Wiring capacitance of the extracted core against its budgets"""
+"""Wiring capacitance of an extracted leaf"""
+import argparse
 import pathlib
 import sys
 
@@ -9,10 +10,23 @@ from measure.table import MeasureError  # noqa: E402
 
 
 def main():
-    path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/tia_core.spice")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", nargs="?", default="build/extracted/tia_core.spice",
+                        help="netlist from signoff extract (default: the core's)")
+    parser.add_argument("--nets", help="comma-separated nets to total instead of the core's budgets")
+    options = parser.parse_args()
+    path = pathlib.Path(options.netlist)
     print(f"parasitics: reading {path}", flush=True)
     try:
-        rows = parasitics.budget_table(parasitics.read_capacitors(path))
+        capacitors = parasitics.read_capacitors(path)
+        if options.nets:
+            present = {net for first, second, _ in capacitors for net in (first, second)}
+            for net in options.nets.split(","):
+                if net not in present:
+                    raise MeasureError(f"net {net} has no capacitor in the netlist")
+                print(f"{net:26s} {parasitics.group_total(capacitors, [net]) * 1e15:6.2f} fF")
+            return 0
+        rows = parasitics.budget_table(capacitors)
     except MeasureError as error:
         sys.exit(f"parasitics: {error}")
     for item, femtofarads, limit, met in rows:

@@ -11,19 +11,22 @@ xunit nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 vin in 0 dc 1.0 ac 1 pulse(1.6 1.0 2n 20p 20p 3n 10n)
 
 * block under test into the limiting stage
-xbuffer in out nbias 0 vdd 0 tia_buffer
+* Read the follower current at its drain pin and the sink's Vdsat from the unit, as a
+* drawn buffer keeps no device names.
+vsense vdd vddbuf dc 0
+xbuffer in out nbias 0 vddbuf 0 tia_buffer
 cload out 0 150f
 
 .control
 set num_threads=1
-save v(out) v(in) i(vin) @m.xbuffer.xmsink.msky130_fd_pr__nfet_01v8[vds] @m.xbuffer.xmsink.msky130_fd_pr__nfet_01v8[vdsat] @m.xbuffer.xmsink.msky130_fd_pr__nfet_01v8[id] @m.xbuffer.xmfollow.msky130_fd_pr__nfet_01v8[vgs]
+save v(out) v(in) i(vin) i(vsense) @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
 
 * operating point at in = 1.0 V
 op
 let out_v = v(out)
-let sink_margin_mv = 1e3 * (@m.xbuffer.xmsink.msky130_fd_pr__nfet_01v8[vds] - @m.xbuffer.xmsink.msky130_fd_pr__nfet_01v8[vdsat])
-let sink_ua = 1e6 * @m.xbuffer.xmsink.msky130_fd_pr__nfet_01v8[id]
-let follower_vgs = @m.xbuffer.xmfollow.msky130_fd_pr__nfet_01v8[vgs]
+let sink_margin_mv = 1e3 * (v(out) - @m.xunit.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_ua = 1e6 * i(vsense)
+let follower_vgs = v(in) - v(out)
 echo "out_v = $&out_v"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "sink_ua = $&sink_ua"
