@@ -196,15 +196,19 @@ def rst_table(headings, rows):
     return "\n".join(lines) + "\n"
 
 
-def core_netlist(run, marker="* tia_core, extracted by Magic"):
-    """'extracted' or 'schematic': which tia_core every bench run of a folder simulated."""
+LEAVES = ["tia_core", "tia_bias", "tia_ref", "tia_buffer"]
+
+
+def leaf_netlist(run, cell="tia_core"):
+    """'extracted' or 'schematic': which netlist of a leaf every bench run of a folder simulated."""
+    marker = f"* {cell}, extracted by Magic"
     texts = [deck.read_text() for deck in sorted((pathlib.Path(run) / "spec").glob("*/*/cells.spice"))]
-    texts = [text for text in texts if ".subckt tia_core " in text]
+    texts = [text for text in texts if f".subckt {cell} " in text]
     if not texts:
-        raise MeasureError(f"{run}: no bench run that simulated tia_core")
+        raise MeasureError(f"{run}: no bench run that simulated {cell}")
     kinds = {"extracted" if marker in text else "schematic" for text in texts}
     if len(kinds) != 1:
-        raise MeasureError(f"{run}: some runs simulated the extracted core and some the schematic")
+        raise MeasureError(f"{run}: some runs simulated the extracted {cell} and some the schematic")
     return kinds.pop()
 
 

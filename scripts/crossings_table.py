@@ -41,13 +41,14 @@ def section(netlist, folder, corners, limits):
     headings = ["Corner", "Conditions"]
     headings += [f"{heading} ({unit})" for _, heading, unit, _, _ in crossings.ROWS]
     rows = [[corner, crossings.describe(corners[corner])] + entries for corner, entries in whole]
-    core = crossings.core_netlist(folder)
-    if core != netlist:
-        raise crossings.MeasureError(f"{folder} simulated the {core} core, not the {netlist} one")
-    title = f"Core {netlist}, other blocks schematic" if netlist == "extracted" else "Schematic"
+    for cell in crossings.LEAVES:
+        found = crossings.leaf_netlist(folder, cell)
+        if found != netlist:
+            raise crossings.MeasureError(f"{folder} simulated the {found} {cell}, not the {netlist} one")
+    title = "Four leaves extracted" if netlist == "extracted" else "Schematic"
     text = f"\n{title}\n{'-' * len(title)}\n\n"
-    text += (f"Whole TIA, from ``{folder}``. Every run there simulated the {core} ``tia_core``, "
-             "as read from the cells of each run.\n\n" + crossings.rst_table(headings, rows))
+    text += (f"Whole TIA, from ``{folder}``. Every run there simulated the {netlist} netlist of each "
+             "of the four leaves, as read from the cells of each run.\n\n" + crossings.rst_table(headings, rows))
 
     # Blocks
     headings = ["Corner"] + [f"{heading} ({unit})" if unit else heading

@@ -132,17 +132,28 @@ def test_core_netlist(tmp_path):
     core = ".subckt tia_core inn inp fb cout nbias pbias vdd vss\n"
     run = run_folder(tmp_path, ["zt,tt cpd=200f,73,dBohm,schematic"],
                      {"ac/tt": "* tia_core, extracted by Magic\n" + core, "dc/tt": "* bias\n"})
-    assert crossings.core_netlist(run) == "extracted"
+    assert crossings.leaf_netlist(run) == "extracted"
     (run / "spec" / "loop" / "tt").mkdir(parents=True)
     (run / "spec" / "loop" / "tt" / "cells.spice").write_text("* TIA core amplifier\n" + core)
     with pytest.raises(MeasureError, match="some runs"):
-        crossings.core_netlist(run)
+        crossings.leaf_netlist(run)
+
+
+def test_each_leaf_is_read_apart(tmp_path):
+    core = ".subckt tia_core inn inp fb cout nbias pbias vdd vss\n"
+    bias = ".subckt tia_bias en nbias pbias pd vdd vss\n"
+    run = run_folder(tmp_path, ["zt,tt cpd=200f,73,dBohm,schematic"],
+                     {"ac/tt": "* tia_core, extracted by Magic\n" + core + "* Beta-multiplier bias\n" + bias})
+    assert crossings.leaf_netlist(run, "tia_core") == "extracted"
+    assert crossings.leaf_netlist(run, "tia_bias") == "schematic"
+    with pytest.raises(MeasureError, match="no bench run that simulated tia_ref"):
+        crossings.leaf_netlist(run, "tia_ref")
 
 
 def test_core_netlist_needs_a_core_run(tmp_path):
     run = run_folder(tmp_path, ["zt,tt cpd=200f,73,dBohm,schematic"], {"dc/tt": "* bias\n"})
     with pytest.raises(MeasureError, match="no bench run"):
-        crossings.core_netlist(run)
+        crossings.leaf_netlist(run)
 
 
 def test_corners_follow_includes(tmp_path):

@@ -14,20 +14,24 @@ xunitn dunitn nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 vunitp dunitp mid 0
 xunitp dunitp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* start-up node probe, a unit read by net since a drawn bias cell keeps no device names
+vunits mid dunits 0
+xunits dunits xbias.start 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 set num_threads=1
-save v(nbias) v(pbias) i(vsupply) i(vunitn) i(vunitp) @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save v(nbias) v(pbias) i(vsupply) i(vunitn) i(vunitp) i(vunits)
 
 * operating point, which can land on the dead state
 op
-let op_ibias_ua = 1e6 * @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
+let op_ibias_ua = 1e6 * i(vunitn)
 echo "op_ibias_ua = $&op_ibias_ua"
 
 * settle from a supply ramp and read the end of the run
 tran 10n 6u 0 10n
 let last = length(v(nbias)) - 1
-let ibias_ua = 1e6 * @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id][last]
-let istart_ua = 1e6 * abs(@m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][last])
+let ibias_ua = 1e6 * i(vunitn)[last]
+let istart_ua = 1e6 * abs(i(vunits)[last])
 let nbias_v = v(nbias)[last]
 let pbias_v = v(pbias)[last]
 let iunitn_ua = 1e6 * i(vunitn)[last]

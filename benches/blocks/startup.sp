@@ -12,9 +12,17 @@ emid mid 0 vdd 0 0.5
 xnload mid nbias 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=100 ad=29 as=29.58 pd=229 ps=233.58
 xpload mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=0.5 nf=55 ad=64.96 as=64.96 pd=464.24 ps=464.24
 
+* Bias probes on nets, readable on an extracted bias cell
+* A unit of the nbias gate line carries the current that every NMOS source copies. A unit
+* on the start-up node carries at least what the start-up device does, which is half a unit wide.
+vprobe_bias mid probe_bias 0
+xprobe_bias probe_bias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vprobe_start mid probe_start 0
+xprobe_start probe_start xbias.start 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 set num_threads=1
-save v(vdd) @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) i(vprobe_bias) i(vprobe_start)
 tran 5n 15u 0 5n
 
 * reference time at 1.62 V
@@ -24,8 +32,8 @@ let tcheck = tref + 2u
 echo "startup: supply passes 1.62 V at $&tref s"
 
 * bias settling
-let ibias = @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let istart = @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+let ibias = i(vprobe_bias)
+let istart = i(vprobe_start)
 let ifinal = ibias[length(ibias) - 1]
 let error = abs(ibias / ifinal - 1)
 let tsettle = -1
