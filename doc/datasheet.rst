@@ -3,12 +3,12 @@ Receive TIA for SKY130: datasheet
 
 The IP converts the current of a photodiode into a single-ended voltage for the limiting
 stage of an optical link. It gives at least 71 dBohm and 150 MHz with a 200 fF photodiode at
-every corner from 1.62 to 1.98 V and -40 to 125 C, and draws 2.6 mW at 1.8 V. The core is a
+every corner from 1.62 to 1.98 V and -40 to 125 C, and draws 2.7 mW at 1.8 V. The core is a
 three-stage amplifier with reversed nested indirect compensation on split-length NMOS input
 devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 108 fF MIM capacitor. A
 beta-multiplier bias, a replica reference for the non-inverting input and an NMOS source
-follower complete it. An enable pin powers the IP down to under 0.5 uA. Only the core
-(``tia_core``) is drawn in this release.
+follower complete it. An enable pin powers the IP down to under 0.5 uA. All four leaves are
+drawn, and every figure here comes from their extracted netlists unless it says otherwise.
 
 Block diagram
 -------------
@@ -82,8 +82,7 @@ ss at 1.62 V with high passives at -40 and 125 C; ff at 1.98 V with low passives
 125 C). Typical is tt. The photodiode is 200 fF unless a row says otherwise. The last column
 names the netlist and the run.
 
-* **sign-off**: ``signoff run signoff/tia.toml`` of 2026-12-25, extracted ``tia_core`` with the
-  other three blocks as schematics.
+* **sign-off**: ``signoff run signoff/tia.toml`` of 2026-12-25, all four leaves extracted.
 * **corner runs**: ``signoff sim signoff/tia.toml dc startup --corner`` the five corners, the
   same netlists, 2026-12-25.
 * **model**: the model bench inside the sign-off run, or ``make sweeps`` (``doc/sweeps.rst``).
@@ -93,34 +92,35 @@ names the netlist and the run.
 ======================================== ======== ======== ======== ====================================
 Characteristic                           Minimum  Typical  Maximum  Source
 ======================================== ======== ======== ======== ====================================
-Midband transimpedance (dBohm)           72.00    73.54    74.94    extracted, sign-off (ff_cold, ss_hot)
--3 dB bandwidth (MHz)                    212.8    290.6    374.4    extracted, sign-off (ss_hot, ff_cold)
+Midband transimpedance (dBohm)           72.01    73.53    74.92    extracted, sign-off (ff_cold, ss_hot)
+-3 dB bandwidth (MHz)                    212.9    291.6    377.8    extracted, sign-off (ss_hot, ff_cold)
 Peaking, 100 to 300 fF (dB)              0        0.21     0.93     extracted, sign-off (max ff_hot, 300 fF)
-Input noise, 1 to 200 MHz (nA rms)       37.7     44.6     54.1     extracted, sign-off (ss_cold, ff_hot)
-Phase margin, 100 to 300 fF (deg)        56.1     63.5     76.3     extracted, sign-off (ff_hot 300 fF, ss_hot 100 fF)
-Amplifier GBW (MHz)                      971      1218     1541     extracted, sign-off loop bench (ss_hot, ff_cold)
-Eye opening, PRBS7 at 20 and 60 uA (%)   99.3     99.8     99.8     extracted, sign-off (ss_hot, 60 uA)
-Gain compression at 60 uA, ss_cold (dB)           -0.21             extracted, sign-off
-Same, 16 mismatch samples (dB)           -0.26             -0.17    extracted, sign-off
-Supply power, dark (mW)                  1.64     2.64     4.37     extracted, corner runs (ss_cold, ff_hot)
-Start-up after the supply ramp (us)               0        0        extracted, sign-off
+Input noise, 1 to 200 MHz (nA rms)       38.1     44.6     53.8     extracted, sign-off (ss_cold, ff_hot)
+Phase margin, 100 to 300 fF (deg)        56.0     63.3     75.8     extracted, sign-off (ff_hot 300 fF, ss_hot 100 fF)
+Amplifier GBW (MHz)                      959      1220     1582     extracted, sign-off loop bench (ss_hot, ff_cold)
+Eye opening, PRBS7 at 20 and 60 uA (%)   99.45    99.8     99.82    extracted, sign-off (ss_hot, 60 uA)
+Gain compression at 60 uA, ss_cold (dB)           -0.22             extracted, sign-off
+Same, 16 mismatch samples (dB)           -0.29             -0.18    extracted, sign-off
+Supply power, dark (mW)                  1.61     2.65     4.49     extracted, corner runs (ss_cold, ff_hot)
+Start-up after the supply ramp (us)               0        0.25     extracted, sign-off (ff_cold)
 Output dark level (V)                    0.18     0.24     0.33     extracted, corner runs (ss_cold, ff_hot)
-Untrimmed output offset, 3 sigma (mV)             22.3              extracted, sign-off, 30 samples at tt
-Untrimmed output offset, mean (mV)                7.0               extracted, sign-off, 30 samples at tt
-Model bandwidth error (%)                0.03     0.06     0.11     model against extracted, sign-off
+Untrimmed output offset, 3 sigma (mV)             21.5              extracted, sign-off, 30 samples at tt
+Untrimmed output offset, mean (mV)                30.7              extracted, sign-off, 30 samples at tt
+Model bandwidth error (%)                0.03     0.07     0.11     model against extracted, sign-off
 ======================================== ======== ======== ======== ====================================
 
 A start-up time of 0 us means that the bias is up before the supply ramp reaches 1.62 V. The
 offset is the spread of the dark output level about the replica's level, which the limiting
-stage must accept or trim. Over 200 samples at tt it is 5.6 mV mean and 20.1 mV 3 sigma
-(outside CI, see the error budget). Bandwidth beyond the specification's 150 MHz is wanted (a stretch
+stage must accept or trim. Its mean is systematic: the follower runs at twice the drain-source
+voltage of its diode-connected replica, and drain-induced barrier lowering puts the dark output
+about 32 mV above the replica's level (see the error budget). Bandwidth beyond the specification's 150 MHz is wanted (a stretch
 goal of 250 MHz), and it is missed at ss_hot.
 
 Power-down
 ----------
 
 Every figure below has ``en`` driven low through 2 kohm, or rising from low, with a 200 fF dark
-photodiode and 150 fF on ``out`` (sign-off run, extracted core, the project's own rows).
+photodiode and 150 fF on ``out`` (sign-off run, four extracted leaves, the project's own rows).
 Wake-up is timed from ``en`` crossing half of ``vdd`` to the last entry of ``out`` into 5 mV
 of its dark level.
 
@@ -129,43 +129,43 @@ Characteristic                             Minimum  Typical  Maximum  Condition
 ========================================== ======== ======== ======== ===========================================
 Supply current, ``en`` low (uA)            0.11     0.18     0.44     From 5 us after ``en`` falls (ss_cold, ff_hot)
 ``out`` level, ``en`` low (mV)                      0.0001   0.05     Distance from ``vss`` (ff_hot)
-Wake-up, ``en`` edge of 1 ns or 1 us (us)  2.52     3.11     4.07     From settled power-down (ff_cold, ss_hot)
-Wake-up after ``en`` low for 20 ns (us)    1.45     1.77     2.10     From normal operation (ff_cold, ss_cold)
-Wake-up after ``en`` low for 2 us (us)     2.09     2.71     3.58     From normal operation (ff_cold, ss_hot)
-Wake-up, ``en`` low through the ramp (us)  2.32     3.07     4.01     10 us supply ramp, ``en`` rises 2 us later
-Start-up with ``en`` open (us)                      0        0        10 us supply ramp
-Rise of ``out`` during wake-up (mV)        271      603      643      ``en`` edges of 1 ns and 1 us
-Rise of ``out`` after ``en`` pulses (mV)   313      878      1401     ``en`` low for 20 ns to 2 us (ff_hot)
+Wake-up, ``en`` edge of 1 ns or 1 us (us)  2.47     3.33     4.29     From settled power-down (ff_cold, ss_hot)
+Wake-up after ``en`` low for 20 ns (us)    1.54     1.88     2.32     From normal operation (ff_cold, ss_cold)
+Wake-up after ``en`` low for 2 us (us)     2.16     2.86     3.74     From normal operation (ff_cold, ss_hot)
+Wake-up, ``en`` low through the ramp (us)  2.42     3.23     4.20     10 us supply ramp, ``en`` rises 2 us later
+Start-up with ``en`` open (us)                      0        0.12     10 us supply ramp (ff_cold)
+Rise of ``out`` during wake-up (mV)        243      588      706      ``en`` edges of 1 ns and 1 us (ff_cold)
+Rise of ``out`` after ``en`` pulses (mV)   60       773      1100     ``en`` low for 20 ns to 2 us (ss_hot)
 Eye after wake-up, PRBS7 60 uA (%)         99.52    99.92    99.94    modes: first whole pattern 5 us after ``en`` rises
 ========================================== ======== ======== ======== ===========================================
 
 Note that ``out`` pulses upward during wake-up. The ``pbias`` line returns within nanoseconds,
 while the filtered ``nbias`` takes about 0.2 us, so the core output is pulled high until the
-stage-2 sink is back. The pulse lasts 0.2 to 0.6 us and can reach 1.4 V above the dark level
-after a short ``en`` pulse at ff_hot. The limiting stage must ignore ``out`` until the wake-up
+stage-2 sink is back. The pulse stays more than 0.1 V above the dark level for at most
+0.82 us, and it can reach 1.1 V above it after ``en`` pulses low at ss_hot. The limiting stage must ignore ``out`` until the wake-up
 time has passed. The current drawn while ``en`` is held low is the pull-up's current plus
 leakage; with ``en`` open or high the pull-up draws nothing.
 
 Plots
 -----
 
-Transimpedance at every corner, 200 fF, extracted core (``make datasheet-plots``):
+Transimpedance at every corner, 200 fF, four extracted leaves (``make datasheet-plots``):
 
 .. image:: plots/zt_corners.png
 
-The eye at the worst corner, ss_hot with 60 uA (``make datasheet-plots``, extracted core). Note
-that the settled levels overshoot by 6 to 13 % of the swing for about 2 ns after a long run of
-equal bits, which the eye opening does not count:
+The eye at the worst corner, ss_hot with 60 uA (``make datasheet-plots``, four extracted
+leaves). Note that the settled levels overshoot by 6 to 13 % of the swing for about 2 ns after
+a long run of equal bits, which the eye opening does not count:
 
 .. image:: plots/eye_worst.png
 
-Input-referred noise density at every corner (``make datasheet-plots``, extracted core, output
-noise divided by \|Zt\|):
+Input-referred noise density at every corner (``make datasheet-plots``, four extracted
+leaves, output noise divided by \|Zt\|):
 
 .. image:: plots/noise_density.png
 
 Loop gain and phase by Tian's method at every corner, 200 fF (``make datasheet-plots``,
-extracted core):
+four extracted leaves):
 
 .. image:: plots/loop_corners.png
 
@@ -186,10 +186,30 @@ Layout of ``tia_core`` (``make plots``):
 Area
 ----
 
-``tia_core`` measures 68.8 by 52.2 um (3593 um2, bounding box of the drawing). ``tia_bias``,
-``tia_ref`` and ``tia_buffer`` are not drawn in this release, so the area of the whole IP is
-not known. Their largest parts are the 2 pF MIM and the 250 kohm ``res_high_po`` of the
-reference filter and the 1 pF MIM and 100 kohm resistor of the ``nbias`` filter.
+Each leaf is drawn on its own, and their areas are the bounding boxes of the drawings (LVS
+figures of the leaves' own sign-off runs):
+
+============== ================ ==========
+Leaf           Size (um)        Area (um2)
+============== ================ ==========
+``tia_core``   68.8 by 52.2     3593
+``tia_bias``   51.3 by 36.1     1851
+``tia_ref``    55.3 by 31.8     1757
+``tia_buffer`` 35.7 by 8.1      289
+Sum                             7490
+============== ================ ==========
+
+The leaves are not yet placed together, so the area of the whole IP, with the wiring between
+the leaves and the supply rails, is not known. The sum is its lower bound. The largest single
+parts are the 2 pF MIM of the reference filter and the 1 pF MIM of the ``nbias`` filter.
+
+Layouts of ``tia_bias``, ``tia_ref`` and ``tia_buffer`` (``make plots``):
+
+.. image:: plots/tia_bias_layout.png
+
+.. image:: plots/tia_ref_layout.png
+
+.. image:: plots/tia_buffer_layout.png
 
 Model
 -----
@@ -211,12 +231,12 @@ Not specified or not measured
   This release has no dc photocurrent cancellation, so a dc current shifts the output level by
   Zt times the current.
 * Overload beyond 60 uA and the recovery from it are not measured.
-* The blocks other than ``tia_core`` are simulated as schematics with estimated wire loads.
-  Their layout, and the area and parasitics that come with it, are not done.
+* The four leaves are drawn and extracted, but not yet placed together. The wiring between them
+  is the estimate of ``cells/tia.spice`` (see the error budget).
 * The pole-zero comparison with ngspice ``.pz`` is missed and reads 100 %. ``.pz`` gives up on
-  the transistors and leaves out 14 roots below 3 GBW, among them the dominant pair and the
-  inner-loop pair at 1367 MHz, and on the model's own linear netlist it still leaves out five
-  (see the pole-zero table). The model's roots agree within 2.04 % with the 19 roots that
-  ``.pz`` returns on the transistors.
+  the transistors and on the model's own linear netlist alike, returns spurious complex pairs
+  and leaves 44 and 21 roots below 3 GBW without a partner, the inner-loop pair at 1358 MHz
+  among them (see the pole-zero table). The real roots that ``.pz`` returns on the transistors
+  up to 1.1 GHz lie within 2.1 % of the model's.
 * The ``en`` input has no hysteresis, and ``en`` edges slower than 1 us are not simulated.
 * ESD protection and the input pad are not part of the IP.

@@ -253,9 +253,10 @@ Cases found while building
 Third round: power-down and the pole-zero check
 -----------------------------------------------
 
-The plan gained power-down, and one more attempt at the pole-zero check. Figures are from
-``signoff run signoff/tia.toml`` of 2026-12-25 (extracted ``tia_core``, the other leaves as
-schematics), and the mode-change runs from ``make modes`` of the same day.
+The plan gained power-down, one more attempt at the pole-zero check and the drawing of the
+other three leaves. Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25 on four
+extracted leaves, from each leaf's own analog configuration, and from ``make modes`` of the
+same day, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +276,9 @@ schematics), and the mode-change runs from ``make modes`` of the same day.
      - serious
      - Three PMOS of l=20 in series pull ``en`` up (0.18 uA into an ``en`` driven low at tt).
        One inverter makes ``pd`` and a second restores ``en`` for the ``pbias`` clamp, so both
-       clamps and the start-up gating switch on one edge. With ``en`` open the bias is up
-       before the supply reaches 1.62 V at every corner. A 1 us ``en`` edge wakes the IP in at
-       most 4.07 us (ss_hot).
+       clamps and the start-up gating switch on one edge. With ``en`` open the bias is up at
+       most 0.12 us after the supply reaches 1.62 V (ff_cold). A 1 us ``en`` edge wakes the IP
+       in at most 4.29 us (ss_hot).
      - ``startup_open`` row; ``wakeup`` row with 1 ns and 1 us edges; ``wakeup_ramp`` row
    * - 29
      - pz declared out of reach before its cause was attacked
@@ -285,12 +286,12 @@ schematics), and the mode-change runs from ``make modes`` of the same day.
        removed the kit's internal device nodes while keeping the signal path.
      - serious
      - The model bench writes its closed-loop network at the tt operating point as a linear
-       netlist (23 nodes, 67 unknowns) and runs ``.pz`` on it beside the transistors. It
-       finds the dominant pair that the transistor run now misses, but it still gives up and
-       misses the inner-loop pair at 1367 MHz, the pair at 3670 MHz and three zeros. Seven
-       attempts are recorded. ``pz_error_pct`` counts each unpaired root as 100 %, so the row
-       prints 100 % and stays open as out of reach; the 19 roots that ``.pz`` returns on the
-       transistors agree with the model within 2.04 %.
+       netlist (67 unknowns with the core drawn, 81 with four leaves) and runs ``.pz`` on it
+       beside the transistors. It returns more of the real roots, but it still gives up,
+       misses the inner-loop pair and returns spurious pairs. Seven attempts are recorded.
+       ``pz_error_pct`` counts each unpaired root as 100 %, so the row prints 100 % and stays
+       open as out of reach. The real roots that ``.pz`` returns on the transistors up to
+       1.1 GHz lie within 2.1 % of the model's.
      - ``pz`` row (open); ``tests/test_linear.py``; attempt records beside the design note
        "ngspice .pz misses roots of the whole TIA"
    * - 30
@@ -299,20 +300,68 @@ schematics), and the mode-change runs from ``make modes`` of the same day.
        only the pull-up switched, ``start`` floats and leakage may fire ``xmstart``.
      - serious
      - The design does both (pull-up gate on ``pd``, ``xmhold`` on ``start``). The fault puts
-       the branch back as it was before the mode. Its ``xmstart`` then pulls ``pbias`` against
-       the clamp and the supply draws 1.2 to 1.7 mA in power-down (separate runs of the
-       ``powerdown`` bench on the faulted cell at tt, ff_hot and ss_cold, outside CI), against
-       0.18 uA without it.
+       the branch back as it was before the mode, in the schematic and the drawing alike, so
+       LVS still matches. Its ``xmstart`` then pulls ``pbias`` against the clamp and the
+       supply draws 1713 uA in power-down at tt, against 0.18 uA without it (the sign-off
+       run's fault check, four extracted leaves).
      - planted fault ``startup_ungated`` (``pd_current_typical`` row)
    * - 31
      - Output pulse during wake-up
      - ``pbias`` returns in nanoseconds and the filtered ``nbias`` only after about 0.2 us, so
        the stage-3 source pulls ``cout``, and with it ``out``, high while the stage-2 sink is
-       still off. After a 20 ns ``en`` pulse at ff_hot, ``out`` rises 1.40 V above its dark
-       level and stays more than 0.1 V above it for 0.23 us.
+       still off. After ``en`` pulses low for 200 ns at ss_hot, ``out`` rises 1.10 V above its
+       dark level. Over every case and corner, ``out`` stays more than 0.1 V above its dark
+       level for at most 0.82 us (read from the ``wakeup`` runs of the sign-off run).
      - moderate
      - Reported, not fixed. The limiting stage must ignore ``out`` for the wake-up time, which
        the datasheet says. Releasing the ``pbias`` clamp only once ``nbias`` is up would
        remove the pulse at the cost of one more comparator, and is left for a later release.
      - ``wakeup_excursion`` and ``wakeup_pulse_excursion`` rows (reported)
+   * - 27
+     - A bias resistor drawn as series segments changes every current
+     - Each extra ``res_high_po`` head adds about 390 ohm to ``xr``, which LVS cannot see once
+       it merges series resistors, and ``xrhead`` moves ``vref`` by about 20 mV a head.
+     - serious
+     - ``xr`` (w=1, l=30.5) and ``xrhead`` (w=1, l=12) are single straight pieces; both decks
+       accept w=1 and Magic extracts it as the generic model. The filter resistors fold into
+       segments that the schematics write too, shortened so that the extra heads leave the
+       totals as they were (``xrfn`` six of 17.18 um, 108.3 against 108.4 kohm; ``xrfilter``
+       ten of 26.1 um, 269.3 against 269.6 kohm at tt).
+     - LVS of ``signoff/tia_bias.toml`` and ``signoff/tia_ref.toml``; the rows on four
+       extracted leaves
+   * - 28
+     - Splitting the bias PMOS mirror breaks the gate-line unit
+     - ABBA with two fingers each would make ``xmpdiode`` 4 um fingers while every PMOS
+       source copies an 8 um unit.
+     - serious
+     - ``xmpdiode`` and ``xmpmirror`` are one 8 um finger each, sharing their source between
+       dummies on ``vdd``. The schematic took the shared source's junctions.
+     - LVS of ``signoff/tia_bias.toml``; ``bias_startup`` row
+   * - 32
+     - Benches blind on a drawn bias cell
+     - Every bench read the bias current from ``xmref`` by name, and Magic renumbers the
+       devices of an extracted cell, so no bench could tell whether the bias was up.
+     - serious
+     - The benches read a unit of the ``nbias`` gate line and a unit on the start-up node,
+       placed on those nets outside the IP; the model finds the bias devices by their nets.
+     - every row of ``signoff/tia.toml``; ``test_bias_devices_found_by_their_nets``
+   * - 33
+     - Offset taken from an unsettled output
+     - The ``dc`` bench averaged the output from 2 to 4 us after power-up, while the
+       reference filter was still settling, so the offset figures of the earlier releases
+       (5.9 mV mean) measured the settling tail.
+     - moderate
+     - The bench runs to 16 us. The settled offset is 32.0 mV at tt, almost all of it the
+       follower's drain-induced barrier lowering against its diode-connected replica; over
+       30 samples it is 30.7 mV mean and 21.5 mV 3 sigma. The row is reported, not binding.
+     - ``offset`` row (reported); design note "Dark transient ended before the output
+       settled"
+   * - 34
+     - Extracted bias current differs at the slow and fast corners
+     - ``xmk`` written as one instance with nf=8 gives 7.10 uA at ss_cold, the eight extracted
+       fingers 6.87 uA (-3.2 %), and +3.1 % at ff_cold; tt agrees.
+     - minor
+     - None: the rows are judged on the extracted netlist, which every row holds, and the
+       schematic is kept as LVS matches it.
+     - ``bias_startup`` row; every row on four extracted leaves
 

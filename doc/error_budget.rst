@@ -13,16 +13,16 @@ The runs named here are:
 * **core bench**: ``signoff sim benches/crossings.toml block_core --corner tt --schematic``, the
   core in closed loop with ideal 10 uA gate-line units and an ideal 1.0 V reference. Schematic.
 * **buffer, ref and bias benches**: ``block_buffer``, ``block_ref``, ``block_bias`` and
-  ``block_startup`` through the same command. Schematic (these blocks are not drawn).
+  ``block_startup`` through the same command. Schematic.
 * **slew bench**: ``block_slew`` at tt and ss_cold, the whole TIA at its dark operating point.
   Schematic, because it reads the core's devices by name.
 * **noise breakdown**: ``block_noise_breakdown`` followed by ``python3 scripts/noise_shares.py``.
   Schematic, for the same reason.
-* **sign-off run**: ``signoff run signoff/tia.toml`` of 2026-12-25, all five corners, with the
-  extracted ``tia_core``.
+* **sign-off run**: ``signoff run signoff/tia.toml`` of 2026-12-25, all five corners, with all
+  four leaves extracted.
 * **crossings**: ``make crossings`` of 2026-12-25, the five corners and ten crossings, on the
-  schematic and on the extracted core (``doc/crossings.rst``).
-* **extraction**: ``signoff extract signoff/tia_core.toml tia_core`` followed by
+  schematic and on the four extracted leaves (``doc/crossings.rst``).
+* **extraction**: ``signoff extract signoff/CELL.toml CELL`` followed by
   ``python3 scripts/parasitics.py``.
 
 Transimpedance
@@ -37,8 +37,8 @@ Item                           Plan target      Measured
 ============================== ================ ==========================================
 Zt at ``cout``, 200 fF         75.1 dBohm       75.11 dBohm (core bench)
 Buffer gain at 1.0 V in        0.80             0.843 (buffer bench)
-Zt at ``out``, tt              about 73.6 dBohm 73.54 dBohm (sign-off run, extracted)
-Zt at ``out``, ff_cold         71.5 dBohm       72.00 dBohm (sign-off run, extracted)
+Zt at ``out``, tt              about 73.6 dBohm 73.53 dBohm (sign-off run, extracted)
+Zt at ``out``, ff_cold         71.5 dBohm       72.01 dBohm (sign-off run, extracted)
 Zt, worst crossing             71.5 dBohm       71.66 dBohm, ss with low passives, -40 C
                                                 (crossings, extracted)
 ============================== ================ ==========================================
@@ -57,11 +57,11 @@ Item                           Plan target      Measured
 ============================== ================ ==========================================
 Open-loop GBW, tt              1 GHz            1263 MHz (core bench), 1218 MHz (crossings,
                                                 extracted, read at a gain of 10)
-Open-loop GBW, slow corners    650 to 740 MHz   1192 MHz ss_cold, 971 MHz ss_hot (sign-off
+Open-loop GBW, slow corners    650 to 740 MHz   1166 MHz ss_cold, 959 MHz ss_hot (sign-off
                                                 run, extracted)
-Loop phase margin, 200 fF, tt  53 degrees       71.3 degrees at 361 MHz (core bench), 63.5
+Loop phase margin, 200 fF, tt  53 degrees       71.3 degrees at 361 MHz (core bench), 63.3
                                                 degrees (sign-off run, extracted)
-Loop phase margin, worst       50 degrees       56.1 degrees ff_hot, 300 fF (sign-off run);
+Loop phase margin, worst       50 degrees       56.0 degrees ff_hot, 300 fF (sign-off run);
                                                 52.6 degrees at ss with low passives, -40 C,
                                                 300 fF (crossings, extracted)
 Cc1 branch loop margin         none             46 degrees or more at 0.7 to 1.5 GHz
@@ -88,7 +88,7 @@ Peaking
 Item                           Plan target      Measured
 ============================== ================ ==========================================
 Peaking at ``cout``, 300 fF    1.0 dB           0.50 dB (core bench)
-Peaking at ``out``, 300 fF, tt 1.0 dB           0.56 dB (sign-off run, extracted)
+Peaking at ``out``, 300 fF, tt 1.0 dB           0.57 dB (sign-off run, extracted)
 Peaking, worst                 1.5 dB           0.93 dB ff_hot at 300 fF (sign-off run);
                                                 1.15 dB ff at 1.62 V, 125 C, low passives,
                                                 300 fF (crossings, extracted)
@@ -97,7 +97,7 @@ Peaking, worst                 1.5 dB           0.93 dB ff_hot at 300 fF (sign-o
 Noise
 -----
 
-The noise is 44.6 nA at tt and 54.1 nA at ff_hot (sign-off run, extracted), and 56.5 nA at the
+The noise is 44.6 nA at tt and 53.8 nA at ff_hot (sign-off run, extracted), and 56.5 nA at the
 worst crossing (ff at 1.62 V, 125 C, low passives, extracted). That meets the 60 nA stretch row
 at every corner. The first cut gave 84.2 nA at ff_hot, and three changes brought it down. The
 input pair now carries 400 uA in a wider saturated half (w=60) over a shorter triode half
@@ -149,8 +149,8 @@ Stage-1 tail, Vds over Vdsat        50 mV          64 mV (157 mV against 93 mV, 
 ``cout`` top at 60 uA               1.40 V         about 1.38 V (vref plus 60 uA times 6.3 kohm)
 Stage-3 source ceiling              1.47 V         1.516 V (slew bench)
 Margin under the ceiling            50 mV          about 135 mV
-Compression at 60 uA                0.3 dB         -0.21 dB, 16 mismatch samples -0.26 to
-                                                   -0.17 dB (sign-off run, extracted)
+Compression at 60 uA                0.3 dB         -0.22 dB, 16 mismatch samples -0.29 to
+                                                   -0.18 dB (sign-off run, extracted)
 =================================== ============== ==========================================
 
 The tail margin is 62 mV at tt and falls to 29 mV at fast devices with low passives at 1.62 V
@@ -170,7 +170,7 @@ Core supply current                 950 uA         943 uA (core bench)
 Bias block                          60 uA          21.5 uA (bias bench)
 Reference                           60 uA          48.7 uA (ref bench)
 Buffer sink                         500 uA         457 uA (buffer bench)
-Power, tt                           2.9 mW         2.64 mW (sign-off run, dark transient)
+Power, tt                           2.9 mW         2.65 mW (sign-off run, dark transient)
 =================================== ============== ==========================================
 
 Power-down
@@ -181,7 +181,7 @@ is a stack of three PMOS of w=0.42 l=20 (0.18 uA at tt), and leakage is led by t
 stage-3 source, whose gate the clamp holds at ``vdd`` and whose drain the buffer's switch holds
 at ``vss``. Wake-up is set by the reference filter (250 kohm and 2 pF, a 0.5 us time constant
 at tt), which must bring ``vref`` from near ``vss`` to within a few millivolts of its level,
-about 5.3 time constants. The figures are from the sign-off run (extracted core).
+about 5.3 time constants. The figures are from the sign-off run (four extracted leaves).
 
 =================================== ============== ==========================================
 Item                                Bound          Measured
@@ -189,17 +189,21 @@ Item                                Bound          Measured
 Supply current, tt                  1 uA           0.18 uA
 Supply current, every corner        25 uA          0.44 uA (ff_hot)
 ``out`` from ``vss``                50 mV          0.05 mV (ff_hot)
-Wake-up, every case and corner      5 us           4.07 us (ss_hot, 1 us ``en`` edge)
+Wake-up, every case and corner      5 us           4.29 us (ss_hot, 1 us ``en`` edge)
 =================================== ============== ==========================================
 
 Offset
 ------
 
 The untrimmed output offset is taken at ``out`` against the replica's source in ``tia_ref``,
-the level the dark output is designed to rest at. Over the 30 fixed-seed samples of the
-sign-off run at tt it is 7.0 mV mean and 22.3 mV 3 sigma (extracted core). Over 200 samples
-(``signoff sim signoff/tia.toml dc --corner tt --samples 200``, outside CI) it is 5.6 mV mean
-and 20.1 mV 3 sigma, which is the better estimate. The input pair's offset
+the level the dark output is designed to rest at, once the dark output has settled (from 8 to
+16 us after the supply ramp). Over the 30 fixed-seed samples of the sign-off run at tt it is
+30.7 mV mean and 21.5 mV 3 sigma (four extracted leaves). The mean is systematic. The follower
+runs at a drain-source voltage of 1.56 V and its diode-connected replica at 0.79 V, and
+drain-induced barrier lowering of the 0.15 um devices lowers the follower's Vgs by about 32 mV
+against the replica's (0.758 against 0.789 V at tt, schematic), while the core's own input
+offset is 0.03 mV. The systematic part raises the dark level and the sink's margin, and takes
+as much from the top of the swing, which the compression row covers. The input pair's offset
 appears at ``cout`` with a gain of one, because Rf carries no dark current, and the follower's
 threshold appears at ``out`` against the replica's.
 
@@ -220,7 +224,7 @@ Stage-2 PMOS                          1.5          4.78 mV      0.56 mV (over a 
 Sum                                                             5.40 mV, 16.2 mV 3 sigma
 ===================================== ============ ============ ============================
 
-The estimate of 16.2 mV 3 sigma sits 19 % under the 20.1 mV of the 200 samples. The replica and
+The estimate of 16.2 mV 3 sigma sits 25 % under the 21.5 mV of the 30 samples. The replica and
 the mirror set the spread, so a wider replica (at the same density) and a longer mirror are
 the devices to change if a trim-free offset is ever bound.
 
@@ -248,3 +252,38 @@ Every budget but one is missed, and the note on the parasitic budgets gives the 
 The rows nevertheless hold on the extracted core with the margins the budgets were meant to
 keep: noise moved from 55.9 to 56.5 nA, bandwidth from 211.5 to 204.9 MHz and phase margin from
 53.1 to 52.6 degrees at their worst crossings (crossings, schematic against extracted).
+
+Wiring of the other leaves
+--------------------------
+
+Once drawn, ``tia_bias``, ``tia_ref`` and ``tia_buffer`` lost the wire-load estimates of their
+schematics, and every row simulates the wiring that extraction finds instead. The estimates
+between the blocks stay in ``cells/tia.spice``, since the leaves are not yet placed together.
+The figures below are each net's extracted capacitance to every other net inside its leaf
+(``signoff extract``, then ``python3 scripts/parasitics.py build/extracted/CELL.spice --nets
+...``), beside the estimate that the schematic carried for it.
+
+===================== ============ ================ ===============================================
+Net                   Leaf         Extracted (fF)   Estimate it replaces or sits beside
+===================== ============ ================ ===============================================
+``ncore``             bias         29.9             2 fF inside the bias cell
+``nres``              bias         12.4             2 fF inside the bias cell
+``start``             bias         24.4             2 fF inside the bias cell
+``nbias``             bias         53.6             25 fF between the blocks, which stays; most of
+                                                    the 53.6 fF is the 1 pF MIM's own plate fringe
+``pbias``             bias         28.6             25 fF between the blocks, which stays
+``vraw``              reference    8.9              5 fF inside the reference
+``vhead``             reference    2.5              2 fF inside the reference
+``vref``              reference    89.7             6 fF between the blocks, which stays; the 2 pF
+                                                    MIM's plate fringe adds 4.5 % to the filter
+``in`` (core output)  buffer       4.8              10 fF on ``cout`` between the blocks
+``out``               buffer       23.2             6 fF between the blocks, which stays
+``nbias``             buffer       21.2             part of the 25 fF line estimate
+===================== ============ ================ ===============================================
+
+The bias cell's inner nets carry ten times their estimates, because its rows are joined by
+metal3 columns over a 36 um cell. None of them is a signal node. ``start`` slows the start-up
+pulse, and the bias still comes up at most 0.25 us after the supply reaches 1.62 V at every
+corner (sign-off run). The extra capacitance on ``vref`` slows the wake-up by about as much as
+it adds to the filter, and the wake-up still holds its 5 us bound (4.29 us at ss_hot).
+

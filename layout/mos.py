@@ -58,6 +58,31 @@ def rect(cell, layer, x0, y0, x1, y1):
     return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+def label(cell, net, layer, box):
+    """A port label at the middle of a box, on the text layer of its metal"""
+    index = cell.layout().layer(*tech.LABEL[layer])
+    x = snap((box[0] + box[2]) / 2)
+    y = snap((box[1] + box[3]) / 2)
+    cell.shapes(index).insert(db.Text(net, db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
+
+
+def add_junctions(junctions, gates, nets, spans, w, devices):
+    """Add each finger's drain and source area and perimeter, shared columns split between fingers.
+
+    gates holds (device, x) for each finger in order, nets and spans the columns between them.
+    """
+    for index, (device, _) in enumerate(gates):
+        if device == "dummy":
+            continue
+        entry = junctions.setdefault(device, {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        for side_index in (index, index + 1):
+            span = spans[side_index]
+            share = 1.0 if side_index in (0, len(gates)) else 0.5
+            key = "d" if nets[side_index] == devices[device]["d"] else "s"
+            entry["a" + key] += share * span * w
+            entry["p" + key] += share * 2 * (span + w)
+
+
 def cuts(start, stop, size, pitch):
     """Centres of as many cuts as fit between start and stop"""
     count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
@@ -134,17 +159,7 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
                 position += l
 
         # Junction areas, shared columns split between their fingers
-        for index, (device, _) in enumerate(gates):
-            if device == "dummy":
-                continue
-            entry = junctions.setdefault(device, {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
-            for side_index in (index, index + 1):
-                span = lengths[side_index]
-                share = 1.0 if side_index in (0, len(gate_devices)) else 0.5
-                perimeter = 2 * (span + w)
-                key = "d" if nets[side_index] == devices[device]["d"] else "s"
-                entry["a" + key] += share * span * w
-                entry["p" + key] += share * perimeter
+        add_junctions(junctions, gates, nets, lengths, w, devices)
 
         # Gate poly and runs of equal gate nets
         for device, gate_x in gates:

@@ -121,15 +121,7 @@ def channel_row(cell, kind, x, edge, side, islands, span, gate_order=(), strap_o
                 position += l
 
         # Add junctions, shared columns split between their fingers
-        for index, (device, _) in enumerate(gates):
-            if device == "dummy":
-                continue
-            entry = junctions.setdefault(device, {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
-            for side_index in (index, index + 1):
-                share = 1.0 if side_index in (0, len(fingers)) else 0.5
-                key = "d" if nets[side_index] == DEVICES[device]["d"] else "s"
-                entry["a" + key] += share * mos.END * w
-                entry["p" + key] += share * 2 * (mos.END + w)
+        mos.add_junctions(junctions, gates, nets, [mos.END] * len(nets), w, DEVICES)
 
         # Draw gate poly and collect runs of one gate net
         for device, gate_x in gates:
@@ -449,7 +441,7 @@ def draw(cell):
     ports.append(("vss", tech.MET1, n_ring.sides["left"]))
     ports.append(("vdd", tech.MET1, p_ring.sides["left"]))
     for net, layer, box in ports:
-        label(cell, net, layer, box)
+        mos.label(cell, net, layer, box)
 
     rows = [k_row, small_row, mirror_row, p_small, pull1, pull2, pull3]
     return mos.merge_junctions(*rows)
@@ -489,13 +481,6 @@ def segment_sizes():
     """Width and length of each series segment of xrfn, from the schematic, nbias end first"""
     found = sorted(((name, size) for name, size in DEVICES.items() if name.startswith("xrfn")), reverse=True)
     return [(size["w"], size["l"]) for _, size in found]
-
-
-def label(cell, net, layer, box):
-    index = cell.layout().layer(*tech.LABEL[layer])
-    x = (box[0] + box[2]) / 2
-    y = (box[1] + box[3]) / 2
-    cell.shapes(index).insert(db.Text(net, db.Trans(tech.to_dbu(mos.snap(x)), tech.to_dbu(mos.snap(y)))))
 
 
 def main():

@@ -31,13 +31,6 @@ def rect(cell, layer, box):
     return mos.rect(cell, layer, *box)
 
 
-def label(cell, net, layer, box):
-    index = cell.layout().layer(*tech.LABEL[layer])
-    x = mos.snap((box[0] + box[2]) / 2)
-    y = mos.snap((box[1] + box[3]) / 2)
-    cell.shapes(index).insert(db.Text(net, db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
-
-
 def cut(cell, layer, x, y, size):
     return rect(cell, layer, (x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
@@ -234,7 +227,7 @@ def draw(cell):
         ("vss", tech.MET1, ring.sides["left"]),
     ]
     for net, layer, box in ports:
-        label(cell, net, layer, box)
+        mos.label(cell, net, layer, box)
 
     junctions = mos.merge_junctions(follower, lower, upper)
     junctions.update(holdin.junctions)

@@ -278,13 +278,6 @@ def passive(name):
     return DEVICES[name]["w"], DEVICES[name]["l"]
 
 
-def label(cell, net, layer, box):
-    index = cell.layout().layer(*tech.LABEL[layer])
-    x = (box[0] + box[2]) / 2
-    y = (box[1] + box[3]) / 2
-    cell.shapes(index).insert(db.Text(net, db.Trans(tech.to_dbu(mos.snap(x)), tech.to_dbu(mos.snap(y)))))
-
-
 def drop(cell, link_box, y):
     """Via3 on a vertical metal3 link at height y, with pads on metal3 and metal4"""
     x = (link_box[0] + link_box[2]) / 2
@@ -420,7 +413,7 @@ def draw(cell):
         ("vdd", tech.MET1, vdd_ring.sides["left"]),
     ]
     for net, layer, box in ports:
-        label(cell, net, layer, box)
+        mos.label(cell, net, layer, box)
     return transistors
 
 

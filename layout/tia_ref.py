@@ -30,13 +30,6 @@ def rect(cell, layer, box):
     return passives.rect(cell, layer, box)
 
 
-def label(cell, net, layer, box):
-    index = cell.layout().layer(*tech.LABEL[layer])
-    x = mos.snap((box[0] + box[2]) / 2)
-    y = mos.snap((box[1] + box[3]) / 2)
-    cell.shapes(index).insert(db.Text(net, db.Trans(tech.to_dbu(x), tech.to_dbu(y))))
-
-
 def ring_width(kind, device):
     """Outer width of a one-row ring: the device's fingers between two dummies"""
     size = DEVICES[device]
@@ -214,7 +207,7 @@ def draw(cell):
         ("vss", tech.MET1, nmos.rings[0].sides["left"]),
     ]
     for net, layer, box in ports:
-        label(cell, net, layer, box)
+        mos.label(cell, net, layer, box)
     return mos.merge_junctions(nmos, pmos)
 
 

@@ -18,5 +18,5 @@ sits behind the filter, so on the schematic the bias reads as settled 0.3 to 0.4
 `xmref` did at every corner, and the start-up figure at ff_cold moves from 0 to 0.26 us against
 the 2 us limit.
 
-`benches/blocks/bias.sp` still reads `xmref` and `xmstart` by name, so it runs on the schematic
-only.
+`benches/blocks/bias.sp` reads its bias and start-up currents through units on the same nets,
+so it runs on the extracted leaf as well.

@@ -25,6 +25,5 @@ The unit sits at Vds = Vgs and the sink near 0.2 V, so the two Vdsat values diff
 the schematic at the five corners the margin read this way is within 2.5 mV of the sink's own
 figure (53.1 against 54.7 mV at ss_hot), and the current and bandwidth are unchanged.
 
-`benches/blocks/ref.sp` still reads the buffer's sink by name. It runs while the buffer is a
-schematic in its configuration, and will fail the same way once a configuration lists the drawn
-buffer with it.
+`benches/blocks/ref.sp` takes its two sink margins the same way, so it runs with the drawn
+buffer too.

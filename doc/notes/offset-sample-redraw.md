@@ -6,15 +6,16 @@ Seen in `signoff run signoff/tia.toml` of 2026-12-25 after the power-down device
 
 ## Cause
 
-The kit draws each device's mismatch in netlist order, and the new devices sit in `tia_bias`,
-the first block of `tia_open`. Every device after them therefore gets a new draw, and 30
-samples estimate a 3-sigma figure only to about 13 %. The power-down devices carry no current
-and hold no signal node in normal operation, so they should not move the offset itself.
+Two causes were found, in this order. The kit draws each device's mismatch in netlist order,
+and the new devices sit in `tia_bias`, the first block of `tia_open`, so every later device got
+a new draw. Runs of 200 samples of both versions then gave the same spread (20.2 and 20.1 mV
+3 sigma), which pointed at the draw alone. The larger cause was found next: the `dc` bench took
+its figures from an output that was still settling (design note "Dark transient ended before
+the output settled"), so every one of these offset figures, the 200-sample ones included,
+measured the settling tail.
 
-## Check
+## Fix
 
-The `dc` bench was run with 200 samples at tt on both versions, outside CI
-(`signoff sim signoff/tia.toml dc --corner tt --samples 200`, extracted core). Before the
-change: 5.04 mV mean, 20.16 mV 3 sigma. After it: 5.61 mV mean, 20.11 mV 3 sigma. The spread is
-the same, so the 30-sample row moved by the draw alone. Both 200-sample figures sit above the
-error budget's Pelgrom estimate of 16.2 mV.
+The bench now settles before it measures. The offset row of the sign-off run on four extracted
+leaves reads 30.7 mV mean and 21.5 mV 3 sigma, almost all of the mean being the follower's
+systematic offset against its replica.

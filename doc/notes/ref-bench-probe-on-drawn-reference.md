@@ -15,5 +15,6 @@ failed line voided the whole run, and with it `sink_margin_mv`.
 
 The bench feeds the reference through a 0 V source (`vsense`) on its `vdd` pin and prints
 `iref_ua` from its current, which is the same current at dc. On the schematic both readings
-agree (48.695 uA at tt). The bias cell copy in the same bench still reads `xbias.xmref` by
-name, which will need the same treatment once `tia_bias` is drawn and listed with a layout.
+agree (48.695 uA at tt). The bias cell copy in the same bench reads a unit on its `nbias`
+line, and both sink margins are taken against the Vdsat of a unit on the same gate line, as
+in the buffer bench, so the bench also runs with the drawn bias cell and buffer.
