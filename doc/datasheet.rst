@@ -136,7 +136,7 @@ Wake-up, ``en`` low through the ramp (us)  2.42     3.23     4.20     10 us supp
 Start-up with ``en`` open (us)                      0        0.12     10 us supply ramp (ff_cold)
 Rise of ``out`` during wake-up (mV)        243      588      706      ``en`` edges of 1 ns and 1 us (ff_cold)
 Rise of ``out`` after ``en`` pulses (mV)   60       773      1100     ``en`` low for 20 ns to 2 us (ss_hot)
-Eye after wake-up, PRBS7 60 uA (%)         99.52    99.92    99.94    modes: first whole pattern 5 us after ``en`` rises
+Eye after wake-up, PRBS7 60 uA (%)         99.56    99.91    99.93    modes: first whole pattern 5 us after ``en`` rises
 ========================================== ======== ======== ======== ===========================================
 
 Note that ``out`` pulses upward during wake-up. The ``pbias`` line returns within nanoseconds,
@@ -145,6 +145,13 @@ stage-2 sink is back. The pulse stays more than 0.1 V above the dark level for a
 0.82 us, and it can reach 1.1 V above it after ``en`` pulses low at ss_hot. The limiting stage must ignore ``out`` until the wake-up
 time has passed. The current drawn while ``en`` is held low is the pull-up's current plus
 leakage; with ``en`` open or high the pull-up draws nothing.
+
+In the mode runs, a 60 uA PRBS7 stream runs through ``en`` falling at 1 us and rising at 2 us.
+On the first whole pattern 5 us after ``en`` rises, the eye is 99.56 to 99.93 % against 99.45
+to 99.82 % on the first pattern of the run, the settled swing is within 0.25 mV of its value
+there, and the mean bias current is 98.9 to 99.4 % of it. The first pattern starts 0.2 us
+after the run does, and the bias current under the signal is still drifting down there by
+about 1 %, so that figure is no sign of a bias that sticks.
 
 Plots
 -----
@@ -218,7 +225,8 @@ Model
 point of the same netlists at each corner: every transistor's gm, gds, gmbs and charge
 derivatives, every resistor (with its body's temperature factor read from the bias resistor)
 and every capacitor, including the extracted wiring. Its bandwidth agrees with the
-transistors' ``.ac`` within 0.11 % at every corner and at ten spot checks outside them. Its
+transistors' ``.ac`` within 0.11 % at every corner and within 0.18 % at ten spot checks
+outside them. Its
 noise is white channel noise and 4kT/R only, so it reads about 20 % below the noise bench and
 serves trends. The sweeps over photodiode capacitance, supply and temperature are in the
 model sweep table (``doc/sweeps.rst``); the only miss there is 2.01 dB of peaking at ff_hot,

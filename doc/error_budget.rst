@@ -39,7 +39,7 @@ Zt at ``cout``, 200 fF         75.1 dBohm       75.11 dBohm (core bench)
 Buffer gain at 1.0 V in        0.80             0.843 (buffer bench)
 Zt at ``out``, tt              about 73.6 dBohm 73.53 dBohm (sign-off run, extracted)
 Zt at ``out``, ff_cold         71.5 dBohm       72.01 dBohm (sign-off run, extracted)
-Zt, worst crossing             71.5 dBohm       71.66 dBohm, ss with low passives, -40 C
+Zt, worst crossing             71.5 dBohm       71.65 dBohm, ss with low passives, -40 C
                                                 (crossings, extracted)
 ============================== ================ ==========================================
 
@@ -55,30 +55,30 @@ passives run high. The open-loop gain-bandwidth is about k gm1 / (2 pi Cc1) with
 ============================== ================ ==========================================
 Item                           Plan target      Measured
 ============================== ================ ==========================================
-Open-loop GBW, tt              1 GHz            1263 MHz (core bench), 1218 MHz (crossings,
+Open-loop GBW, tt              1 GHz            1263 MHz (core bench), 1220 MHz (crossings,
                                                 extracted, read at a gain of 10)
 Open-loop GBW, slow corners    650 to 740 MHz   1166 MHz ss_cold, 959 MHz ss_hot (sign-off
                                                 run, extracted)
 Loop phase margin, 200 fF, tt  53 degrees       71.3 degrees at 361 MHz (core bench), 63.3
                                                 degrees (sign-off run, extracted)
 Loop phase margin, worst       50 degrees       56.0 degrees ff_hot, 300 fF (sign-off run);
-                                                52.6 degrees at ss with low passives, -40 C,
+                                                51.9 degrees at ss with low passives, -40 C,
                                                 300 fF (crossings, extracted)
 Cc1 branch loop margin         none             46 degrees or more at 0.7 to 1.5 GHz
                                                 (``scripts/compensation_loop.py outer``,
                                                 every corner and crossing, schematic)
 Cc2 branch loop margin         none             70 degrees or more (same script, ``inner``)
 Bandwidth at ``cout``, 200 fF  205 MHz          296 MHz (core bench)
-Bandwidth at ``out``, 200 fF   175 MHz          291 MHz tt, 213 MHz ss_hot (sign-off run);
-                                                205 MHz ff with high passives, 125 C
+Bandwidth at ``out``, 200 fF   175 MHz          292 MHz tt, 213 MHz ss_hot (sign-off run);
+                                                206 MHz ff with high passives, 125 C
                                                 (crossings, extracted)
 ============================== ================ ==========================================
 
 The plan asks for effective non-dominant poles at 3 GBW or more. The pole-zero table of the
-model (``make pole-zero``, tt, extracted core) places the amplifier's first non-dominant pair
-at 1438 MHz (1.17 GBW, damping 0.39) with the split-node zero at 1313 MHz beside it, and the
-next pair at 3687 MHz (3.0 GBW). The zero takes most of the first pair's phase, so the loop
-keeps 56 degrees or more at every corner. The margins of both compensation branches are also
+model (``make pole-zero``, tt, four extracted leaves) places the amplifier's first
+non-dominant pair at 1429 MHz (1.16 GBW, damping 0.40) with the split-node zero at 1313 MHz
+beside it, and the next pair at 3638 MHz (3.0 GBW). The zero takes most of the first pair's
+phase, so the loop keeps 56 degrees or more at every corner. The margins of both compensation branches are also
 read, each broken at its return to the split node inside the closed TIA.
 
 Peaking
@@ -97,7 +97,7 @@ Peaking, worst                 1.5 dB           0.93 dB ff_hot at 300 fF (sign-o
 Noise
 -----
 
-The noise is 44.6 nA at tt and 53.8 nA at ff_hot (sign-off run, extracted), and 56.5 nA at the
+The noise is 44.6 nA at tt and 53.8 nA at ff_hot (sign-off run, extracted), and 56.2 nA at the
 worst crossing (ff at 1.62 V, 125 C, low passives, extracted). That meets the 60 nA stretch row
 at every corner. The first cut gave 84.2 nA at ff_hot, and three changes brought it down. The
 input pair now carries 400 uA in a wider saturated half (w=60) over a shorter triode half

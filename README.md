@@ -136,7 +136,9 @@ generated, by `make pole-zero` and `make sweeps`.
 The same rows at the ten crossings outside CI (slow devices with low passives, fast devices
 with high passives, fast devices at 1.62 V and 125 C, and the skewed corners), on the schematic
 and on the four extracted leaves, are in [the corner and crossing table](doc/crossings.rst).
-CROSSINGS_WORST
+The worst figures on the four extracted leaves there are 71.65 dBohm, 206 MHz, 1.15 dB,
+56.2 nA and 51.9 degrees, and for power-down 0.44 uA, a wake-up of 4.47 us (ff at 1.62 V and
+125 C, passives high) and a start-up with `en` open of 0.51 us.
 
 ![Eye at tt](doc/plots/eye_tt.png)
 
