@@ -2,8 +2,8 @@
 
 from measure.table import MeasureError
 
-# Scale of the differentiators' inductors, v(u) = L s v. At 1 pH, .pz returned
-# spurious roots from 1 kHz to 100 MHz; at 1 nH and at 1 H it returned none.
+# Scale of the differentiators' inductors, v(u) = L s v. With the core alone drawn,
+# 1 pH gave spurious real roots from 1 kHz to 100 MHz, and 1 nH and 1 H gave none.
 INDUCTANCE = 1e-9
 
 
