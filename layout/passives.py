@@ -4,6 +4,7 @@ import math
 
 import klayout.db as db
 
+import mos
 import tech
 
 # Magic reads a drawn res_high_po body 0.16 um shorter than its marker and wants
@@ -117,6 +118,42 @@ def res_high_po(cell, x, y, w, l, along="y"):
         head = via_stack(cell, place(IMPLANT, start, IMPLANT + w, start + HEAD), tech.LI, tech.MET1)
         heads[name] = (tech.MET1, head)
     heads["outline"] = outline
+    return heads
+
+
+def narrow_res_high_po(cell, x, y, w, l, along="y", metal=0.0):
+    """Straight res_high_po too narrow for res_high_po's head stacks (under 0.37 um wide).
+
+    Each head carries one slotted licon and one line of mcons along it, on li of the poly's
+    width. Its metal1 is the poly's width or metal, whichever is wider, so that a via stack
+    can land on it. Heads are named as in res_high_po.
+    """
+    def place(across1, along1, across2, along2):
+        if along == "y":
+            return (x + across1, y + along1, x + across2, y + along2)
+        return (x + along1, y + across1, x + along2, y + across2)
+
+    # Draw poly, marker and implants
+    length = 2 * HEAD + l
+    poly = rect(cell, tech.POLY, place(IMPLANT, IMPLANT, IMPLANT + w, IMPLANT + length))
+    rect(cell, tech.POLY_RES, place(IMPLANT, IMPLANT + HEAD, IMPLANT + w, IMPLANT + HEAD + l))
+    outline = rect(cell, tech.RPM, tech.grow(poly, IMPLANT))
+    rect(cell, tech.PSDM, outline)
+    rect(cell, tech.NPC, tech.grow(poly, NPC_OVER))
+
+    # Cut one slot in each head and cover it with li and metal1
+    middle = IMPLANT + w / 2
+    cover = max(w, metal)
+    heads = {"outline": outline}
+    for name, start in (("low", IMPLANT), ("high", IMPLANT + HEAD + l)):
+        rect(cell, tech.LICON, place(middle - SLOT_WIDTH / 2, start + SLOT_INSET,
+                                     middle + SLOT_WIDTH / 2, start + SLOT_INSET + SLOT_LENGTH))
+        rect(cell, tech.LI, place(IMPLANT, start, IMPLANT + w, start + HEAD))
+        for centre in mos.cuts(start + 0.06, start + HEAD - 0.06, mos.CUT, mos.MCON_PITCH):
+            rect(cell, tech.MCON, place(middle - mos.CUT / 2, centre - mos.CUT / 2,
+                                        middle + mos.CUT / 2, centre + mos.CUT / 2))
+        heads[name] = (tech.MET1, rect(cell, tech.MET1, place(middle - cover / 2, start,
+                                                              middle + cover / 2, start + HEAD)))
     return heads
 
 

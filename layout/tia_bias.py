@@ -380,7 +380,8 @@ def draw(cell):
     outlines = []
     for index, (w, l) in enumerate(segments):
         across, _ = passives.outline_size(w, l)
-        head = thin_resistor(cell, fn_x, mos.snap(fn_y + index * (across + RES_SPACE)), w, l)
+        head = passives.narrow_res_high_po(cell, fn_x, mos.snap(fn_y + index * (across + RES_SPACE)), w, l,
+                                           along="x", metal=HEAD_METAL)
         heads.append(head)
         outlines.append(head["outline"])
     # Cover the segments with one RPM, as each one's own is under the 1.27 um minimum width.
@@ -446,35 +447,6 @@ def draw(cell):
     rows = [k_row, small_row, mirror_row, p_small, pull1, pull2, pull3]
     return mos.merge_junctions(*rows)
 
-
-def thin_resistor(cell, x, y, w, l):
-    """Straight res_high_po along x, too narrow for passives.res_high_po's head stacks.
-
-    Each head carries one row of mcons on its li, and metal1 widened across the poly so
-    that a via stack fits on it.
-    """
-    length = 2 * passives.HEAD + l
-    poly = rect(cell, tech.POLY, (x + passives.IMPLANT, y + passives.IMPLANT,
-                                  x + passives.IMPLANT + length, y + passives.IMPLANT + w))
-    rect(cell, tech.POLY_RES, (poly[0] + passives.HEAD, poly[1], poly[2] - passives.HEAD, poly[3]))
-    outline = rect(cell, tech.RPM, tech.grow(poly, passives.IMPLANT))
-    rect(cell, tech.PSDM, outline)
-    rect(cell, tech.NPC, tech.grow(poly, passives.NPC_OVER))
-
-    # Cut one slotted contact in each head and cover it with li and metal1
-    middle = (poly[1] + poly[3]) / 2
-    heads = {}
-    for name, start in (("low", poly[0]), ("high", poly[2] - passives.HEAD)):
-        inside = start + passives.SLOT_INSET
-        rect(cell, tech.LICON, (inside, middle - passives.SLOT_WIDTH / 2,
-                                inside + passives.SLOT_LENGTH, middle + passives.SLOT_WIDTH / 2))
-        rect(cell, tech.LI, (start, poly[1], start + passives.HEAD, poly[3]))
-        for cx in mos.cuts(start + 0.06, start + passives.HEAD - 0.06, mos.CUT, mos.MCON_PITCH):
-            rect(cell, tech.MCON, (cx - mos.CUT / 2, middle - mos.CUT / 2, cx + mos.CUT / 2, middle + mos.CUT / 2))
-        heads[name] = (tech.MET1, rect(cell, tech.MET1, (start, middle - HEAD_METAL / 2,
-                                                         start + passives.HEAD, middle + HEAD_METAL / 2)))
-    heads["outline"] = outline
-    return heads
 
 
 def segment_sizes():

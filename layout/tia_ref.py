@@ -62,35 +62,6 @@ def ringed_row(cell, kind, device, x, y, strap_order):
                      links=[], rings=[ring])
 
 
-def narrow_res_high_po(cell, x, y, w, l):
-    """Upright res_high_po for widths under 0.37 um, where passives.res_high_po finds no room for mcons.
-
-    The heads are li and metal1 of the poly's own width, with one column of mcons.
-    """
-    implant, head = passives.IMPLANT, passives.HEAD
-    length = 2 * head + l
-    poly = rect(cell, tech.POLY, (x + implant, y + implant, x + implant + w, y + implant + length))
-    rect(cell, tech.POLY_RES, (poly[0], poly[1] + head, poly[2], poly[3] - head))
-    outline = rect(cell, tech.RPM, tech.grow(poly, implant))
-    rect(cell, tech.PSDM, outline)
-    rect(cell, tech.NPC, tech.grow(poly, passives.NPC_OVER))
-
-    # Cut one slot in each head and cover it with li and metal1
-    slot = passives.SLOT_WIDTH
-    across = mos.snap(poly[0] + (w - slot) / 2)
-    heads = {"outline": outline}
-    for name, start in (("low", poly[1]), ("high", poly[3] - head)):
-        inset = passives.SLOT_INSET
-        rect(cell, tech.LICON, (across, start + inset, across + slot, start + inset + passives.SLOT_LENGTH))
-        box = (poly[0], start, poly[2], start + head)
-        rect(cell, tech.LI, box)
-        metal = rect(cell, tech.MET1, box)
-        centre = (box[0] + box[2]) / 2
-        for cy in mos.cuts(box[1] + 0.06, box[3] - 0.06, mos.CUT, mos.MCON_PITCH):
-            rect(cell, tech.MCON, (centre - mos.CUT / 2, cy - mos.CUT / 2, centre + mos.CUT / 2, cy + mos.CUT / 2))
-        heads[name] = (tech.MET1, metal)
-    return heads
-
 
 def filter_segments():
     """Names of the filter's series segments in order from vraw to vref"""
@@ -147,7 +118,7 @@ def draw(cell):
     segments = []
     for name in names:
         size = DEVICES[name]
-        segments.append(narrow_res_high_po(cell, x, 0.0, size["w"], size["l"]))
+        segments.append(passives.narrow_res_high_po(cell, x, 0.0, size["w"], size["l"]))
         x = mos.snap(x + size["w"] + SEGMENT_SPACE)
 
     # Cover the array with one RPM and PSDM box

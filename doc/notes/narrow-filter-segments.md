@@ -12,7 +12,7 @@ A lone 0.35 um segment would also fail the KLayout deck's rpm.1a, because its RP
 
 ## Fix
 
-`layout/tia_ref.py` draws the segments with its own `narrow_res_high_po()`: one slotted licon
+The segments are drawn with `passives.narrow_res_high_po()`: one slotted licon
 per head, li and metal1 of the poly's width and one column of mcons, whose 0.09 um of
 enclosure meets the li and metal1 rules. The ten segments stand 0.5 um apart under a single
 RPM and PSDM box. Both the KLayout deck and Magic pass, and Magic extracts each segment as

@@ -11,7 +11,7 @@ stack needs a head at least 0.37 um wide, and one segment's RPM is too narrow.
 
 ## Fix
 
-`layout/tia_bias.py` draws the segments along x with its own `thin_resistor()`: one row of mcons
-on each head, and metal1 widened to 0.6 um across the head, so the via stacks to metal4 at the
-two ends of the chain fit on it. One RPM and one PSDM rectangle cover the six segments. The
+`layout/tia_bias.py` draws the segments along x with `passives.narrow_res_high_po()`, which
+the reference's filter uses too: one row of mcons on each head, and metal1 widened to 0.6 um
+across the head, so the via stacks to metal4 at the two ends of the chain fit on it. One RPM and one PSDM rectangle cover the six segments. The
 KLayout deck and Magic both pass.
