@@ -87,23 +87,32 @@ def mim(cell, x, y, w, l):
     return {"top": (tech.MET4, top), "bottom": (tech.MET3, bottom), "capm": capm}
 
 
-def res_high_po(cell, x, y, w, l, along="y"):
-    """Straight res_high_po with its implant outline's lower left corner at (x, y).
+def resistor_body(cell, x, y, w, l, along):
+    """Poly, marker and implants of a straight res_high_po.
 
-    Head "low" sits at the smaller coordinate along the current, head "high" at the larger.
+    Returns a function that places a box given across and along the current from (x, y),
+    and the implant outline.
     """
     def place(across1, along1, across2, along2):
         if along == "y":
             return (x + across1, y + along1, x + across2, y + along2)
         return (x + along1, y + across1, x + along2, y + across2)
 
-    # Draw poly, marker and implants
     length = 2 * HEAD + l
     poly = rect(cell, tech.POLY, place(IMPLANT, IMPLANT, IMPLANT + w, IMPLANT + length))
     rect(cell, tech.POLY_RES, place(IMPLANT, IMPLANT + HEAD, IMPLANT + w, IMPLANT + HEAD + l))
     outline = rect(cell, tech.RPM, tech.grow(poly, IMPLANT))
     rect(cell, tech.PSDM, outline)
     rect(cell, tech.NPC, tech.grow(poly, NPC_OVER))
+    return place, outline
+
+
+def res_high_po(cell, x, y, w, l, along="y"):
+    """Straight res_high_po with its implant outline's lower left corner at (x, y).
+
+    Head "low" sits at the smaller coordinate along the current, head "high" at the larger.
+    """
+    place, outline = resistor_body(cell, x, y, w, l, along)
 
     # Cut slotted contacts and cover each head with li and met1
     count = int((w - 2 * SLOT_INSET + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE) + 1e-6)
@@ -128,18 +137,7 @@ def narrow_res_high_po(cell, x, y, w, l, along="y", metal=0.0):
     width. Its metal1 is the poly's width or metal, whichever is wider, so that a via stack
     can land on it. Heads are named as in res_high_po.
     """
-    def place(across1, along1, across2, along2):
-        if along == "y":
-            return (x + across1, y + along1, x + across2, y + along2)
-        return (x + along1, y + across1, x + along2, y + across2)
-
-    # Draw poly, marker and implants
-    length = 2 * HEAD + l
-    poly = rect(cell, tech.POLY, place(IMPLANT, IMPLANT, IMPLANT + w, IMPLANT + length))
-    rect(cell, tech.POLY_RES, place(IMPLANT, IMPLANT + HEAD, IMPLANT + w, IMPLANT + HEAD + l))
-    outline = rect(cell, tech.RPM, tech.grow(poly, IMPLANT))
-    rect(cell, tech.PSDM, outline)
-    rect(cell, tech.NPC, tech.grow(poly, NPC_OVER))
+    place, outline = resistor_body(cell, x, y, w, l, along)
 
     # Cut one slot in each head and cover it with li and metal1
     middle = IMPLANT + w / 2
