@@ -12,6 +12,8 @@ BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew 
 BLOCKS_EXTRACTED := block_core block_bias block_startup block_ref block_buffer
 CROSSINGS := benches/crossings.toml
 MODES := benches/modes.toml
+CHARACTERISE := benches/characterise.toml
+CHARACTERISE_RUNS := build/characterise
 DATASHEET_RUNS := build/plots/runs
 SWEEPS := benches/sweeps.toml
 SWEEP_RUNS := build/sweeps
@@ -20,7 +22,7 @@ SWEEP_TEMPERATURE := -40,0,27,85,125
 LOCKED_CORNERS = $(shell $(PYTHON) scripts/crossings_table.py --config $(CONFIG) --list-corners)
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
-.PHONY: eye test signoff pending blocks crossings modes layout klayout-python plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks crossings modes characterise layout klayout-python plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye: layout
@@ -69,6 +71,11 @@ crossings: layout
 # Run the PRBS7 stream through a power-down at the locked corners
 modes: layout
 	signoff sim $(MODES) prbs_toggle --corner $(LOCKED_CORNERS) --samples 0 --out build/modes -j 5
+
+# Run supply rejection and overload at the locked corners, then tabulate them
+characterise: layout
+	signoff sim $(CHARACTERISE) supply overload overload_burst --corner $(LOCKED_CORNERS) --samples 0 --out $(CHARACTERISE_RUNS) -j 2
+	$(PYTHON) scripts/characterise_table.py $(CHARACTERISE_RUNS)
 
 # Redraw the committed plots at tt
 plots: layout

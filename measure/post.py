@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from measure import compression, crossings, eye, loop, noise, prbs, response, startup, wakeup
+from measure import recovery, supply
 from measure.table import MeasureError, read_table, require_increasing, window_mean
 
 DEAD_BIAS = startup.DEAD_BIAS
@@ -178,6 +179,34 @@ def loop_figures(run, options):
     return figures
 
 
+def supply_figures(run, options):
+    ripple = run.table("supply.txt", ["frequency", "supply_re", "supply_im"])
+    light = run.table("zt.txt", ["frequency", "zt_re", "zt_im"])
+    results = supply.rejection((ripple["frequency"], ripple["supply_re"], ripple["supply_im"]),
+                               (light["frequency"], light["zt_re"], light["zt_im"]))
+    figures = []
+    for result in results:
+        name = supply.label(result["frequency"])
+        figures += [(f"supply_gain_{name}_db", result["gain_db"]),
+                    (f"supply_in_{name}_na_per_mv", result["input_na_per_mv"])]
+    return figures
+
+
+def overload_figures(run, options):
+    data = run.table("overload.txt", ["time", "vout", "vin"])
+    result = eye.eye_opening(data["time"], data["vout"])
+    progress(f"best sampling phase {result['phase'] * 1e12:.0f} ps after the bit boundary")
+    return [("eye_pct", result["eye_pct"]), ("settled_swing_mv", result["swing"] * 1e3),
+            ("in_min_v", float(data["vin"].min()))]
+
+
+def burst_figures(run, options):
+    data = run.table("burst.txt", ["time", "vout", "vin", "iphoto"])
+    delay = recovery.recovery_time(data["time"], data["vout"], data["iphoto"])
+    return [("recovery_ns", delay * 1e9), ("in_min_v", float(data["vin"].min())),
+            ("out_max_v", float(data["vout"].max()))]
+
+
 BENCHES = {
     "prbs": prbs_figures,
     "ac": ac_figures,
@@ -189,6 +218,9 @@ BENCHES = {
     "powerdown": powerdown_figures,
     "wakeup": wakeup_figures,
     "prbs_toggle": toggle_figures,
+    "supply": supply_figures,
+    "overload": overload_figures,
+    "overload_burst": burst_figures,
 }
 # The bias is off at the end of these runs, so they check it before en falls
 OWN_BIAS_CHECK = {"powerdown"}

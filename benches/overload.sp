@@ -1,0 +1,32 @@
+* PRBS7 eye above the specified photocurrent
+.include cells/tia.spice
+.param ipp=100u cpd=200f
+
+* Supply and device under test
+vdd vdd 0 {vdd}
+x1 in out vdd vdd 0 tia
+.include benches/bias_probe.inc
+
+* Photodiode, PRBS7 photocurrent with 150 ps edges beside its junction
+.include benches/prbs7.inc
+.include benches/photodiode_junction.inc
+cpd in 0 {cpd}
+cload out 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Run the pattern
+save v(out) v(in) i(vprobe_bias)
+tran 20p 740n
+let vout = v(out)
+let vin = v(in)
+wrdata overload.txt vout vin
+
+* Keep the bias at the end of the run
+let ibias = i(vprobe_bias)
+wrdata bias.txt ibias
+.endc
+.end
