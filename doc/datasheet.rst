@@ -40,25 +40,25 @@ Pins
 
 The cell to instantiate is ``tia`` (``cells/tia.spice``), which includes the four leaf cells.
 
-====== ====== ========= ======================================================================
-Pin    Type   Direction Allowed range and use
-====== ====== ========= ======================================================================
-in     analog input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V over the corners
-                        (operating point of the model bench, sign-off run).
-                        Photocurrent 0 to 60 uA peak, out of the pin. Photodiode capacitance 100
-                        to 300 fF (specified), 50 to 500 fF (modelled only).
-out    analog output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
-                        corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
-                        Held at ``vss`` while ``en`` is low.
-en     digital input    Enable, a CMOS level in the ``vdd`` domain. High runs the IP, low
-                        powers it down. A weak pull-up inside (three PMOS in series, 0.18 uA
-                        at tt into an ``en`` held low) keeps an open ``en`` high, so an
-                        unconnected pin runs the IP and it starts on the supply ramp. The
-                        switching threshold is that of a minimum inverter, near half of
-                        ``vdd``; there is no hysteresis.
-vdd    supply input     1.62 to 1.98 V.
-vss    ground input     0 V. The substrate is tapped to ``vss`` only.
-====== ====== ========= ======================================================================
+====== ======= ========= ======================================================================
+Pin    Type    Direction Allowed range and use
+====== ======= ========= ======================================================================
+in     analog  input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V over the corners
+                         (operating point of the model bench, sign-off run).
+                         Photocurrent 0 to 60 uA peak, out of the pin. Photodiode capacitance 100
+                         to 300 fF (specified), 50 to 500 fF (modelled only).
+out    analog  output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
+                         corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
+                         Held at ``vss`` while ``en`` is low.
+en     digital input     Enable, a CMOS level in the ``vdd`` domain. High runs the IP, low
+                         powers it down. A weak pull-up inside (three PMOS in series, 0.18 uA
+                         at tt into an ``en`` held low) keeps an open ``en`` high, so an
+                         unconnected pin runs the IP and it starts on the supply ramp. The
+                         switching threshold is that of a minimum inverter, near half of
+                         ``vdd``; there is no hysteresis.
+vdd    supply  input     1.62 to 1.98 V.
+vss    ground  input     0 V. The substrate is tapped to ``vss`` only.
+====== ======= ========= ======================================================================
 
 Operating conditions
 --------------------
