@@ -88,6 +88,8 @@ names the netlist and the run.
 * **model**: the model bench inside the sign-off run, or ``make sweeps`` (``doc/sweeps.rst``).
 * **modes**: ``make modes`` (``signoff sim benches/modes.toml prbs_toggle`` at the five corners),
   the same netlists, 2026-12-25.
+* **characterise**: ``make characterise`` (``signoff sim benches/characterise.toml`` at the five
+  corners), whose tables below name their own run.
 
 ======================================== ======== ======== ======== ====================================
 Characteristic                           Minimum  Typical  Maximum  Source
@@ -152,6 +154,47 @@ to 99.82 % on the first pattern of the run, the settled swing is within 0.25 mV 
 there, and the mean bias current is 98.9 to 99.4 % of it. The first pattern starts 0.2 us
 after the run does, and the bias current under the signal is still drifting down there by
 about 1 %, so that figure is no sign of a bias that sticks.
+
+Supply rejection
+----------------
+
+A 1 V ac source in series with ``vdd`` drives the dark IP, with ``en`` tied to the same supply,
+200 fF on ``in`` and 150 fF on ``out`` (bench ``supply``). The gain runs from that source to
+``out``. The input figure divides the gain by the transimpedance at the same frequency, taken
+in the same run with the ripple off, so it is the photocurrent that gives the same output as
+1 mV of ripple. Multiply it by the ripple in mV to compare it with the smallest signal (20 uA
+peak-to-peak) or with the input noise.
+
+.. include:: characterise_supply.rst
+
+Below about 1 MHz the ripple reaches ``out`` through ``vref``, which the loop copies onto
+``in`` and ``cout``, so the gain rises toward low frequencies as the reference filter passes
+more of it. Near 100 MHz it reaches ``cout`` through the PMOS current sources while the loop
+gain falls. The design note "Supply ripple reaches the output through vref at low frequency"
+gives the paths.
+
+Overload
+--------
+
+The overload benches add the photodiode's junction beside its current, a kit diode
+(``sky130_fd_pr__diode_pw2nd_05v5``, 3 by 3 um, anode on ``vss``). A photocurrent larger than
+the loop can return then pulls ``in`` about a diode drop below ``vss``, as a real photodiode
+does, instead of the volts that an ideal source would force. The junction adds 7 to 10 fF to
+the 200 fF photodiode. The eye is that of the specification's PRBS7 test at 100, 200 and
+400 uA peak-to-peak (bench ``overload``), as a share of the settled swing, and a negative
+figure means that the eye is closed. Recovery runs from the end of a 1 mA, 100 ns burst from
+dark, at the half point of its falling edge, to the last entry of ``out`` into 5 mV of its
+dark level (bench ``overload_burst``).
+
+.. include:: characterise_overload.rst
+
+At the slow corners the core output reaches its ceiling not far above the specified 60 uA. The
+loop then lets go, and the rest of the photocurrent discharges ``in``. When the light stops,
+``in`` must be recharged through Rf before ``out`` can fall, so a zero after a run of ones
+arrives late or not at all. Above what the stage-3 source can return through Rf, ``in`` sits on
+the junction, ``out`` sags during a long run of ones, and it rises further for a few ns after
+the light stops. The limiting stage then sees a weak one during a strong burst and a pulse just
+after it. The design note "Overload closes the eye at the slow corners" gives the figures.
 
 Plots
 -----
@@ -235,10 +278,8 @@ model sweep table (``doc/sweeps.rst``); the only miss there is 2.01 dB of peakin
 Not specified or not measured
 -----------------------------
 
-* Supply rejection, output impedance and the response to a dc photocurrent are not measured.
-  This release has no dc photocurrent cancellation, so a dc current shifts the output level by
-  Zt times the current.
-* Overload beyond 60 uA and the recovery from it are not measured.
+* Output impedance and the response to a dc photocurrent are not measured. This release has no
+  dc photocurrent cancellation, so a dc current shifts the output level by Zt times the current.
 * The four leaves are drawn and extracted, but not yet placed together. The wiring between them
   is the estimate of ``cells/tia.spice`` (see the error budget).
 * The pole-zero comparison with ngspice ``.pz`` is missed and reads 100 %. ``.pz`` gives up on
