@@ -302,14 +302,42 @@ def find_link(group, net):
     return max(found, key=lambda link: link[3] - link[1])
 
 
+def run_height(link, head_middle):
+    """Height of a split-node run: the head's middle, kept on its link"""
+    return mos.snap(max(link[1] + PAD / 2 + 0.05, min(link[3] - PAD / 2 - 0.05, head_middle)))
+
+
+def resistor_bottom(transistors, across):
+    """Lowest edge of Rc1 nearest RC_BOTTOM at which each split-node run lands on its own head.
+
+    Rc2 sits above Rc1, so a run that missed its head would need a metal4 bar past
+    the other head.
+    """
+    links = {net: find_link(transistors, net) for net in ("fbl", "fbr")}
+    width = DEVICES["xrc1"]["w"]
+    for step in range(200):
+        for bottom in (RC_BOTTOM - step * 0.05, RC_BOTTOM + step * 0.05):
+            heads = {"fbl": bottom + passives.IMPLANT,
+                     "fbr": bottom + across + RPM_SPACE + passives.IMPLANT}
+            if bottom < 1.0 or any(
+                    not heads[net] <= run_height(links[net], heads[net] + width / 2) - BAR / 2
+                    or run_height(links[net], heads[net] + width / 2) + BAR / 2 > heads[net] + width
+                    for net in links):
+                continue
+            return mos.snap(bottom)
+    raise ValueError("no height at which both split-node runs reach their resistors")
+
+
 def draw(cell):
     transistors = core_transistors(cell, 0, 0)
 
     # Place the compensation resistors beside the split nodes
     x0 = mos.snap(transistors.box[2] + GAP)
     across_rc, along_rc = passives.outline_size(*passive("xrc1"))
-    rc1 = passives.res_high_po(cell, x0, RC_BOTTOM, *passive("xrc1"), along="x")
-    rc2 = passives.res_high_po(cell, x0, mos.snap(RC_BOTTOM + across_rc + RPM_SPACE), *passive("xrc2"), along="x")
+    along_rc = max(along_rc, passives.outline_size(*passive("xrc2"))[1])
+    bottom = resistor_bottom(transistors, across_rc)
+    rc1 = passives.res_high_po(cell, x0, bottom, *passive("xrc1"), along="x")
+    rc2 = passives.res_high_po(cell, x0, mos.snap(bottom + across_rc + RPM_SPACE), *passive("xrc2"), along="x")
 
     # Place Rf upright with fb at the bottom edge, and the MIMs beside it
     across_rf, along_rf = passives.outline_size(*passive("xrf"))
@@ -376,7 +404,9 @@ def draw(cell):
     # Run o2 from Cc2's top plate to the stage-2 link
     link = find_link(transistors, "o2")
     top_cc2 = cc2["top"][1]
-    y = top_cc2[3] - BAR
+    y = mos.snap(min(top_cc2[3] - BAR, link[3] - PAD / 2 - 0.05))
+    if y - BAR < top_cc2[1]:
+        raise ValueError("the o2 link ends below Cc2's top plate")
     pad = drop(cell, link, y)
     rect(cell, tech.MET4, (pad[0], y - BAR, top_cc2[0] + 0.01, y + BAR))
 
@@ -384,16 +414,19 @@ def draw(cell):
     for net, resistor in (("fbl", rc1), ("fbr", rc2)):
         link = find_link(transistors, net)
         head = passives.via_stack(cell, resistor["low"][1], tech.MET1, tech.MET4)
-        y = mos.snap(max(link[1] + PAD / 2 + 0.05, min(link[3] - PAD / 2 - 0.05, (head[1] + head[3]) / 2)))
+        y = run_height(link, (head[1] + head[3]) / 2)
         pad = drop(cell, link, y)
         rect(cell, tech.MET4, (pad[0], y - BAR / 2, head[0] + 0.01, y + BAR / 2))
         if not (head[1] <= y - BAR / 2 and y + BAR / 2 <= head[3]):
             rect(cell, tech.MET4, (head[0], min(y - BAR / 2, head[1]), head[2], max(y + BAR / 2, head[3])))
 
     # Bring inn down to the bottom edge beside fb
-    # The gate track is stretched left so the drop clears the inp link.
+    # The gate track is stretched left until the drop clears every metal3 link below it.
     gate = transistors.gates["inn"][0]
     x = gate[0] - 0.25
+    while any(link[1] < gate[3] + METAL_SPACE and link[0] - METAL_SPACE < x + 0.2
+              and x - 0.2 < link[2] + METAL_SPACE for link in transistors.links):
+        x = mos.snap(x - 0.05)
     rect(cell, tech.MET2, (x - 0.2, gate[1], gate[0] + 0.01, gate[3]))
     rect(cell, tech.VIA2, (x - 0.1, gate[1] + 0.1, x + 0.1, gate[3] - 0.1))
     rect(cell, tech.MET3, (x - 0.2, 0.3, x + 0.2, gate[3]))
