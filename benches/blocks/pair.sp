@@ -2,8 +2,8 @@ Stage-1 pair: composite transconductance and tail headroom
 .include cells/tia_bias.spice
 .include cells/tia_ref.spice
 
-* Pair sizes, swept with --at (um, tail in gate-line units)
-.param units=40 ltri=0.5 wlin=40 nflin=4 wsat=60 nfsat=6 wload=20
+* Pair sizes of tia_core, swept with --at (um, tail in gate-line units)
+.param units=40 ltri=0.15 wlin=48 nflin=8 wsat=60 nfsat=6 wload=20
 
 * Supply, gate lines and reference
 vdd vdd 0 {vdd}
