@@ -1,6 +1,6 @@
 * Replica reference for the non-inverting input
 
-.subckt tia_ref vref nbias pbias vdd vss
+.subckt tia_ref vref nbias pbias ready hold vdd vss
 
 * replica of the buffer follower
 xmsource vraw pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 5 units, 50 uA, a tenth of the buffer current
@@ -19,5 +19,11 @@ xrfilter8 vf7 vf8 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
 xrfilter9 vf8 vf9 vss sky130_fd_pr__res_high_po w=0.35 l=26.1
 xrfilter10 vf9 vref vss sky130_fd_pr__res_high_po w=0.35 l=26.1
 xcfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
+
+* filter bypass until ready
+* The bypass's well sits on vraw. With the well on vdd, body effect leaves it five times
+* weaker at ss_cold with 1 V on its terminals, too weak to charge the 2 pF before ready.
+xmbypass vref ready vraw vraw sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 kohm and 26 uA at ss_cold with 1 V on it, so vref settles well before ready
+xmdummy vref hold vref vraw sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the bypass, takes back the charge it releases onto vref as it opens
 
 .ends tia_ref

@@ -12,6 +12,7 @@ from measure.table import MeasureError, read_table, require_increasing, window_m
 
 DEAD_BIAS = startup.DEAD_BIAS
 WAKEUP_ROWS = "signoff/tia.toml"
+LIMITS = "signoff/tia.limits.toml"
 
 
 class Run:
@@ -79,12 +80,27 @@ def compression_figures(run, options):
     return [("compression_db", loss), ("swing_large_mv", swings["large"] * 1e3)]
 
 
+def transimpedance_floor():
+    """The least transimpedance of the specification, in ohm, from the locked zt row."""
+    try:
+        kind, value = crossings.row_limits(LIMITS)["zt"]
+    except (OSError, KeyError, ValueError) as error:
+        raise MeasureError(f"no zt row in {LIMITS} ({error})") from None
+    if kind != "min":
+        raise MeasureError(f"the zt row of {LIMITS} has a {kind}, not a min")
+    return 10 ** (value / 20)
+
+
 def startup_figures(run, options):
+    floor = transimpedance_floor()
     figures = []
-    for name, columns in (("startup_us", ["ibias", "istart"]),
-                          ("startup_open_us", ["ibias_open", "istart_open"])):
-        data = run.table("startup.txt", ["time"] + columns)
+    for name, columns in (("startup_us", ["ibias", "istart", "vout"]),
+                          ("startup_open_us", ["ibias_open", "istart_open", "vout_open"])):
+        data = run.table("startup.txt", ["time", "light", "vtwin"] + columns)
         delay = startup.startup_time(data["time"], data[columns[0]], data[columns[1]], run.supply())
+        on = wakeup.check_on(data["time"], data[columns[2]], data["vtwin"], data["light"], floor)
+        progress(f"{name}: dark {on['dark']:.4f} V, step {on['step'] * 1e3:.4g} mV against the twin's "
+                 f"{on['twin_dark']:.4f} V and {on['twin_step'] * 1e3:.4g} mV")
         figures.append((name, delay * 1e6))
     return figures
 
@@ -124,9 +140,12 @@ def toggle_figures(run, options):
 
 
 def wakeup_figures(run, options):
-    data = run.table("wakeup.txt", ["time", "vout", "ven"])
-    result = wakeup.wakeup(data["time"], data["vout"], data["ven"], run.supply())
-    progress(f"en rose at {result['rise'] * 1e6:.4g} us")
+    data = run.table("wakeup.txt", ["time", "vout", "ven", "light", "vtwin"])
+    result = wakeup.wakeup(data["time"], data["vout"], data["ven"], run.supply(), data["light"],
+                           data["vtwin"], transimpedance_floor())
+    progress(f"en rose at {result['rise'] * 1e6:.4g} us; dark {result['dark']:.4f} V, step "
+             f"{result['step'] * 1e3:.4g} mV against the twin's {result['twin_dark']:.4f} V and "
+             f"{result['twin_step'] * 1e3:.4g} mV")
     return [("wakeup_us", result["wakeup"] * 1e6), ("wakeup_excursion_mv", result["excursion"] * 1e3)]
 
 

@@ -9,6 +9,11 @@ SETTLED_SPAN = 1e-6
 HOLD_AFTER = 5e-6
 HOLD_SPAN = 0.5e-6
 BIAS_BEFORE = 100e-9
+DARK_SPAN = 100e-9
+PULSE_GUARD = 10e-9
+STEP_SPAN = 50e-9
+DARK_MATCH = 5e-3
+STEP_MATCH = 0.10
 
 
 def prepare(time, *signals):
@@ -66,12 +71,72 @@ def excursion(time, signal, start):
     return max(0.0, float(signal[after].max() - signal[-1]))
 
 
-def wakeup(time, vout, ven, vdd):
-    """Wake-up time from en rising through vdd/2 to the output's settling, and the excursion."""
-    time, vout, ven = prepare(time, vout, ven)
+def pulse_window(time, light):
+    """Start, end and height of the one light pulse that closes the run."""
+    time, light = prepare(time, light)
+    height = float(light.max())
+    if not height > 0:
+        raise MeasureError("no light pulse in the run")
+    lit = light > height / 2
+    rising = np.flatnonzero(lit[1:] & ~lit[:-1])
+    falling = np.flatnonzero(~lit[1:] & lit[:-1])
+    if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
+        raise MeasureError(f"{rising.size} rising and {falling.size} falling pulse edges, one pulse expected")
+    start = last_crossing(time, light, height / 2, rising=True)
+    end = last_crossing(time, light, height / 2, rising=False)
+    return start, end, height
+
+
+def pulse_response(time, vout, start, end):
+    """Dark level before the pulse, and the step of the output over the pulse's last part.
+
+    Both windows stop short of the pulse's edge, where the output starts to move.
+    """
+    time, vout = prepare(time, vout)
+    if start - DARK_SPAN < time[0] or end - start < 2 * STEP_SPAN:
+        raise MeasureError(f"pulse from {start:g} to {end:g} s leaves no room for the dark and lit windows")
+    dark = window_mean(time, vout, start - DARK_SPAN, start - PULSE_GUARD)
+    lit = window_mean(time, vout, end - STEP_SPAN, end)
+    return dark, lit - dark
+
+
+def check_on(time, vout, twin, light, floor):
+    """The output's dark level and pulse step against a twin that was never powered down.
+
+    The twin must answer the pulse with at least floor ohms, since a fault in
+    the schematic holds both instances alike. The output's dark level must lie
+    within DARK_MATCH of the twin's and its step within STEP_MATCH of the twin's.
+    """
+    start, end, height = pulse_window(time, light)
+    dark, step = pulse_response(time, vout, start, end)
+    twin_dark, twin_step = pulse_response(time, twin, start, end)
+    if twin_step < floor * height:
+        raise MeasureError(f"twin steps {twin_step * 1e3:.4g} mV for {height * 1e6:.4g} uA, under the "
+                           f"{floor * height * 1e3:.4g} mV of {floor:.4g} ohm, so it is not on")
+    if abs(dark - twin_dark) > DARK_MATCH:
+        raise MeasureError(f"dark output {dark:.4f} V against the twin's {twin_dark:.4f} V, "
+                           f"more than {DARK_MATCH * 1e3:g} mV apart")
+    if abs(step - twin_step) > STEP_MATCH * twin_step:
+        raise MeasureError(f"pulse step {step * 1e3:.4g} mV against the twin's {twin_step * 1e3:.4g} mV, "
+                           f"more than {STEP_MATCH:.0%} apart")
+    return {"dark": dark, "step": step, "twin_dark": twin_dark, "twin_step": twin_step, "pulse": start}
+
+
+def wakeup(time, vout, ven, vdd, light, twin, floor):
+    """Wake-up time from en rising through vdd/2 to the output's settling, and the excursion.
+
+    Both are taken before the closing light pulse, and only for an output that
+    answers the pulse as its twin does.
+    """
+    time, vout, ven, light, twin = prepare(time, vout, ven, light, twin)
     rise = last_crossing(time, ven, vdd / 2, rising=True)
-    return {"wakeup": settling_time(time, vout, rise), "excursion": excursion(time, vout, rise),
-            "rise": rise}
+    result = check_on(time, vout, twin, light, floor)
+    if not rise < result["pulse"]:
+        raise MeasureError(f"light pulse at {result['pulse']:g} s comes before en rises at {rise:g} s")
+    dark = time < result["pulse"] - PULSE_GUARD
+    result.update(wakeup=settling_time(time[dark], vout[dark], rise),
+                  excursion=excursion(time[dark], vout[dark], rise), rise=rise)
+    return result
 
 
 def powerdown(time, ivdd, vout, ven, ibias, vdd, dead_bias):

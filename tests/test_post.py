@@ -121,12 +121,29 @@ def test_compression(folder):
     assert figures["compression_db"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_startup_takes_the_supply(folder):
-    time = np.linspace(0, 15e-6, 15001)
+def closing_pulse(time, start, height=10e-6, width=200e-9, tau=2e-9, zt=4e3):
+    """Photocurrent of a closing light pulse and the answer of an IP that is on."""
+    light = height * ((time >= start) & (time < start + width))
+
+    def rise(moment):
+        return 1 - np.exp(-np.clip(time - moment, 0, None) / tau)
+    return light, zt * height * (rise(start) - rise(start + width))
+
+
+def startup_run(folder, stuck_open=False, columns=None):
+    time = np.linspace(0, 15.5e-6, 31001)
     ibias = 20e-6 * (1 - np.exp(-np.clip(time - 10.2e-6, 0, None) / 0.1e-6))
     ibias_open = 20e-6 * (1 - np.exp(-np.clip(time - 10.5e-6, 0, None) / 0.1e-6))
-    write_table(folder / "startup.txt", {"time": time, "ibias": ibias, "istart": np.zeros_like(time),
-                                         "ibias_open": ibias_open, "istart_open": np.zeros_like(time)})
+    light, step = closing_pulse(time, 15e-6)
+    table = {"time": time, "ibias": ibias, "istart": np.zeros_like(time), "ibias_open": ibias_open,
+             "istart_open": np.zeros_like(time), "vout": 0.25 + step,
+             "vout_open": np.full_like(time, 0.25) if stuck_open else 0.25 + step,
+             "vtwin": 0.25 + step, "light": light}
+    write_table(folder / "startup.txt", {name: table[name] for name in (columns or table)})
+
+
+def test_startup_takes_the_supply(folder):
+    startup_run(folder)
     result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
     assert result.returncode == 0, result.stderr
     assert figures["startup_us"] == pytest.approx(0.2 + 0.1 * np.log(10), abs=2e-3)
@@ -142,12 +159,26 @@ def test_startup_takes_the_supply(folder):
 
 
 def test_startup_needs_the_open_enable_run(folder):
-    time = np.linspace(0, 15e-6, 15001)
-    ibias = 20e-6 * (1 - np.exp(-np.clip(time - 10.2e-6, 0, None) / 0.1e-6))
-    write_table(folder / "startup.txt", {"time": time, "ibias": ibias, "istart": np.zeros_like(time)})
+    startup_run(folder, columns=["time", "ibias", "istart", "vout", "vtwin", "light"])
     result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
     assert result.returncode != 0 and not figures
     assert "no column ibias_open" in result.stderr
+
+
+def test_startup_of_an_ip_that_stays_held_gives_no_figure(folder):
+    # The bias is up in both, but the IP with en open never answers the light
+    startup_run(folder, stuck_open=True)
+    result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
+    assert result.returncode != 0 and not figures
+    assert "pulse step" in result.stderr
+
+
+def test_startup_needs_the_twin(folder):
+    startup_run(folder, columns=["time", "ibias", "istart", "ibias_open", "istart_open", "vout", "vout_open",
+                                 "light"])
+    result, figures = run_post("startup", folder, env_extra={"SIGNOFF_VDD": "1.62"})
+    assert result.returncode != 0 and not figures
+    assert "no column vtwin" in result.stderr
 
 
 def test_powerdown(folder):
@@ -166,21 +197,50 @@ def test_powerdown(folder):
     assert figures["ibias_ua"] == pytest.approx(10.0, rel=1e-6)
 
 
-def test_wakeup(folder):
-    time = np.linspace(0, 12e-6, 12001)
+def wakeup_run(folder, vout=None, columns=None):
+    """en rises at 2 us, out settles with 0.5 us, a light pulse at 7.5 us; twin always on."""
+    time = np.linspace(0, 8e-6, 80001)
     ven = np.where(time < 2e-6, 0.0, 1.8)
-    vout = 0.25 - 0.25 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.5e-6)
-    write_table(folder / "wakeup.txt", {"time": time, "vout": vout, "ven": ven})
+    light, step = closing_pulse(time, 7.5e-6)
+    woken = 0.25 - 0.25 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.5e-6) + step
+    table = {"time": time, "vout": woken if vout is None else vout(time, woken, step), "ven": ven,
+             "light": light, "vtwin": 0.25 + step}
+    write_table(folder / "wakeup.txt", {name: table[name] for name in (columns or table)})
+
+
+def test_wakeup(folder):
+    wakeup_run(folder)
     result, figures = run_post("wakeup", folder, "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
     assert figures["wakeup_us"] == pytest.approx(0.5 * np.log(50), abs=2e-3)
     assert figures["wakeup_excursion_mv"] == 0.0
 
-    # An output that still drifts gives no figure
-    write_table(folder / "wakeup.txt", {"time": time, "vout": vout + 0.01 * time / 1e-6, "ven": ven})
+    # An output that still drifts gives no figure, though it ends at the twin's level
+    wakeup_run(folder, vout=lambda time, woken, step: woken + 0.006 * (time / 1e-6 - 7.49))
     result, figures = run_post("wakeup", folder, "--vdd", "1.8")
     assert result.returncode != 0 and not figures
     assert "never settles" in result.stderr
+
+
+@pytest.mark.parametrize("vout, reason", [
+    (lambda time, woken, step: np.zeros_like(time), "dark output"),
+    (lambda time, woken, step: woken - step, "pulse step"),
+    (lambda time, woken, step: woken - step / 2, "pulse step"),
+    (lambda time, woken, step: woken - 2 * step, "pulse step"),
+])
+def test_wakeup_of_an_ip_that_stays_held_gives_no_figure(folder, vout, reason):
+    # Stuck at 0 V, settled at the dark level with no step, half the step, the step inverted
+    wakeup_run(folder, vout=vout)
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+    assert reason in result.stderr
+
+
+def test_wakeup_needs_the_twin(folder):
+    wakeup_run(folder, columns=["time", "vout", "ven", "light"])
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode != 0 and not figures
+    assert "no column vtwin" in result.stderr
 
 
 def toggle_run(folder, bias_after=9e-6):
@@ -201,8 +261,8 @@ def test_prbs_toggle(folder):
     result, figures = run_post("prbs_toggle", folder, "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
 
-    # The first whole pattern at or after 7 us begins at 200 ns + 14 periods
-    assert "eye after the pattern at 7.312 us" in result.stderr
+    # The first whole pattern at or after 4 us begins at 200 ns + 8 periods
+    assert "eye after the pattern at 4.264 us" in result.stderr
     residue = (1e-9 / prbs.EDGE) * (np.exp(prbs.EDGE / 1e-9) - 1) * np.exp(-prbs.UNIT_INTERVAL / 1e-9)
     for name in ("eye_before_pct", "eye_after_pct"):
         assert figures[name] == pytest.approx(100 * (1 - 2 * residue), abs=0.1)
@@ -223,7 +283,8 @@ def test_wakeup_garbled_and_missing(folder):
     assert result.returncode != 0 and not figures
     assert "wakeup.txt" in result.stderr
     time = np.linspace(0, 12e-6, 121)
-    write_table(folder / "wakeup.txt", {"time": time, "vout": np.zeros_like(time), "ven": np.zeros_like(time)})
+    write_table(folder / "wakeup.txt", {"time": time, "vout": np.zeros_like(time), "ven": np.zeros_like(time),
+                                        "light": np.zeros_like(time), "vtwin": np.zeros_like(time)})
     text = (folder / "wakeup.txt").read_text().splitlines()
     text[5] = text[5][:20]
     (folder / "wakeup.txt").write_text("\n".join(text) + "\n")

@@ -8,6 +8,9 @@ from measure.table import MeasureError
 
 US = 1e-6
 DARK = 0.25
+PULSE = 10e-6
+ZT = 4e3
+FLOOR = 3.5e3
 
 
 def grid(end=12 * US, step=1e-9):
@@ -21,6 +24,32 @@ def enable(time, rise=2 * US, edge=1e-9, vdd=1.8):
 def recovery(time, start, tau, amplitude=-DARK):
     """Output that reaches DARK from DARK + amplitude with one time constant."""
     return DARK + amplitude * np.exp(-np.clip(time - start, 0, None) / tau)
+
+
+def closing_pulse(time, start=10.5 * US, height=PULSE, width=200e-9, edge=150e-12):
+    """Photocurrent of the light pulse that ends a run."""
+    rising = np.clip((time - start) / edge, 0, 1)
+    falling = np.clip((time - start - width) / edge, 0, 1)
+    return height * (rising - falling)
+
+
+def first_order(time, light, tau=2e-9, start=10.5 * US, width=200e-9):
+    """Response of one time constant to the closing pulse, per ampere."""
+    def rise(moment):
+        return 1 - np.exp(-np.clip(time - moment, 0, None) / tau)
+    return rise(start) - rise(start + width)
+
+
+def answer(time, light, dark=DARK, zt=ZT, tau=2e-9):
+    """Output at a dark level that answers the closing pulse with zt and one time constant."""
+    return dark + zt * light.max() * first_order(time, light, tau)
+
+
+def run_end(end=11 * US):
+    """A time grid, fine around the closing pulse, the pulse on it and a twin that answers it."""
+    time = np.concatenate((grid(10.4 * US)[:-1], np.linspace(10.4 * US, end, int(round((end - 10.4 * US) / 20e-12)) + 1)))
+    light = closing_pulse(time)
+    return time, light, answer(time, light)
 
 
 def test_last_crossing_in_each_direction():
@@ -77,20 +106,22 @@ def test_short_run_fails():
 
 
 def test_wakeup_from_the_enable_edge():
-    time = grid()
+    time, light, twin = run_end()
     ven = enable(time, rise=2 * US, edge=1 * US)
     # en passes vdd/2 half-way up its 1 us edge
-    vout = recovery(time, 2.5 * US, 0.4 * US)
-    result = wakeup.wakeup(time, vout, ven, 1.8)
+    vout = recovery(time, 2.5 * US, 0.4 * US) + ZT * PULSE * first_order(time, light)
+    result = wakeup.wakeup(time, vout, ven, 1.8, light, twin, FLOOR)
     assert result["rise"] == pytest.approx(2.5 * US, abs=2e-9)
     assert result["wakeup"] == pytest.approx(0.4 * US * np.log(DARK / wakeup.BAND), abs=2e-9)
     assert result["excursion"] == 0.0
+    assert result["step"] == pytest.approx(ZT * PULSE, rel=1e-3)
 
 
 def test_excursion_above_the_dark_level():
-    time = grid()
+    time, light, twin = run_end()
     vout = recovery(time, 2 * US, 0.2 * US) + 0.6 * np.exp(-((time - 2.3 * US) / (50e-9)) ** 2)
-    result = wakeup.wakeup(time, vout, enable(time), 1.8)
+    vout += ZT * PULSE * first_order(time, light)
+    result = wakeup.wakeup(time, vout, enable(time), 1.8, light, twin, FLOOR)
     assert result["excursion"] == pytest.approx(0.6 - DARK * np.exp(-1.5), abs=2e-3)
 
     # An excursion before en rises does not count
@@ -144,9 +175,94 @@ def test_powerdown_run_too_short_fails():
 
 
 def test_mismatched_lengths_fail():
-    time = grid(4 * US)
+    time, light, twin = run_end()
     with pytest.raises(MeasureError, match="samples"):
-        wakeup.wakeup(time, np.zeros(10), enable(time), 1.8)
+        wakeup.wakeup(time, np.zeros(10), enable(time), 1.8, light, twin, FLOOR)
+
+
+def test_pulse_window():
+    time, light, _ = run_end()
+    start, end, height = wakeup.pulse_window(time, light)
+    assert start == pytest.approx(10.5 * US + 75e-12, abs=1e-12)
+    assert end == pytest.approx(10.7 * US + 75e-12, abs=1e-12)
+    assert height == pytest.approx(PULSE)
+
+    # No pulse, or two, gives no window
+    with pytest.raises(MeasureError, match="no light pulse"):
+        wakeup.pulse_window(time, np.zeros_like(time))
+    with pytest.raises(MeasureError, match="one pulse expected"):
+        wakeup.pulse_window(time, light + closing_pulse(time, start=9 * US))
+
+
+def test_pulse_response():
+    time, light, twin = run_end()
+    dark, step = wakeup.pulse_response(time, twin, *wakeup.pulse_window(time, light)[:2])
+    assert dark == pytest.approx(DARK, abs=1e-5)
+    assert step == pytest.approx(ZT * PULSE, rel=1e-4)
+
+    # A pulse too close to the start of the run leaves no dark window
+    with pytest.raises(MeasureError, match="no room"):
+        wakeup.pulse_response(time, twin, 50e-9, 250e-9)
+
+
+def test_working_ip_matches_its_twin():
+    time, light, twin = run_end()
+    vout = answer(time, light, dark=DARK + 1e-3, tau=3e-9)
+    result = wakeup.check_on(time, vout, twin, light, FLOOR)
+    assert result["dark"] == pytest.approx(DARK + 1e-3, abs=1e-5)
+    assert result["twin_step"] == pytest.approx(ZT * PULSE, rel=1e-4)
+
+
+@pytest.mark.parametrize("vout, reason", [
+    (lambda time, light: np.zeros_like(time), "dark output"),
+    (lambda time, light: np.full_like(time, DARK), "pulse step"),
+    (lambda time, light: answer(time, light, zt=ZT / 2), "pulse step"),
+    (lambda time, light: answer(time, light, zt=2 * ZT), "pulse step"),
+    (lambda time, light: answer(time, light, zt=-ZT), "pulse step"),
+])
+def test_output_that_does_not_answer_as_the_twin(vout, reason):
+    # Stuck at 0 V, stuck at the dark level, half or twice the step, the step inverted
+    time, light, twin = run_end()
+    with pytest.raises(MeasureError, match=reason):
+        wakeup.check_on(time, vout(time, light), twin, light, FLOOR)
+
+
+@pytest.mark.parametrize("offset, passes", [(4e-3, True), (-4e-3, True), (6e-3, False), (-6e-3, False)])
+def test_dark_level_within_five_millivolts_either_way(offset, passes):
+    time, light, twin = run_end()
+    vout = answer(time, light, dark=DARK + offset)
+    if passes:
+        assert wakeup.check_on(time, vout, twin, light, FLOOR)["dark"] == pytest.approx(DARK + offset, abs=1e-5)
+    else:
+        with pytest.raises(MeasureError, match="dark output"):
+            wakeup.check_on(time, vout, twin, light, FLOOR)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.09, True), (0.91, True), (1.11, False), (0.89, False)])
+def test_step_within_ten_percent_either_way(ratio, passes):
+    time, light, twin = run_end()
+    vout = answer(time, light, zt=ratio * ZT)
+    if passes:
+        assert wakeup.check_on(time, vout, twin, light, FLOOR)["step"] == pytest.approx(ratio * ZT * PULSE, rel=1e-4)
+    else:
+        with pytest.raises(MeasureError, match="pulse step"):
+            wakeup.check_on(time, vout, twin, light, FLOOR)
+
+
+@pytest.mark.parametrize("zt", [0.0, FLOOR * 0.9, -ZT])
+def test_twin_that_is_not_on_gives_no_figure(zt):
+    # A fault in the schematic holds the twin as well, so matching it is not enough
+    time, light, _ = run_end()
+    twin = answer(time, light, zt=zt)
+    with pytest.raises(MeasureError, match="not on"):
+        wakeup.check_on(time, twin.copy(), twin, light, FLOOR)
+
+
+def test_pulse_before_the_enable_edge_fails():
+    time, light, twin = run_end()
+    ven = enable(time, rise=10.8 * US)
+    with pytest.raises(MeasureError, match="before en rises"):
+        wakeup.wakeup(time, twin.copy(), ven, 1.8, light, twin, FLOOR)
 
 
 def test_pattern_after():

@@ -5,7 +5,7 @@ Bias operating point and gate-line check
 vsupply vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 
 * block under test
-xbias vdd nbias pbias pd vdd 0 tia_bias
+xbias vdd nbias pbias ready hold pd vdd 0 tia_bias
 
 * unit devices on the gate lines
 emid mid 0 vdd 0 0.5

@@ -14,7 +14,7 @@ vin in 0 dc 1.0 ac 1 pulse(1.6 1.0 2n 20p 20p 3n 10n)
 * Read the follower current at its drain pin and the sink's Vdsat from the unit, as a
 * drawn buffer keeps no device names.
 vsense vdd vddbuf dc 0
-xbuffer in out nbias 0 vddbuf 0 tia_buffer
+xbuffer in out nbias vdd 0 0 vddbuf 0 tia_buffer
 cload out 0 150f
 
 .control

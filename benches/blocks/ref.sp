@@ -14,14 +14,14 @@ xpunit pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=
 * reference with the buffer tied to it
 * Read the reference current at its supply pin, as a drawn reference keeps no device names.
 vsense vdd vddref dc 0
-xref vref nbias pbias vddref 0 tia_ref
-xbuffer vref out nbias 0 vdd 0 tia_buffer
+xref vref nbias pbias vdd 0 vddref 0 tia_ref
+xbuffer vref out nbias vdd 0 0 vdd 0 tia_buffer
 cload out 0 150f
 
 * same pair on the bias cell
-xbias vdd cnbias cpbias cpowerdown vdd 0 tia_bias
-xcref cvref cnbias cpbias vdd 0 tia_ref
-xcbuffer cvref cout cnbias cpowerdown vdd 0 tia_buffer
+xbias vdd cnbias cpbias cready chold cpowerdown vdd 0 tia_bias
+xcref cvref cnbias cpbias cready chold vdd 0 tia_ref
+xcbuffer cvref cout cnbias cready chold cpowerdown vdd 0 tia_buffer
 ccload cout 0 150f
 
 * Probe the bias cell's nbias line with one unit, drain at half the supply

@@ -5,7 +5,7 @@ Bias start-up on a 10 us supply ramp
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * block under test
-xbias vdd nbias pbias pd vdd 0 tia_bias
+xbias vdd nbias pbias ready hold pd vdd 0 tia_bias
 
 * gate-line loads of the full circuit
 emid mid 0 vdd 0 0.5
