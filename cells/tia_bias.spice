@@ -48,7 +48,7 @@ xmclampn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 * wake-up detector
 * ready waits for the filtered nbias, which lags pbias and ncore by its filter. It never
 * comes from start, which xmhold keeps at vss all through power-down.
-xmdetp sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ four pbias units
+xmdetp sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four pbias units
 xmdetn sense nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five nbias units, so sense falls once nbias carries 80 % of the core current
 xmdetpull sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA, keeps sense high while both gate lines are dead
 

@@ -8,7 +8,7 @@ xmsink follower nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=15.08
 * output switch
 * out is held at vss and kept apart from the follower until ready, so the limiting stage
 * sees none of the loop, vref and sink currents settling during wake-up.
-xmconnect out ready follower vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ about 110 ohm at ss_hot, keeps the buffer over 2.5 GHz into 150 fF
+xmconnect out ready follower vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ about 110 ohm at ss_hot, keeps the buffer over 2.5 GHz into 150 fF
 xmholdout out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a defined low for the limiting stage
 
 * power-down switch

@@ -23,7 +23,7 @@ xcfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 * filter bypass until ready
 * The bypass's well sits on vraw. With the well on vdd, body effect leaves it five times
 * weaker at ss_cold with 1 V on its terminals, too weak to charge the 2 pF before ready.
-xmbypass vref ready vraw vraw sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 kohm and 26 uA at ss_cold with 1 V on it, so vref settles well before ready
-xmdummy vref hold vref vraw sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the bypass, takes back the charge it releases onto vref as it opens
+xmbypass vref ready vraw vraw sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 4 kohm and 26 uA at ss_cold with 1 V on it, so vref settles well before ready
+xmdummy vref hold vref vraw sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=2.175 as=0 pd=16.74 ps=0 $ half the bypass, takes back the charge it releases onto vref as it opens
 
 .ends tia_ref

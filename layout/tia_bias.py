@@ -14,6 +14,9 @@ import tech  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds" / "tia_bias.gds"
 DEVICES = sizes.devices("tia_bias")
+# Ready logic, one island a device, in drawing order
+LOGIC = {"n": ["xmschn1", "xmschn2", "xmschnf", "xmnandn2", "xmnandn1", "xmreadyn", "xmholdn"],
+         "p": ["xmschp1", "xmschp2", "xmschpf", "xmnandp1", "xmnandp2", "xmreadyp", "xmholdp"]}
 
 # Channel rows (um)
 STRAP_CLEAR = 0.3
@@ -264,19 +267,23 @@ def nmos_islands():
     kdevice = DEVICES["xmk"]
     half = kdevice["nf"] // 2
     k_half = (mos.fingers(DEVICES, "xmk", half), kdevice["w"], kdevice["l"])
-    k_islands = [dummy_of("xmk"), k_half, unit("xmref"), k_half, dummy_of("xmk"), unit("xmsense")]
+    k_islands = [dummy_of("xmk"), k_half, unit("xmref"), k_half, dummy_of("xmk"), unit("xmsense"), unit("xmdetn")]
     small_islands = [unit("xmstart"), unit("xmhold"), unit("xmclampc"), unit("xmclampn"), unit("xmpdn"),
                      unit("xmactn")]
-    k_order = dict(gate_order=["ncore"], strap_order=["vss", "nres", "pbias", "ncore", "start"])
+    logic_islands = [unit(device) for device in LOGIC["n"]]
+    k_order = dict(gate_order=["ncore", "nbias"], strap_order=["vss", "nres", "pbias", "ncore", "start", "sense"])
     small_order = dict(gate_order=["start", "pd", "en"],
                        strap_order=["vss", "nbias", "ncore", "start", "pbias", "active", "pd"])
-    needed = 2 * mos.RING_CLEAR + max(island_width(k_islands), island_width(small_islands))
-    return (k_islands, k_order), (small_islands, small_order), needed
+    logic_order = dict(gate_order=["sense", "up", "active", "wait", "ready"],
+                       strap_order=["vss", "schn", "up", "nandmid", "wait", "ready", "hold", "vdd"])
+    needed = 2 * mos.RING_CLEAR + max(island_width(k_islands), island_width(small_islands),
+                                      island_width(logic_islands))
+    return (k_islands, k_order), (small_islands, small_order), (logic_islands, logic_order), needed
 
 
 def nmos_ring(cell, x, y, inner_width):
-    """K row with xmref in the middle, and the small NMOS devices, in one p-tap ring"""
-    (k_islands, k_order), (small_islands, small_order), _ = nmos_islands()
+    """K row with xmref in the middle, the small NMOS devices and the ready logic, in one p-tap ring"""
+    (k_islands, k_order), (small_islands, small_order), (logic_islands, logic_order), _ = nmos_islands()
 
     # Stack the K row, gates up, under the small devices, gates down
     inner = (x + mos.TAP, y + mos.TAP, x + mos.TAP + inner_width)
@@ -288,12 +295,17 @@ def nmos_ring(cell, x, y, inner_width):
     left = inner[0] + mos.RING_CLEAR
     k_row = channel_row(cell, "n", mos.snap(left), k_edge, "top", k_islands, span, **k_order)
     small_row = channel_row(cell, "n", mos.snap(left), small_edge, "bottom", small_islands, span, **small_order)
-    rows = [k_row, small_row]
+
+    # Stack the ready logic on top, gates up
+    logic_gate, logic_strap = reach("n", logic_islands, **logic_order)
+    logic_edge = mos.snap(small_edge + small_strap + ROW_SPACE + logic_strap)
+    logic_row = channel_row(cell, "n", mos.snap(left), logic_edge, "top", logic_islands, span, **logic_order)
+    rows = [k_row, small_row, logic_row]
     mos.npc_cover(cell, [b for r in rows for b in r.npc])
     mos.implant(cell, "n", rows)
 
     # Close the ring and tie the vss tracks to both sides
-    top = small_edge + small_strap + mos.RING_CLEAR
+    top = logic_edge + logic_gate + mos.RING_CLEAR
     ring = mos.tap_ring(cell, "n", (mos.snap(inner[0]), mos.snap(inner[1]), mos.snap(inner[2]), mos.snap(top)))
     for item in rows:
         for toward in ("left", "right"):
@@ -304,31 +316,40 @@ def nmos_ring(cell, x, y, inner_width):
 def pmos_islands():
     """Islands of the mirror row and of the stacked PMOS rows, with their track orders"""
     diode = DEVICES["xmpdiode"]
+    # The detector's pbias units follow the mirror pair outside its dummies.
+    if DEVICES["xmdetp"]["w"] != diode["w"] or DEVICES["xmdetp"]["l"] != diode["l"]:
+        raise ValueError("the detector's PMOS fingers must be pbias units, as the mirror pair's are")
     mirror_islands = [(mos.dummy("p"), diode["w"]),
                       (mos.chain(mos.fingers(DEVICES, "xmpdiode", start="d"), mos.fingers(DEVICES, "xmpmirror")),
                        diode["w"]),
-                      (mos.dummy("p"), diode["w"])]
+                      (mos.dummy("p"), diode["w"]),
+                      (mos.fingers(DEVICES, "xmdetp"), diode["w"])]
     mirror_width = mos.width(diode["l"], mirror_islands)
-    pull_rows = [[unit("xmenpull1")], [unit("xmenpull2")], [unit("xmenpull3")]]
+    pull_rows = [[unit("xmenpull1")], [unit("xmenpull2")], [unit("xmenpull3")], [unit("xmdetpull")]]
     small_islands = [unit("xmpullup"), unit("xmpdp"), unit("xmactp"), unit("xmclampp")]
     small_order = dict(gate_order=["pd", "en", "active"], strap_order=["vdd", "pd", "active", "start", "pbias"])
+    logic_islands = [unit(device) for device in LOGIC["p"]]
+    logic_order = dict(gate_order=["sense", "up", "active", "wait", "ready"],
+                       strap_order=["vdd", "schp", "up", "vss", "wait", "ready", "hold"])
+    if island_width(logic_islands) > mirror_width:
+        raise ValueError("the PMOS ready logic no longer fits over the mirror row")
     stack = [(small_islands, small_order)] + [(islands, {}) for islands in pull_rows]
     narrow = max(island_width(islands) for islands, _ in stack)
     needed = 2 * mos.RING_CLEAR + mirror_width + RING_SPACE + narrow
-    return mirror_islands, stack, narrow, needed
+    return mirror_islands, (logic_islands, logic_order), stack, narrow, needed
 
 
 def pmos_ring(cell, x, y, inner_width):
     """Mirror pair between dummies at the left, the pull-ups and small PMOS devices at the right"""
     diode = DEVICES["xmpdiode"]
-    mirror_islands, stack, narrow, _ = pmos_islands()
+    mirror_islands, (logic_islands, logic_order), stack, narrow, _ = pmos_islands()
 
     # Mirror pair, gates up, against the left side
     inner = (x + mos.TAP, y + mos.TAP, x + mos.TAP + inner_width)
     left = inner[0] + mos.RING_CLEAR
     mirror_edge = mos.snap(inner[1] + mos.RING_CLEAR + mos.ENDCAP + diode["w"])
     mirror_row = mos.row(cell, "p", mos.snap(left), mirror_edge, "top", diode["l"], mirror_islands, DEVICES,
-                         strap_order=["vdd", "pbias", "ncore"])
+                         strap_order=["vdd", "pbias", "ncore", "sense"])
 
     # Small devices and the three pull-up rows stacked at the right, gates up
     span = (mos.snap(mirror_row.box[2] + RING_SPACE / 2), inner[2] - INSET)
@@ -340,31 +361,38 @@ def pmos_ring(cell, x, y, inner_width):
         edge = mos.snap(bottom + strap_side)
         rows.append(channel_row(cell, "p", narrow_left, edge, "top", islands, span, **order))
         bottom = edge + gate_side + ROW_SPACE
-    everything = [mirror_row] + rows
+
+    # Ready logic over the mirror row, gates up, its tracks ending left of the stack
+    gate_side, strap_side = reach("p", logic_islands, **logic_order)
+    edge = mos.snap(mirror_row.box[3] + ROW_SPACE + strap_side)
+    logic_span = (inner[0] + INSET, mos.snap(mirror_row.box[2]))
+    logic_row = channel_row(cell, "p", mos.snap(left), edge, "top", logic_islands, logic_span, **logic_order)
+    everything = [mirror_row, logic_row] + rows
     mos.npc_cover(cell, [b for r in everything for b in r.npc])
     mos.implant(cell, "p", everything)
 
     # Close the ring and well, vdd tied to the nearer side
-    top = max(mirror_row.box[3], bottom - ROW_SPACE) + mos.RING_CLEAR
+    top = max(logic_row.box[3], bottom - ROW_SPACE) + mos.RING_CLEAR
     ring = mos.tap_ring(cell, "p", (mos.snap(inner[0]), mos.snap(inner[1]), mos.snap(inner[2]), mos.snap(top)))
     mos.tie(cell, mirror_row.strap("vdd"), ring, "left")
+    mos.tie(cell, logic_row.strap("vdd"), ring, "left")
     for item in rows:
         if "vdd" in item.straps:
             mos.tie(cell, item.strap("vdd"), ring, "right")
-    return ring, mirror_row, rows
+    return ring, mirror_row, logic_row, rows
 
 
 def draw(cell):
     # Size both rings to the wider content
-    inner_width = mos.snap(max(nmos_islands()[2], pmos_islands()[3]))
+    inner_width = mos.snap(max(nmos_islands()[3], pmos_islands()[4]))
     xr_w, xr_l = DEVICES["xr"]["w"], DEVICES["xr"]["l"]
 
     # Draw xr under the rings, nres head at the left
     xr = passives.res_high_po(cell, 0.0, 0.0, xr_w, xr_l, along="x")
     nmos_y = mos.snap(xr["outline"][3] + RES_TO_RING)
-    n_ring, (k_row, small_row) = nmos_ring(cell, 0.0, nmos_y, inner_width)
-    p_ring, mirror_row, (p_small, pull1, pull2, pull3) = pmos_ring(cell, 0.0, mos.snap(n_ring.outer[3] + 1.0),
-                                                                  inner_width)
+    n_ring, (k_row, small_row, n_logic) = nmos_ring(cell, 0.0, nmos_y, inner_width)
+    p_ring, mirror_row, p_logic, (p_small, pull1, pull2, pull3, detpull) = pmos_ring(
+        cell, 0.0, mos.snap(n_ring.outer[3] + 1.0), inner_width)
 
     # Place the MIM right of the rings over the vss head of xr
     cfn_w, cfn_l = DEVICES["xcfn"]["w"], DEVICES["xcfn"]["l"]
@@ -407,7 +435,8 @@ def draw(cell):
     top_plate = cfn["top"][1]
     rect(cell, tech.MET4, (nbias_stack[0], top_plate[3] - 1.0, nbias_stack[2], nbias_stack[3]))
     nbias_y = mos.snap((nbias_stack[1] + nbias_stack[3]) / 2)
-    pads = links.join("nbias", small_row.straps["nbias"], drops=[nbias_y], near=n_ring.inner[2])
+    pads = links.join("nbias", small_row.straps["nbias"] + k_row.gates["nbias"], drops=[nbias_y],
+                      near=n_ring.inner[2])
     rect(cell, tech.MET4, (pads[0][0], nbias_y - BAR / 2, nbias_stack[0] + 0.01, nbias_y + BAR / 2))
 
     # Join ncore: filter head, the K row's drain and gates, the clamp and the mirror's drain
@@ -428,23 +457,39 @@ def draw(cell):
     links.join("start", k_row.straps["start"] + small_row.straps["start"] + small_row.gates["start"]
                + p_small.straps["start"])
     links.join("pd", small_row.straps["pd"] + small_row.gates["pd"] + p_small.straps["pd"] + p_small.gates["pd"])
-    links.join("active", small_row.straps["active"] + p_small.straps["active"] + p_small.gates["active"])
+    links.join("active", small_row.straps["active"] + p_small.straps["active"] + p_small.gates["active"]
+               + n_logic.gates["active"])
     links.join("en", small_row.gates["en"] + p_small.gates["en"] + pull1.straps["en"])
     links.join("enpull1", pull1.straps["enpull1"] + pull2.straps["enpull1"])
     links.join("enpull2", pull2.straps["enpull2"] + pull3.straps["enpull2"])
-    links.join("vss", small_row.straps["vss"] + pull1.gates["vss"] + pull2.gates["vss"] + pull3.gates["vss"])
+    links.join("vss", small_row.straps["vss"] + pull1.gates["vss"] + pull2.gates["vss"] + pull3.gates["vss"]
+               + detpull.gates["vss"])
+
+    # Join the ready detector and logic between the rows
+    # The PMOS logic's tracks end over the mirror row, so sense, active and vss take a column
+    # there as well as one under the stacked rows.
+    links.join("sense", k_row.straps["sense"] + mirror_row.straps["sense"] + n_logic.gates["sense"]
+               + p_logic.gates["sense"])
+    links.join("sense", n_logic.gates["sense"] + detpull.straps["sense"])
+    for net in ("up", "wait", "ready"):
+        links.join(net, n_logic.straps[net] + n_logic.gates[net] + p_logic.straps[net] + p_logic.gates[net])
+    links.join("hold", n_logic.straps["hold"] + p_logic.straps["hold"])
+    links.join("vdd", n_logic.straps["vdd"] + p_logic.straps["vdd"])
+    links.join("active", n_logic.gates["active"] + p_logic.gates["active"])
+    links.join("vss", n_logic.straps["vss"] + p_logic.straps["vss"])
 
     # Carry the ports to the left edge and label every port in the top cell
     ports = []
     for net, box in (("en", small_row.gates["en"][0]), ("pd", small_row.straps["pd"][0]),
-                     ("pbias", small_row.straps["pbias"][0]), ("nbias", small_row.straps["nbias"][0])):
+                     ("pbias", small_row.straps["pbias"][0]), ("nbias", small_row.straps["nbias"][0]),
+                     ("ready", n_logic.straps["ready"][0]), ("hold", n_logic.straps["hold"][0])):
         ports.append((net, tech.MET2, rect(cell, tech.MET2, (n_ring.outer[0], box[1], box[0] + 0.01, box[3]))))
     ports.append(("vss", tech.MET1, n_ring.sides["left"]))
     ports.append(("vdd", tech.MET1, p_ring.sides["left"]))
     for net, layer, box in ports:
         mos.label(cell, net, layer, box)
 
-    rows = [k_row, small_row, mirror_row, p_small, pull1, pull2, pull3]
+    rows = [k_row, small_row, n_logic, mirror_row, p_small, p_logic, pull1, pull2, pull3, detpull]
     return mos.merge_junctions(*rows)
 
 

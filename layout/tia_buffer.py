@@ -95,18 +95,23 @@ def follower_islands():
 
 
 def follower_strap_depth(strap_order):
-    """Centre of the follower's out strap below its gate-side edge, from a scratch drawing"""
+    """Centre of the follower's source strap below its gate-side edge, from a scratch drawing"""
     scratch = db.Layout()
     scratch.dbu = tech.DBU
     size = DEVICES["xmfollow"]
     row = mos.row(scratch.create_cell("scratch"), "n", 0, 0, "top", size["l"], follower_islands(), DEVICES,
                   strap_order=strap_order)
-    strap = row.strap("out")
+    strap = row.strap("follower")
     return -(strap[1] + strap[3]) / 2
 
 
+def connect_islands():
+    size = DEVICES["xmconnect"]
+    return [(mos.fingers(DEVICES, "xmconnect"), size["w"])]
+
+
 def draw(cell):
-    sink, follow = DEVICES["xmsink"], DEVICES["xmfollow"]
+    sink, follow, connect = DEVICES["xmsink"], DEVICES["xmfollow"], DEVICES["xmconnect"]
     if sink["nf"] % 2:
         raise ValueError("the sink needs an even unit count for its two rows")
     half = sink["nf"] // 2
@@ -118,24 +123,39 @@ def draw(cell):
     edge_b = 0.0
     edge_a = mos.snap(edge_b + 2 * mos.GATE_LINE)
     lower = mos.row(cell, "n", sink_x, edge_b, "top", sink["l"], sink_islands(half), DEVICES,
-                    strap_order=["vss", "out"])
+                    strap_order=["vss", "follower"])
     upper = mos.row(cell, "n", sink_x, edge_a, "bottom", sink["l"], sink_islands(half), DEVICES,
-                    strap_order=["vss", "out"])
+                    strap_order=["vss", "follower"])
 
-    # Place the follower left of the sink, its out strap level with the lower row's
-    order = ["vdd", "out"]
-    lower_out = lower.strap("out")
-    edge_f = mos.snap((lower_out[1] + lower_out[3]) / 2 + follower_strap_depth(order))
+    # Place the follower left of the sink, its source strap level with the lower row's
+    order = ["vdd", "follower"]
+    lower_follower = lower.strap("follower")
+    edge_f = mos.snap((lower_follower[1] + lower_follower[3]) / 2 + follower_strap_depth(order))
     follower = mos.row(cell, "n", 0.0, edge_f, "top", follow["l"], follower_islands(), DEVICES, strap_order=order)
-    follower_out = follower.strap("out")
-    if abs(follower_out[1] - lower_out[1]) > 1e-6 or abs(follower_out[3] - lower_out[3]) > 1e-6:
-        raise ValueError("follower and sink out straps are not level")
+    follower_source = follower.strap("follower")
+    if abs(follower_source[1] - lower_follower[1]) > 1e-6 or abs(follower_source[3] - lower_follower[3]) > 1e-6:
+        raise ValueError("follower and sink straps are not level")
 
     # Join the follower's source to the lower sink row on metal2
     # The join passes over the follower's right dummy, whose vss piece must sit on another track.
-    if any(box[1] < lower_out[3] and lower_out[1] < box[3] for box in follower.straps.get("vss", [])):
-        raise ValueError("a follower dummy strap shares the out track")
-    rect(cell, tech.MET2, (follower_out[2] - 0.01, lower_out[1], lower_out[0] + 0.01, lower_out[3]))
+    if any(box[1] < lower_follower[3] and lower_follower[1] < box[3] for box in follower.straps.get("vss", [])):
+        raise ValueError("a follower dummy strap shares the follower track")
+    rect(cell, tech.MET2, (follower_source[2] - 0.01, lower_follower[1], lower_follower[0] + 0.01, lower_follower[3]))
+
+    # Place the output switch right of the lower row, its follower strap level with the row's
+    if connect["w"] != sink["w"]:
+        raise ValueError("the output switch keeps the sink's finger width, so its straps line up")
+    connect_x = mos.snap(lower.box[2] + SWITCH_GAP)
+    switch_row = mos.row(cell, "n", connect_x, edge_b, "top", connect["l"], connect_islands(), DEVICES,
+                         strap_order=["out", "follower"])
+    switch_follower = switch_row.strap("follower")
+    if abs(switch_follower[1] - lower_follower[1]) > 1e-6 or abs(switch_follower[3] - lower_follower[3]) > 1e-6:
+        raise ValueError("output switch and sink straps are not level")
+    if any(box[1] < lower_follower[3] and lower_follower[1] < box[3] for box in lower.straps.get("vss", [])
+           if box[2] > lower_follower[2] - 0.01):
+        raise ValueError("a sink dummy strap shares the follower track")
+    rect(cell, tech.MET2, (lower_follower[2] - 0.01, lower_follower[1], switch_follower[0] + 0.01,
+                           lower_follower[3]))
 
     # Place the hold-in switch left of the follower, under the in track
     gate_in = follower.gates["in"][0]
@@ -145,36 +165,40 @@ def draw(cell):
     in_y = mos.snap(edge_f - 0.2 - 2 * mos.END - hold["l"])
     holdin, holdin_columns, holdin_gate = switch(cell, "xmholdin", in_x, in_y)
 
-    # Place the hold-out switch right of the upper row, between its vss and out straps
-    upper_vss, upper_out = upper.strap("vss"), upper.strap("out")
-    out_x = mos.snap(upper.box[2] + SWITCH_GAP)
-    out_y = mos.snap((upper_vss[1] + upper_vss[3]) / 2 - mos.END / 2)
+    # Place the hold-out switch right of the output switch, its drain just under the out strap
+    switch_out = switch_row.strap("out")
+    out_x = mos.snap(switch_row.box[2] + SWITCH_GAP)
+    out_y = mos.snap((switch_out[1] + switch_out[3]) / 2 - 1.5 * mos.END - DEVICES["xmholdout"]["l"] - 0.3)
     holdout, holdout_columns, holdout_gate = switch(cell, "xmholdout", out_x, out_y)
 
-    # Run pd across the top on metal1
+    # Run pd to the hold-in switch and hold to the hold-out switch on metal1 along the top
     line_y = mos.snap(max(edge_f + mos.GATE_MET1[1], upper.diffusion[0][3]) + LINE_SPACE)
-    pd_line = rect(cell, tech.MET1, (holdin_gate[0], line_y, holdout_gate[2], line_y + LINE))
+    pd_line = rect(cell, tech.MET1, (holdin_gate[0], line_y, holdin_gate[2] + 1.0, line_y + LINE))
+    hold_line = rect(cell, tech.MET1, (holdout_gate[0] - 1.0, line_y, holdout_gate[2], line_y + LINE))
     for pad in (holdin_gate, holdout_gate):
         rect(cell, tech.MET1, (pad[0], pad[1], pad[2], line_y + 0.01))
 
     # Ring every device
-    rows = [lower, upper, follower, holdin, holdout]
+    rows = [lower, upper, follower, switch_row, holdin, holdout]
     mos.npc_cover(cell, [b for r in rows for b in r.npc])
     mos.implant(cell, "n", rows)
-    content = mos.bbox([r.box for r in rows] + [pd_line])
+    content = mos.bbox([r.box for r in rows] + [pd_line, hold_line])
     inner = tuple(mos.snap(v) for v in tech.grow(content, mos.RING_CLEAR))
     ring = mos.tap_ring(cell, "n", inner)
     outer = ring.outer
 
-    # Tie the sink's vss straps and the follower's dummies to the ring
-    for item in (lower, upper):
-        mos.tie(cell, item.strap("vss"), ring, "right")
-    bottom = ring.sides["bottom"]
-    for island in (follower.diffusion[0], follower.diffusion[-1]):
+    # Tie the dummies to the ring through their vss columns, the lower rows down and the upper row up
+    # The output switch sits on the sink rows' right, so no vss strap may run out sideways.
+    bottom, top = ring.sides["bottom"], ring.sides["top"]
+    for island in (follower.diffusion[0], follower.diffusion[-1], lower.diffusion[0], lower.diffusion[-1]):
         for cx in (island[0] + mos.END / 2, island[2] - mos.END / 2):
             cx = mos.snap(cx)
             rect(cell, tech.MET1, (cx - mos.COLUMN_MET1 / 2, bottom[1], cx + mos.COLUMN_MET1 / 2,
                                    island[3] - 0.2))
+    for island in (upper.diffusion[0], upper.diffusion[-1]):
+        for cx in (island[0] + mos.END / 2, island[2] - mos.END / 2):
+            cx = mos.snap(cx)
+            rect(cell, tech.MET1, (cx - mos.COLUMN_MET1 / 2, island[1] + 0.2, cx + mos.COLUMN_MET1 / 2, top[3]))
 
     # Wire the hold-in switch to the ring and the in track, and extend in to the edge
     source = holdin_columns["s"]
@@ -185,24 +209,32 @@ def draw(cell):
     rect(cell, tech.MET1, (drain[0], drain[1], drain[2], centre + mos.VIA1 / 2 + 0.085))
     via1(cell, (drain[0] + drain[2]) / 2, centre)
 
-    # Wire the hold-out switch to the vss tie and the out strap, and extend out to the edge
+    # Wire the hold-out switch down to the ring and up to the out strap, and extend out to the edge
     source = holdout_columns["s"]
-    source = rect(cell, tech.MET1, (source[0] - 0.1, source[1], source[2] + 0.1, source[3]))
-    via1(cell, (source[0] + source[2]) / 2, (source[1] + source[3]) / 2)
-    out_wire = rect(cell, tech.MET2, (upper_out[2] - 0.01, upper_out[1], outer[2], upper_out[3]))
+    rect(cell, tech.MET1, (source[0], bottom[1], source[2], source[3]))
+    out_wire = rect(cell, tech.MET2, (switch_out[2] - 0.01, switch_out[1], outer[2], switch_out[3]))
     drain = holdout_columns["d"]
-    centre = (upper_out[1] + upper_out[3]) / 2
+    centre = (switch_out[1] + switch_out[3]) / 2
     rect(cell, tech.MET1, (drain[0], drain[1], drain[2], centre + mos.VIA1 / 2 + 0.085))
     via1(cell, (drain[0] + drain[2]) / 2, centre)
 
-    # Join the two sink rows' out straps across the gate line
-    low, high = max(lower_out[0], upper_out[0]), min(lower_out[2], upper_out[2])
+    # Join the two sink rows' follower straps across the gate line
+    upper_follower = upper.strap("follower")
+    low, high = max(lower_follower[0], upper_follower[0]), min(lower_follower[2], upper_follower[2])
     for fraction in (0.25, 0.75):
-        mos.link(cell, mos.snap(low + fraction * (high - low)), upper_out, lower_out)
+        mos.link(cell, mos.snap(low + fraction * (high - low)), upper_follower, lower_follower)
 
-    # Extend nbias to the right edge
+    # Extend nbias to the right edge on metal3, over the output switch
     gate_line = lower.gates["nbias"][0]
-    nbias_wire = rect(cell, tech.MET2, (gate_line[2] - 0.01, gate_line[1], outer[2], gate_line[3]))
+    x = mos.snap(gate_line[2] - 0.4)
+    riser = rect(cell, tech.MET3, (x - mos.LINK / 2, gate_line[1], x + mos.LINK / 2, line_y + LINE + 0.6))
+    cut(cell, tech.VIA2, x, (gate_line[1] + gate_line[3]) / 2, mos.VIA2)
+    nbias_wire = rect(cell, tech.MET3, (x - mos.LINK / 2, riser[3] - 0.5, outer[2], riser[3]))
+
+    # Bring ready from the output switch's gate track to the top edge on metal2
+    ready_track = switch_row.gates["ready"][0]
+    x = mos.snap((ready_track[0] + ready_track[2]) / 2)
+    ready_wire = rect(cell, tech.MET2, (x - 0.2, ready_track[1], x + 0.2, outer[3]))
 
     # Drop vdd from the follower's drain strap to the bottom edge on metal3
     strap = follower.strap("vdd")
@@ -211,9 +243,12 @@ def draw(cell):
     for cy in mos.cuts(strap[1] + 0.1, strap[3] - 0.1, mos.VIA2, mos.VIA2_PITCH):
         cut(cell, tech.VIA2, x, cy, mos.VIA2)
 
-    # Bring pd to the top edge on metal2
+    # Bring pd and hold to the top edge on metal2
     x = mos.snap(holdin_gate[2] + 0.6)
     pd_wire = rect(cell, tech.MET2, (x - 0.2, line_y, x + 0.2, outer[3]))
+    via1(cell, x, line_y + LINE / 2)
+    x = mos.snap(holdout_gate[0] - 0.6)
+    hold_wire = rect(cell, tech.MET2, (x - 0.2, line_y, x + 0.2, outer[3]))
     via1(cell, x, line_y + LINE / 2)
 
     # Label every port
@@ -221,7 +256,9 @@ def draw(cell):
     ports = [
         ("in", tech.MET2, (outer[0], in_wire[1], outer[0] + edge, in_wire[3])),
         ("out", tech.MET2, (outer[2] - edge, out_wire[1], outer[2], out_wire[3])),
-        ("nbias", tech.MET2, (outer[2] - edge, nbias_wire[1], outer[2], nbias_wire[3])),
+        ("nbias", tech.MET3, (outer[2] - edge, nbias_wire[1], outer[2], nbias_wire[3])),
+        ("ready", tech.MET2, (ready_wire[0], outer[3] - edge, ready_wire[2], outer[3])),
+        ("hold", tech.MET2, (hold_wire[0], outer[3] - edge, hold_wire[2], outer[3])),
         ("pd", tech.MET2, (pd_wire[0], outer[3] - edge, pd_wire[2], outer[3])),
         ("vdd", tech.MET3, (vdd_wire[0], outer[1], vdd_wire[2], outer[1] + edge)),
         ("vss", tech.MET1, ring.sides["left"]),
@@ -229,7 +266,7 @@ def draw(cell):
     for net, layer, box in ports:
         mos.label(cell, net, layer, box)
 
-    junctions = mos.merge_junctions(follower, lower, upper)
+    junctions = mos.merge_junctions(follower, lower, upper, switch_row)
     junctions.update(holdin.junctions)
     junctions.update(holdout.junctions)
     return outer, junctions

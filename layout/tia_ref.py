@@ -24,6 +24,7 @@ RAIL = 1.0
 STRIP = 1.0
 BAR = 0.5
 PAD = 0.6
+BYPASS_LIFT = 0.6
 
 
 def rect(cell, layer, box):
@@ -61,6 +62,34 @@ def ringed_row(cell, kind, device, x, y, strap_order):
     return mos.Group(box=ring.outer, straps=row.straps, gates=row.gates, junctions=row.junctions,
                      links=[], rings=[ring])
 
+
+
+def bypass_ring(cell, x, y):
+    """The filter bypass and its dummy in a well of their own on vraw, gates on top.
+
+    x, y is the lower left corner of the ring.
+    """
+    bypass, dummy = DEVICES["xmbypass"], DEVICES["xmdummy"]
+    if bypass["w"] != dummy["w"] or bypass["l"] != dummy["l"]:
+        raise ValueError("the bypass and its dummy need the same fingers")
+    islands = [(mos.fingers(DEVICES, "xmbypass"), bypass["w"]), (mos.fingers(DEVICES, "xmdummy"), dummy["w"])]
+    edge = y + mos.TAP + mos.RING_CLEAR + mos.ENDCAP + bypass["w"]
+    row = mos.row(cell, "p", mos.snap(x + mos.TAP + mos.RING_CLEAR), mos.snap(edge), "top", bypass["l"], islands,
+                  DEVICES, gate_order=["ready", "hold"], strap_order=["vraw", "vref"])
+    mos.npc_cover(cell, row.npc)
+    mos.implant(cell, "p", [row])
+    ring = mos.tap_ring(cell, "p", (mos.snap(row.box[0] - mos.RING_CLEAR), mos.snap(y + mos.TAP),
+                                    mos.snap(row.box[2] + mos.RING_CLEAR), mos.snap(row.box[3] + mos.RING_CLEAR)))
+    mos.tie(cell, row.strap("vraw"), ring, "left")
+    return mos.Group(box=ring.outer, straps=row.straps, gates=row.gates, junctions=row.junctions,
+                     links=[], rings=[ring])
+
+
+def bypass_width():
+    """Outer width of the bypass ring"""
+    bypass, dummy = DEVICES["xmbypass"], DEVICES["xmdummy"]
+    islands = [(mos.fingers(DEVICES, "xmbypass"), 0), (mos.fingers(DEVICES, "xmdummy"), 0)]
+    return mos.width(bypass["l"], islands) + 2 * (mos.RING_CLEAR + mos.TAP)
 
 
 def filter_segments():
@@ -112,9 +141,13 @@ def draw(cell):
     rect(cell, tech.MET2, (upper[0], strap[1], strap[0] + 0.01, strap[3]))
     mos.via1_array(cell, (upper[0], strap[1], upper[2], strap[3]))
 
+    # Place the bypass right of the replica, clear of its vss drop, with the filter array beyond it
+    ring = nmos.rings[0]
+    bypass = bypass_ring(cell, mos.snap(ring.outer[2] + RING_SPACE), mos.snap(RAIL + BYPASS_LIFT))
+
     # Place the filter segments side by side under one implant
     names = filter_segments()
-    x = mos.snap(column + source_width + GAP)
+    x = mos.snap(max(column + source_width + GAP, bypass.box[2] + RING_SPACE))
     segments = []
     for name in names:
         size = DEVICES[name]
@@ -165,6 +198,25 @@ def draw(cell):
     tab = rect(cell, tech.MET3, (bottom[0] - 1.0, 0.0, bottom[0] + 0.01, RAIL))
     passives.cut_array(cell, tech.VIA2, tech.grow((tab[0], tab[1], bottom[0] - 0.2, tab[3]), -0.1), 0.2, 0.2)
 
+    # Join vraw: the replica's gate track runs right to a metal3 drop onto the bypass's vraw strap
+    gate = nmos.gates["vraw"][0]
+    strap = bypass.straps["vraw"][0]
+    x = mos.snap(strap[0] + PAD)
+    rect(cell, tech.MET2, (gate[2] - 0.01, gate[1], x + PAD / 2, gate[3]))
+    mos.link(cell, x, gate, strap)
+
+    # Join vref: a metal4 run from the MIM's top plate across the array's bodies to the bypass
+    strap = bypass.straps["vref"][0]
+    x = mos.snap(strap[2] - PAD)
+    drop = passives.via_stack(cell, (x - PAD / 2, strap[1], x + PAD / 2, strap[3]), tech.MET2, tech.MET4)
+    rect(cell, tech.MET4, (drop[0], drop[1], plate[0] + 0.01, drop[3]))
+
+    # Carry ready and hold to the left edge on metal2
+    gate_ports = []
+    for net in ("ready", "hold"):
+        track = bypass.gates[net][0]
+        gate_ports.append((net, tech.MET2, rect(cell, tech.MET2, (0.0, track[1], track[0] + 0.01, track[3]))))
+
     # Put the unused nbias port on a metal2 stub above the source ring
     top = pmos.box[3]
     nbias = rect(cell, tech.MET2, (column, top + 0.5, column + 2.0, top + 0.5 + mos.TRACK))
@@ -176,10 +228,10 @@ def draw(cell):
         ("pbias", tech.MET2, pmos.gates["pbias"][0]),
         ("vdd", tech.MET1, pmos.rings[0].sides["left"]),
         ("vss", tech.MET1, nmos.rings[0].sides["left"]),
-    ]
+    ] + gate_ports
     for net, layer, box in ports:
         mos.label(cell, net, layer, box)
-    return mos.merge_junctions(nmos, pmos)
+    return mos.merge_junctions(nmos, pmos, bypass)
 
 
 def main():
