@@ -43,11 +43,11 @@ set wr_singlescale
 set wr_vecnames
 
 * Wake, settle and answer the pulse
-* Gear integration with a 1 ns step, because trapezoidal ringing at the output's
-* release reads as tens of millivolts of excursion.
+* Gear integration, because trapezoidal ringing at the output's release reads as tens
+* of millivolts of excursion. With Gear a 4 ns step reads within 1 mV of a 1 ns one.
 save v(out) v(en) v(light) v(out_twin) i(vprobe_bias)
 option method=gear
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 4n
 let vout = v(out)
 let ven = v(en)
 let light = v(light)

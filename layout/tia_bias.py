@@ -16,7 +16,7 @@ OUT = ROOT / "build" / "gds" / "tia_bias.gds"
 DEVICES = sizes.devices("tia_bias")
 # Ready logic, one island a device, in drawing order
 LOGIC = {"n": ["xmschn1", "xmschn2", "xmschnf", "xmnandn2", "xmnandn1", "xmreadyn", "xmholdn"],
-         "p": ["xmschp1", "xmschp2", "xmschpf", "xmnandp1", "xmnandp2", "xmreadyp", "xmholdp"]}
+         "p": ["xmdetreset", "xmschp1", "xmschp2", "xmschpf", "xmnandp1", "xmnandp2", "xmreadyp", "xmholdp"]}
 
 # Channel rows (um)
 STRAP_CLEAR = 0.3
@@ -330,7 +330,7 @@ def pmos_islands():
     small_order = dict(gate_order=["pd", "en", "active"], strap_order=["vdd", "pd", "active", "start", "pbias"])
     logic_islands = [unit(device) for device in LOGIC["p"]]
     logic_order = dict(gate_order=["sense", "up", "active", "wait", "ready"],
-                       strap_order=["vdd", "schp", "up", "vss", "wait", "ready", "hold"])
+                       strap_order=["vdd", "sense", "schp", "up", "vss", "wait", "ready", "hold"])
     if island_width(logic_islands) > mirror_width:
         raise ValueError("the PMOS ready logic no longer fits over the mirror row")
     stack = [(small_islands, small_order)] + [(islands, {}) for islands in pull_rows]
@@ -469,7 +469,7 @@ def draw(cell):
     # The PMOS logic's tracks end over the mirror row, so sense, active and vss take a column
     # there as well as one under the stacked rows.
     links.join("sense", k_row.straps["sense"] + mirror_row.straps["sense"] + n_logic.gates["sense"]
-               + p_logic.gates["sense"])
+               + p_logic.gates["sense"] + p_logic.straps["sense"])
     links.join("sense", n_logic.gates["sense"] + detpull.straps["sense"])
     for net in ("up", "wait", "ready"):
         links.join(net, n_logic.straps[net] + n_logic.gates[net] + p_logic.straps[net] + p_logic.gates[net])
