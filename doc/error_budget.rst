@@ -179,17 +179,27 @@ Power-down
 With ``en`` driven low, the supply current is the pull-up on ``en`` plus leakage. The pull-up
 is a stack of three PMOS of w=0.42 l=20 (0.18 uA at tt), and leakage is led by the 400 um
 stage-3 source, whose gate the clamp holds at ``vdd`` and whose drain the buffer's switch holds
-at ``vss``. Wake-up is set by the reference filter (250 kohm and 2 pF, a 0.5 us time constant
-at tt), which must bring ``vref`` from near ``vss`` to within a few millivolts of its level,
-about 5.3 time constants. The figures are from the sign-off run (four extracted leaves).
+at ``vss``, and at ff_hot by the five ``nbias`` units of the wake-up detector, whose drain sits at
+``vdd`` while the detector is reset.
+
+When ``en`` rises, ``out`` stays held at ``vss`` and apart from the follower until ``ready``.
+The detector raises ``ready`` once the filtered ``nbias`` carries about 80 % of the bias core's
+current (0.6 to 1.05 us after ``en``, the filter's own lag). By then the bypass has charged the
+reference filter and the loop has settled ``cout`` at its dark or lit level behind the open
+switch, so the wake-up ends about 0.1 to 0.3 us after ``ready``, as the sinks follow ``nbias``
+over its last 20 %. The excursion is the step of the sinks' last 20 % on the follower's
+gate-source voltage, plus the switch closing. The figures are from ``signoff sim
+signoff/tia.toml wakeup startup powerdown loop noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0`` of 2026-12-25 (four extracted leaves).
 
 =================================== ============== ==========================================
 Item                                Bound          Measured
 =================================== ============== ==========================================
 Supply current, tt                  1 uA           0.18 uA
-Supply current, every corner        25 uA          0.44 uA (ff_hot)
-``out`` from ``vss``                50 mV          0.05 mV (ff_hot)
-Wake-up, every case and corner      5 us           4.29 us (ss_hot, 1 us ``en`` edge)
+Supply current, every corner        25 uA          0.64 uA (ff_hot)
+``out`` from ``vss``                50 mV          0.002 mV (ff_hot)
+Wake-up, every case and corner      2 us           1.33 us (ss_cold, 1 us ``en`` edge)
+Wake-up excursion, every case       50 mV          25.3 mV (ff_hot, 60 uA of light)
 =================================== ============== ==========================================
 
 Offset
@@ -266,24 +276,29 @@ The figures below are each net's extracted capacitance to every other net inside
 ===================== ============ ================ ===============================================
 Net                   Leaf         Extracted (fF)   Estimate it replaces or sits beside
 ===================== ============ ================ ===============================================
-``ncore``             bias         29.9             2 fF inside the bias cell
-``nres``              bias         12.4             2 fF inside the bias cell
-``start``             bias         24.4             2 fF inside the bias cell
-``nbias``             bias         53.6             25 fF between the blocks, which stays; most of
-                                                    the 53.6 fF is the 1 pF MIM's own plate fringe
-``pbias``             bias         28.6             25 fF between the blocks, which stays
-``vraw``              reference    8.9              5 fF inside the reference
+``ncore``             bias         34.8             2 fF inside the bias cell
+``nres``              bias         13.5             2 fF inside the bias cell
+``start``             bias         30.3             2 fF inside the bias cell
+``sense``             bias         38.7             none; the detector's node
+``nbias``             bias         63.2             25 fF between the blocks, which stays; most of
+                                                    the 63.2 fF is the 1 pF MIM's own plate fringe
+``pbias``             bias         41.2             25 fF between the blocks, which stays
+``ready``             bias         25.6             12 fF between the blocks, which stays
+``hold``              bias         15.6             12 fF between the blocks, which stays
+``vraw``              reference    19.5             5 fF inside the reference
 ``vhead``             reference    2.5              2 fF inside the reference
-``vref``              reference    89.7             6 fF between the blocks, which stays; the 2 pF
+``vref``              reference    92.9             6 fF between the blocks, which stays; the 2 pF
                                                     MIM's plate fringe adds 4.5 % to the filter
-``in`` (core output)  buffer       4.8              10 fF on ``cout`` between the blocks
-``out``               buffer       23.2             6 fF between the blocks, which stays
-``nbias``             buffer       21.2             part of the 25 fF line estimate
+``in`` (core output)  buffer       4.5              10 fF on ``cout`` between the blocks
+``follower``          buffer       26.3             none; the follower's own node
+``out``               buffer       4.0              6 fF between the blocks, which stays
+``nbias``             buffer       22.0             part of the 25 fF line estimate
 ===================== ============ ================ ===============================================
 
 The bias cell's inner nets carry ten times their estimates, because its rows are joined by
-metal3 columns over a 36 um cell. None of them is a signal node. ``start`` slows the start-up
-pulse, and the bias still comes up at most 0.25 us after the supply reaches 1.62 V at every
-corner (sign-off run). The extra capacitance on ``vref`` slows the wake-up by about as much as
-it adds to the filter, and the wake-up still holds its 5 us bound (4.29 us at ss_hot).
+metal3 columns over a 51 um cell. None of them is a signal node. ``start`` slows the start-up
+pulse, and the bias still comes up at most 0.26 us after the supply reaches 1.62 V at every
+corner. ``sense`` slows the detector's reset, which the reset device covers (see the note on
+``ready`` after a short ``en`` pulse). The output switch moves the follower's and the sinks'
+drains off ``out``, which now carries only the switch and the hold device.
 

@@ -22,6 +22,7 @@ ROWS = [
     ("power", "Power", "mW", max, None),
     ("pd_current", "PD current", "uA", max, None),
     ("wakeup", "Wake-up", "us", max, None),
+    ("wakeup_excursion", "Excursion", "mV", max, None),
     ("startup_open", "Start-up, en open", "us", max, None),
 ]
 

@@ -26,8 +26,8 @@ devices by name and the extraction renumbers them. The reference's ``vref`` and 
 those of the block bench that runs it from ``tia_bias``, and the slew rates use Cc1 and Cf at
 each corner's capacitor setting. The power, GBW and compression rows bind only at their own
 corners in sign-off, and the tail margin target only at ss_cold, but the table shows them
-everywhere. The power-down current, the wake-up time (1 ns and 1 us ``en`` edges) and the
-start-up with ``en`` open are the project's own rows, held to their own limits.
+everywhere. The power-down current, the wake-up time and excursion (1 ns and 1 us ``en``
+edges) and the start-up with ``en`` open are the project's own rows, held to their own limits.
 """
 
 

@@ -11,7 +11,7 @@ every corner. The schematic had passed the same case.
 clamp takes `nbias` to about 0.1 V and `pbias` to `vdd`, so both detector devices turn off and
 `sense` floats where it was, low. When `en` rose, the Schmitt trigger still read "up", `ready`
 returned within 2 ns, and `out` joined the follower while the bias was restarting. The weak
-pull-up on `sense` needed about 40 ns to lift the 36 fF that the drawn cell puts on it, which is
+pull-up on `sense` needed about 40 ns to lift the 36 fF that the drawn cell then put on it, which is
 why the schematic, with less capacitance, was just fast enough.
 
 ## Fix
