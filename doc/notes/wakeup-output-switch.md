@@ -19,6 +19,8 @@ nets saved, 2026-12-25), with the stage-3 source held off until `ready` and `cou
 `out` is kept apart from the follower by an NMOS switch (`xmconnect`) and held at `vss` until
 `ready`, while the loop, the stage-3 source and the reference come up behind it. At `ready`
 the follower's own node has settled at the dark or lit level, so `out` steps straight to it.
-The worst excursion is then 18 mV (ss_hot, 60 uA of light) and the worst wake-up 1.12 us
-(ss_hot, 1 us `en` edge), schematic. The switch costs the buffer about 25 % of its bandwidth,
-2.5 GHz at ss_hot against 3.5 GHz before, still over the 2 GHz of its own row.
+On the four extracted leaves the worst excursion is then 25.3 mV (ff_hot, 60 uA of light) and
+the worst wake-up 1.33 us (ss_cold, 1 us `en` edge), from `signoff sim signoff/tia.toml wakeup
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` of 2026-12-25. The switch costs the
+buffer about a quarter of its bandwidth, 2.33 GHz at ss_hot against 3.24 GHz before (its own
+configuration, extracted), still over the 2 GHz of its row.
