@@ -3,11 +3,11 @@
 .param cpd=200f tramp=1u thigh=0 tlow=4u tedge=1n idc=0 ipulse=10u
 
 * Timing of en: high for thigh after the supply ramp (none when thigh is 0),
-* low for tlow, then rising; a light pulse 5 us after it rises ends the run
+* low for tlow, then rising; a light pulse 6 us after it rises ends the run
 .param vstart={thigh > 0 ? vdd : 0}
 .param tfall={tramp + thigh + 10n}
 .param trise={tlow + tfall + tedge}
-.param tpulse={trise + tedge + 5u}
+.param tpulse={trise + tedge + 6u}
 .csparam tstop={tpulse + 500n}
 
 * Supply ramp and en driver

@@ -140,13 +140,19 @@ def toggle_figures(run, options):
 
 
 def wakeup_figures(run, options):
+    # An IP that is not on gets its on-figure alone, so the time and excursion rows give no value.
     data = run.table("wakeup.txt", ["time", "vout", "ven", "light", "vtwin"])
-    result = wakeup.wakeup(data["time"], data["vout"], data["ven"], run.supply(), data["light"],
-                           data["vtwin"], transimpedance_floor())
+    try:
+        result = wakeup.wakeup(data["time"], data["vout"], data["ven"], run.supply(), data["light"],
+                               data["vtwin"], transimpedance_floor())
+    except wakeup.NotOn as error:
+        progress(f"not on at the end of the run: {error}")
+        return [("wakeup_on", 0.0)]
     progress(f"en rose at {result['rise'] * 1e6:.4g} us; dark {result['dark']:.4f} V, step "
              f"{result['step'] * 1e3:.4g} mV against the twin's {result['twin_dark']:.4f} V and "
              f"{result['twin_step'] * 1e3:.4g} mV")
-    return [("wakeup_us", result["wakeup"] * 1e6), ("wakeup_excursion_mv", result["excursion"] * 1e3)]
+    return [("wakeup_on", 1.0), ("wakeup_us", result["wakeup"] * 1e6),
+            ("wakeup_excursion_mv", result["excursion"] * 1e3)]
 
 
 def dc_figures(run, options):

@@ -16,6 +16,10 @@ DARK_MATCH = 5e-3
 STEP_MATCH = 0.10
 
 
+class NotOn(MeasureError):
+    """The output does not answer as an IP that is on."""
+
+
 def prepare(time, *signals):
     time = np.asarray(time, dtype=float)
     signals = [np.asarray(signal, dtype=float) for signal in signals]
@@ -111,13 +115,13 @@ def check_on(time, vout, twin, light, floor):
     dark, step = pulse_response(time, vout, start, end)
     twin_dark, twin_step = pulse_response(time, twin, start, end)
     if twin_step < floor * height:
-        raise MeasureError(f"twin steps {twin_step * 1e3:.4g} mV for {height * 1e6:.4g} uA, under the "
+        raise NotOn(f"twin steps {twin_step * 1e3:.4g} mV for {height * 1e6:.4g} uA, under the "
                            f"{floor * height * 1e3:.4g} mV of {floor:.4g} ohm, so it is not on")
     if abs(dark - twin_dark) > DARK_MATCH:
-        raise MeasureError(f"dark output {dark:.4f} V against the twin's {twin_dark:.4f} V, "
+        raise NotOn(f"dark output {dark:.4f} V against the twin's {twin_dark:.4f} V, "
                            f"more than {DARK_MATCH * 1e3:g} mV apart")
     if abs(step - twin_step) > STEP_MATCH * twin_step:
-        raise MeasureError(f"pulse step {step * 1e3:.4g} mV against the twin's {twin_step * 1e3:.4g} mV, "
+        raise NotOn(f"pulse step {step * 1e3:.4g} mV against the twin's {twin_step * 1e3:.4g} mV, "
                            f"more than {STEP_MATCH:.0%} apart")
     return {"dark": dark, "step": step, "twin_dark": twin_dark, "twin_step": twin_step, "pulse": start}
 

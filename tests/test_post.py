@@ -212,6 +212,7 @@ def test_wakeup(folder):
     wakeup_run(folder)
     result, figures = run_post("wakeup", folder, "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
+    assert figures["wakeup_on"] == 1.0
     assert figures["wakeup_us"] == pytest.approx(0.5 * np.log(50), abs=2e-3)
     assert figures["wakeup_excursion_mv"] == 0.0
 
@@ -228,12 +229,26 @@ def test_wakeup(folder):
     (lambda time, woken, step: woken - step / 2, "pulse step"),
     (lambda time, woken, step: woken - 2 * step, "pulse step"),
 ])
-def test_wakeup_of_an_ip_that_stays_held_gives_no_figure(folder, vout, reason):
+def test_wakeup_of_an_ip_that_stays_held_gives_no_time(folder, vout, reason):
     # Stuck at 0 V, settled at the dark level with no step, half the step, the step inverted
     wakeup_run(folder, vout=vout)
     result, figures = run_post("wakeup", folder, "--vdd", "1.8")
-    assert result.returncode != 0 and not figures
+    assert result.returncode == 0, result.stderr
+    assert figures == {"ibias_ua": pytest.approx(20.0), "wakeup_on": 0.0}
     assert reason in result.stderr
+
+
+def test_wakeup_with_a_twin_that_is_not_on_gives_no_time(folder):
+    # Both held alike, as a fault in the schematic leaves them
+    time = np.linspace(0, 8e-6, 80001)
+    light, step = closing_pulse(time, 7.5e-6)
+    woken = 0.25 - 0.25 * np.exp(-np.clip(time - 2e-6, 0, None) / 0.5e-6)
+    write_table(folder / "wakeup.txt", {"time": time, "vout": woken, "ven": np.where(time < 2e-6, 0.0, 1.8),
+                                        "light": light, "vtwin": woken.copy()})
+    result, figures = run_post("wakeup", folder, "--vdd", "1.8")
+    assert result.returncode == 0, result.stderr
+    assert figures["wakeup_on"] == 0.0 and "wakeup_us" not in figures
+    assert "so it is not on" in result.stderr
 
 
 def test_wakeup_needs_the_twin(folder):
