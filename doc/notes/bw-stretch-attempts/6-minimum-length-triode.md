@@ -25,5 +25,6 @@ ss_hot value instead of 1.56 times (pair bench), so the GBW can rise at ss_hot w
 the pole pair where the passives run low. The sizes before the last step (stage 2 at 150 uA,
 Cf 96 fF) gave 49.6 degrees on the extracted leaves at ff at 1.62 V and 125 C with low
 passives, 300 fF. 20 % more stage-2 current and Cf 2 % smaller brought it to 50.8 degrees at
-256.6 MHz, against 38.7 degrees of margin left in the Cc2 branch at ff with high passives,
--40 C (it was 47.5).
+256.6 MHz. It cost margin in the Cc2 branch at ff with high passives, -40 C, 100 fF, which fell
+from 47.5 to 37.4 degrees in the sizing estimate and reads 38.7 degrees on the schematic
+(`python3 scripts/compensation_loop.py inner`).
