@@ -4,7 +4,7 @@
 
 * input pair, split length
 xinp_sat dio inp fbl vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ wide, so Vgs stays low and the tail keeps its headroom
-xinp_lin fbl inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ minimum length: its conductance sets GBW over Cc1 and moves with temperature as the non-dominant poles do; 85 fF on inn
+xinp_lin fbl inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ minimum length, so the GBW it sets moves with temperature as the non-dominant poles do; 75 fF on inn
 xinn_sat o1 inn fbr vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ matches xinp_sat
 xinn_lin fbr inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ matches xinp_lin
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89 $ 40 units, 400 uA for the pair's gm
@@ -28,7 +28,7 @@ xcc2 o2 cm2 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 385 fF, damps the Cc1 bra
 xrc2 cm2 fbr vss sky130_fd_pr__res_high_po w=5.73 l=0.93 $ 125 ohm
 
 * outer compensation loop
-xcc1 cout cm1 sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 365 fF, GBW near 1.55 GHz at tt
+xcc1 cout cm1 sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 365 fF, GBW near 1.6 GHz at tt
 xrc1 cm1 fbl vss sky130_fd_pr__res_high_po w=5.73 l=0.6 $ 107 ohm, keeps the Cc1 branch capacitive through the outer loop's crossover
 
 * feedback network
