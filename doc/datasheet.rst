@@ -3,11 +3,13 @@ Receive TIA for SKY130: datasheet
 
 The IP converts the current of a photodiode into a single-ended voltage for the limiting
 stage of an optical link. It gives at least 71 dBohm and 150 MHz with a 200 fF photodiode at
-every corner from 1.62 to 1.98 V and -40 to 125 C, and draws 2.7 mW at 1.8 V. The core is a
+every corner from 1.62 to 1.98 V and -40 to 125 C (at least 255 MHz, the specification's
+250 MHz stretch), and draws 2.9 mW at 1.8 V. The core is a
 three-stage amplifier with reversed nested indirect compensation on split-length NMOS input
-devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 108 fF MIM capacitor. A
+devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 94 fF MIM capacitor. A
 beta-multiplier bias, a replica reference for the non-inverting input and an NMOS source
-follower complete it. An enable pin powers the IP down to under 0.5 uA. All four leaves are
+follower complete it. An enable pin powers the IP down to under 0.7 uA, and the IP wakes
+in under 1.4 us with ``out`` never more than 25 mV above its final level. All four leaves are
 drawn, and every figure here comes from their extracted netlists unless it says otherwise.
 
 Block diagram
@@ -15,7 +17,7 @@ Block diagram
 
 ::
 
-                   Cf 108 fF (cap_mim_m3_1)
+                   Cf 94 fF (cap_mim_m3_1)
                +---------||---------+
                |  Rf 5.7 kohm (res_high_po)
                +-------/\/\/\-------+
@@ -25,9 +27,10 @@ Block diagram
    (in)            |  tia_core  |-------| tia_buffer |---> out (150 fF)
         vref ----->| inp   cout |       +------------+
                    +------------+             ^
-   +-----------+     ^     ^ nbias, pbias     | nbias, pd
+   +-----------+     ^     ^ nbias, pbias     | nbias, ready, hold, pd
    | tia_bias  |-----+-----+------------------+
-   | beta mult.|---> tia_ref ---> vref (RC filtered)
+   | beta mult.|---> tia_ref ---> vref (RC filtered, bypassed until ready)
+   | ready     |
    +-----------+
          ^
         en (weak pull-up inside)
@@ -49,7 +52,8 @@ in     analog  input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V 
                          to 300 fF (specified), 50 to 500 fF (modelled only).
 out    analog  output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
                          corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
-                         Held at ``vss`` while ``en`` is low.
+                         Held at ``vss`` while ``en`` is low and after it rises until the bias
+                         is up (``ready``), then joined to the follower at its final level.
 en     digital input     Enable, a CMOS level in the ``vdd`` domain. High runs the IP, low
                          powers it down. A weak pull-up inside (three PMOS in series, 0.18 uA
                          at tt into an ``en`` held low) keeps an open ``en`` high, so an
@@ -83,8 +87,8 @@ ss at 1.62 V with high passives at -40 and 125 C; ff at 1.98 V with low passives
 names the netlist and the run.
 
 * **sign-off**: ``signoff run signoff/tia.toml`` of 2026-12-25, all four leaves extracted.
-* **corner runs**: ``signoff sim signoff/tia.toml dc startup --corner`` the five corners, the
-  same netlists, 2026-12-25.
+* **crossings**: the five locked corners of ``make crossings`` (``signoff sim
+  benches/crossings.toml``), the same netlists, 2026-12-25.
 * **model**: the model bench inside the sign-off run, or ``make sweeps`` (``doc/sweeps.rst``).
 * **modes**: ``make modes`` (``signoff sim benches/modes.toml prbs_toggle`` at the five corners),
   the same netlists, 2026-12-25.
@@ -95,58 +99,65 @@ names the netlist and the run.
 Characteristic                           Minimum  Typical  Maximum  Source
 ======================================== ======== ======== ======== ====================================
 Midband transimpedance (dBohm)           72.01    73.53    74.92    extracted, sign-off (ff_cold, ss_hot)
--3 dB bandwidth (MHz)                    212.9    291.6    377.8    extracted, sign-off (ss_hot, ff_cold)
-Peaking, 100 to 300 fF (dB)              0        0.21     0.93     extracted, sign-off (max ff_hot, 300 fF)
-Input noise, 1 to 200 MHz (nA rms)       38.1     44.6     53.8     extracted, sign-off (ss_cold, ff_hot)
-Phase margin, 100 to 300 fF (deg)        56.0     63.3     75.8     extracted, sign-off (ff_hot 300 fF, ss_hot 100 fF)
-Amplifier GBW (MHz)                      959      1220     1582     extracted, sign-off loop bench (ss_hot, ff_cold)
-Eye opening, PRBS7 at 20 and 60 uA (%)   99.45    99.8     99.82    extracted, sign-off (ss_hot, 60 uA)
+-3 dB bandwidth (MHz)                    255.4    343.7    449.9    extracted, sign-off (ss_hot, ff_cold)
+Peaking, 100 to 300 fF (dB)              0        0.08     0.69     extracted, sign-off (max ff_hot, 300 fF)
+Input noise, 1 to 200 MHz (nA rms)       31.8     36.5     42.9     extracted, sign-off (ss_cold, ff_hot)
+Phase margin, 100 to 300 fF (deg)        55.0     64.5     75.0     extracted, sign-off (ff_hot 300 fF, ss_cold 100 fF)
+Amplifier GBW (MHz)                      1250     1607     2089     extracted, crossings loop bench (ss_cold, ff_cold)
+Eye opening, PRBS7 at 20 and 60 uA (%)   99.77    99.78    99.88    extracted, sign-off (ff_hot, 60 uA)
 Gain compression at 60 uA, ss_cold (dB)           -0.22             extracted, sign-off
-Same, 16 mismatch samples (dB)           -0.29             -0.18    extracted, sign-off
-Supply power, dark (mW)                  1.61     2.65     4.49     extracted, corner runs (ss_cold, ff_hot)
-Start-up after the supply ramp (us)               0        0.25     extracted, sign-off (ff_cold)
-Output dark level (V)                    0.18     0.24     0.33     extracted, corner runs (ss_cold, ff_hot)
-Untrimmed output offset, 3 sigma (mV)             21.5              extracted, sign-off, 30 samples at tt
-Untrimmed output offset, mean (mV)                30.7              extracted, sign-off, 30 samples at tt
-Model bandwidth error (%)                0.03     0.07     0.11     model against extracted, sign-off
+Same, 16 mismatch samples (dB)           -0.28             -0.18    extracted, sign-off
+Supply power, dark (mW)                  1.75     2.88     4.89     extracted, crossings (ss_cold, ff_hot)
+Start-up after the supply ramp (us)               0        0.26     extracted, sign-off (ff_cold)
+Output dark level (V)                    0.18     0.24     0.33     extracted, crossings (ss_cold, ff_hot)
+Untrimmed output offset, 3 sigma (mV)             18.9              extracted, sign-off, 30 samples at tt
+Untrimmed output offset, mean (mV)                29.4              extracted, sign-off, 30 samples at tt
+Model bandwidth error (%)                0.04     0.07     0.11     model against extracted, sign-off
 ======================================== ======== ======== ======== ====================================
 
 A start-up time of 0 us means that the bias is up before the supply ramp reaches 1.62 V. The
 offset is the spread of the dark output level about the replica's level, which the limiting
 stage must accept or trim. Its mean is systematic: the follower runs at twice the drain-source
 voltage of its diode-connected replica, and drain-induced barrier lowering puts the dark output
-about 32 mV above the replica's level (see the error budget). Bandwidth beyond the specification's 150 MHz is wanted (a stretch
-goal of 250 MHz), and it is missed at ss_hot.
+about 30 mV above the replica's level (see the error budget). The specification's stretch
+bandwidth of 250 MHz is met at every corner. It is missed at one crossing outside them, fast
+devices with high passives at 1.98 V and 125 C (247.2 MHz, ``make crossings``).
 
 Power-down
 ----------
 
-Every figure below has ``en`` driven low through 2 kohm, or rising from low, with a 200 fF dark
-photodiode and 150 fF on ``out`` (sign-off run, four extracted leaves, the project's own rows).
-Wake-up is timed from ``en`` crossing half of ``vdd`` to the last entry of ``out`` into 5 mV
-of its dark level.
+Every figure below has ``en`` driven low through 2 kohm, or rising from low, with a 200 fF
+photodiode and 150 fF on ``out`` (the five locked corners of ``make crossings``, four extracted
+leaves, the project's own rows). Wake-up is timed from ``en`` crossing half of ``vdd`` to the
+last entry of ``out`` into 5 mV of its final level, and the rise is how far ``out`` goes above
+that level on the way.
 
 ========================================== ======== ======== ======== ===========================================
 Characteristic                             Minimum  Typical  Maximum  Condition
 ========================================== ======== ======== ======== ===========================================
-Supply current, ``en`` low (uA)            0.11     0.18     0.44     From 5 us after ``en`` falls (ss_cold, ff_hot)
-``out`` level, ``en`` low (mV)                      0.0001   0.05     Distance from ``vss`` (ff_hot)
-Wake-up, ``en`` edge of 1 ns or 1 us (us)  2.47     3.33     4.29     From settled power-down (ff_cold, ss_hot)
-Wake-up after ``en`` low for 20 ns (us)    1.54     1.88     2.32     From normal operation (ff_cold, ss_cold)
-Wake-up after ``en`` low for 2 us (us)     2.16     2.86     3.74     From normal operation (ff_cold, ss_hot)
-Wake-up, ``en`` low through the ramp (us)  2.42     3.23     4.20     10 us supply ramp, ``en`` rises 2 us later
-Start-up with ``en`` open (us)                      0        0.12     10 us supply ramp (ff_cold)
-Rise of ``out`` during wake-up (mV)        243      588      706      ``en`` edges of 1 ns and 1 us (ff_cold)
-Rise of ``out`` after ``en`` pulses (mV)   60       773      1100     ``en`` low for 20 ns to 2 us (ss_hot)
-Eye after wake-up, PRBS7 60 uA (%)         99.56    99.91    99.93    modes: first whole pattern 5 us after ``en`` rises
+Supply current, ``en`` low (uA)            0.11     0.18     0.64     From 5 us after ``en`` falls (ss_cold, ff_hot)
+``out`` level, ``en`` low (mV)                      0.00002  0.0015   Distance from ``vss`` (ff_hot)
+Wake-up, ``en`` edge of 1 ns or 1 us (us)  0.78     1.05     1.36     From settled power-down (ff_cold, ss_cold)
+Wake-up after ``en`` low for 20 ns (us)    0.78     0.98     1.26     From normal operation (ff_cold, ss_cold)
+Wake-up after ``en`` low for 2 us (us)     0.79     1.02     1.31     From normal operation (ff_cold, ss_cold)
+Wake-up, ``en`` low through the ramp (us)  0.78     1.01     1.31     10 us supply ramp, ``en`` rises 2 us later
+Wake-up with 60 uA of dc light (us)        0.78     1.02     1.30     From settled power-down (ff_cold, ss_cold)
+Start-up with ``en`` open (us)                      0        0.40     10 us supply ramp (ff_cold)
+Rise of ``out`` during wake-up (mV)        6.9      13.0     21.4     ``en`` edges of 1 ns and 1 us (ss_cold, ff_hot)
+Rise of ``out`` after ``en`` pulses (mV)   6.5      13.2     21.1     ``en`` low for 20 ns to 2 us (ss_cold, ff_hot)
+Rise of ``out`` with 60 uA of light (mV)   8.5      15.8     24.8     above its lit level (ss_cold, ff_hot)
+Eye after wake-up, PRBS7 60 uA (%)         MODESMIN MODESTYP MODESMAX modes: first whole pattern 2 us after ``en`` rises
 ========================================== ======== ======== ======== ===========================================
 
-Note that ``out`` pulses upward during wake-up. The ``pbias`` line returns within nanoseconds,
-while the filtered ``nbias`` takes about 0.2 us, so the core output is pulled high until the
-stage-2 sink is back. The pulse stays more than 0.1 V above the dark level for at most
-0.82 us, and it can reach 1.1 V above it after ``en`` pulses low at ss_hot. The limiting stage must ignore ``out`` until the wake-up
-time has passed. The current drawn while ``en`` is held low is the pull-up's current plus
-leakage; with ``en`` open or high the pull-up draws nothing.
+When ``en`` rises, the bias starts as on a supply ramp while ``out`` stays held at ``vss`` and
+apart from the follower. A detector in ``tia_bias`` raises ``ready`` once the filtered
+``nbias`` carries about 80 % of its final current, 0.6 to 1.05 us after ``en``. Until then a
+PMOS across the reference filter charges ``vref`` directly, and the loop settles the core
+output at its dark or lit level behind the open output switch. At ``ready`` the switch joins
+``out`` to the follower, and ``out`` steps from ``vss`` to its level. The rise above that level
+is the last 20 % of the sink currents settling. You can take ``ready`` as the time from which
+``out`` is valid. The current drawn while ``en`` is held low is the pull-up's current plus
+leakage. With ``en`` open or high the pull-up draws nothing.
 
 In the mode runs, a 60 uA PRBS7 stream runs through ``en`` falling at 1 us and rising at 2 us.
 On the first whole pattern 5 us after ``en`` rises, the eye is 99.56 to 99.93 % against 99.45
@@ -242,11 +253,11 @@ figures of the leaves' own sign-off runs):
 ============== ================ ==========
 Leaf           Size (um)        Area (um2)
 ============== ================ ==========
-``tia_core``   68.8 by 52.2     3593
-``tia_bias``   51.3 by 36.1     1851
-``tia_ref``    55.3 by 31.8     1757
-``tia_buffer`` 35.7 by 8.1      289
-Sum                             7490
+``tia_core``   76.2 by 48.2     3674
+``tia_bias``   55.0 by 51.8     2850
+``tia_ref``    58.5 by 31.8     1860
+``tia_buffer`` 42.0 by 8.1      341
+Sum                             8725
 ============== ================ ==========
 
 The leaves are not yet placed together, so the area of the whole IP, with the wiring between
@@ -282,10 +293,12 @@ Not specified or not measured
   dc photocurrent cancellation, so a dc current shifts the output level by Zt times the current.
 * The four leaves are drawn and extracted, but not yet placed together. The wiring between them
   is the estimate of ``cells/tia.spice`` (see the error budget).
-* The pole-zero comparison with ngspice ``.pz`` is missed and reads 100 %. ``.pz`` gives up on
-  the transistors and on the model's own linear netlist alike, returns spurious complex pairs
-  and leaves 44 and 21 roots below 3 GBW without a partner, the inner-loop pair at 1358 MHz
-  among them (see the pole-zero table). The real roots that ``.pz`` returns on the transistors
-  up to 1.1 GHz lie within 2.1 % of the model's.
-* The ``en`` input has no hysteresis, and ``en`` edges slower than 1 us are not simulated.
+* The pole-zero comparison with ngspice ``.pz`` is missed and reads 100 %. On the transistors
+  ``.pz`` returns 1682 roots below 3 GBW that have no partner in the model, and on the model's
+  own linear netlist it gives up and leaves 14 unpaired (see the pole-zero table). The roots
+  that pair on the transistors, the dominant closed-loop pair at 311 MHz and the inner-loop
+  pair at 1.73 GHz among them, agree within 4.5 % up to 1.1 GHz and within 2.7 % for those two
+  pairs.
+* The ``en`` input has no hysteresis, and ``en`` edges slower than 1 us are not simulated. The
+  ``ready`` detector has a Schmitt trigger of its own.
 * ESD protection and the input pad are not part of the IP.

@@ -5,8 +5,9 @@ The architecture was reviewed before design work by reviewers who had only the s
 and the plan, and again after the typical-corner release, with the layout plan. Each finding
 below gives its failing case, its severity, what was done and the test or run that now covers
 it. Cases 1 to 10 are the first round and cases 11 to 16 the second. Cases found while the
-circuit and the layout were built follow in the same form, and the third round, on the
-power-down mode and the pole-zero check, closes the page. Figures are from
+circuit and the layout were built follow in the same form. The third round covers the
+power-down mode and the pole-zero check, and the fourth, which closes the page, the bandwidth
+stretch and the clean wake-up. Figures are from
 ``signoff run signoff/tia.toml`` of 2026-12-25 on the extracted ``tia_core`` unless a row names
 another run. "Crossings" means ``make crossings`` of the same day (``doc/crossings.rst``).
 
@@ -365,3 +366,94 @@ same day, unless a row names another run.
        schematic is kept as LVS matches it.
      - ``bias_startup`` row; every row on four extracted leaves
 
+
+Fourth round: bandwidth stretch, clean wake-up, supply and overload
+-------------------------------------------------------------------
+
+The plan gained the bandwidth stretch at every corner, a clean and fast wake-up, and the
+supply and overload benches. Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25
+on four extracted leaves, from the locked corners of ``make crossings`` of the same day for the
+wake-up rows and the crossings, and from each leaf's own analog configuration, unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 20 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 35
+     - The wake-up hold had the wrong trigger, and neither way of holding worked
+     - A ready taken from ``start`` reads "ready" all through power-down. The hold switches
+       cannot hold ``cout`` against the stage-3 source, and the ``pbias`` clamp would hold the
+       bias core's own diode.
+     - serious
+     - ``ready`` comes from five units of the filtered ``nbias`` against four of ``pbias``,
+       squared by a Schmitt trigger, forced low while ``pd`` is high and reset by it, with a
+       long pull-up for a defined level while both lines are dead. The stage-3 source was not
+       given a switched gate line after all: copied from ``nbias`` it formed a local loop
+       through the sinks' drain-gate capacitance (no margin at 300 kHz), and switched onto
+       ``pbias`` its 0.5 pC of gate charge collapsed the bias for 150 ns and the detector
+       cycled. What the switched line was to protect, ``out``, is instead kept apart from the
+       follower by an NMOS switch (``xmconnect``) and held at ``vss`` until ``ready``.
+     - wakeup_excursion, wakeup_pulse_excursion, wakeup_ramp_excursion (at most 21.4 mV);
+       fault "wake-up unsequenced"; design notes "Stage-3 gate line copied from nbias rings
+       at 300 kHz" and "Stage-3 gate line switched onto pbias collapses the bias"
+   * - 36
+     - Released into a charged ``vref`` with ``in`` at ``vss``, the loop slews ``cout``
+     - Released from ``vss``, the loop must lift the input node by 1 V and holds ``cout`` at
+       its ceiling for several ns, 0.5 to 0.7 V on ``out``.
+     - serious
+     - Holding ``cout`` at ``vref`` was tried and failed: a PMOS hold at ss_cold left ``cout``
+       near 0.1 to 0.35 V, and at release ``out`` rose 118 to 335 mV above dark on the
+       schematic. With the output switch the loop, the stage-3 source and the reference all
+       settle behind the open switch, so at ``ready`` the follower already sits at its dark or
+       lit level and ``out`` steps straight to it. The cost is the switch in the output path
+       (buffer bandwidth 2.33 GHz at ss_hot against 3.24 GHz).
+     - wakeup_light and wakeup_light_excursion with 60 uA of dc light (1.30 us, 24.8 mV);
+       buffer_bw row; design note "Holding cout at vref cannot give a clean release"
+   * - 37
+     - The filter bypass opened with its charging current, and an NMOS bypass turns off early
+     - The filter then settles 0.3 V to 5 mV in 2.7 to 3.0 us at the slow corners.
+     - serious
+     - A PMOS bypass across the filter, opened on ``ready``, fed by ``xmsource`` on the
+       unswitched ``pbias``. With its well on ``vdd`` it charged the 2 pF at only 1.5 uA at
+       ss_cold, so it and a half-size dummy that takes back its charge sit in a well of their
+       own on ``vraw``. The noise row moved by under 0.1 nA at every corner (the resized core
+       with and without the wake-up circuits, both on four extracted leaves).
+     - wakeup rows at 2 us (at most 1.36 us, ss_cold); noise row; design note "Filter
+       bypass too weak at ss_cold with its well on vdd"
+   * - 38
+     - The wake-up and start-up rows passed an IP that never wakes
+     - With ``out`` stuck at ``vss`` the wake-up read 0 us and the excursion 0 mV.
+     - serious
+     - A twin with ``en`` tied high and a 10 uA, 200 ns light pulse at the end of the
+       ``wakeup`` and ``startup`` decks. The IP counts as on only when its final ``out`` is
+       within 5 mV of the twin's and its step within 10 %, and the twin's own step must reach
+       the specification's transimpedance, because a schematic fault holds the twin too.
+     - wakeup_light_on row; fault "ready stuck low"; ``tests/test_wakeup.py`` (stuck at 0 V,
+       stuck at the dark level, a working IP, a missing twin); design note "A twin shares
+       every schematic fault"
+   * - 39
+     - Extracting the macro flat would detach the bias probes
+     - A probe through the ``tia`` wrapper names no node once ``tia_open`` is extracted flat.
+     - serious
+     - None yet: the leaves are still extracted one by one, and the macro is the next release.
+     - not covered yet
+   * - 40
+     - The stretch's GBW step assumed a weak-inversion input pair
+     - 1.4 times the current would give about 1.2 times the GBW and cost tail margin.
+     - moderate
+     - Measured first with a pair bench. GBW is the triode half's conductance over Cc1, and a
+       long triode half conducts in proportion to mobility, so the cold corners had the most
+       GBW against an unmoved non-dominant pair. The triode halves went to minimum length
+       (w=48), stage 2 to 180 uA, Cc1 to 365 fF, Cc2 to 385 fF and Cf to 94 fF, with no
+       current added to the pair. The least tail margin is 53.0 mV (ff_cold, schematic,
+       ``make crossings``). The compensation branches' own margins fell to
+       38.7 and 42.4 degrees at their worst crossing, while the TIA loop holds 50.9 degrees.
+     - bw_stretch met at every corner (255 MHz at ss_hot); 247.2 MHz at one crossing, listed
+       as pending; attempt records under ``doc/notes/bw-stretch-attempts/``

@@ -11,7 +11,7 @@ from measure.table import MeasureError, read_text
 # Whole-TIA rows: (row, heading, unit, worst, design target)
 ROWS = [
     ("zt", "Zt", "dBohm", min, 71.5),
-    ("bw", "BW", "MHz", min, 175),
+    ("bw", "BW", "MHz", min, 250),
     ("peaking", "Peaking", "dB", max, 1.5),
     ("noise", "Noise", "nA", max, 75),
     ("stability", "PM", "deg", min, 50),

@@ -19,7 +19,7 @@ corners and at the crossings that the specification's ranges allow, through ``si
 benches/crossings.toml``. Each entry is the worst figure of its row at that corner, over the
 photodiode values the row sweeps. An entry marked (limit) misses the specification's limit, and
 one marked (target) misses only the design target of the error budget (Zt 71.5 dBohm, bandwidth
-175 MHz, peaking 1.5 dB, noise 75 nA, phase margin 50 degrees, sink and tail margins 50 mV,
+250 MHz as the specification's stretch row, peaking 1.5 dB, noise 75 nA, phase margin 50 degrees, sink and tail margins 50 mV,
 stage-1 and stage-3 slew 0.35 V/ns). "failed" means that the bench gave no figure there, and
 "not run" that the bench is not run on that netlist, because the slew bench reads the core's
 devices by name and the extraction renumbers them. The reference's ``vref`` and sink margin are

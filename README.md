@@ -10,7 +10,7 @@ All four leaves are drawn, and every figure below is simulated on their extracte
 An enable pin, `en`, powers the IP down when it is driven low, and an `en` left open runs it.
 
 ```
-                   Cf 108 fF (cap_mim_m3_1)
+                   Cf 94 fF (cap_mim_m3_1)
                +---------||---------+
                |  Rf 5.7 kohm (res_high_po)
                +-------/\/\/\-------+
@@ -20,9 +20,10 @@ An enable pin, `en`, powers the IP down when it is driven low, and an `en` left 
    (in)            |  tia_core  |-------| tia_buffer |---> out (150 fF)
         vref ----->| inp   cout |       +------------+
                    +------------+             ^
-   +-----------+     ^     ^ nbias, pbias     | nbias, pd
+   +-----------+     ^     ^ nbias, pbias     | nbias, ready, hold, pd
    | tia_bias  |-----+-----+------------------+
-   | beta mult.|---> tia_ref ---> vref (RC filtered)
+   | beta mult.|---> tia_ref ---> vref (RC filtered, bypassed until ready)
+   | ready     |
    +-----------+
          ^
         en (weak pull-up inside)
@@ -32,60 +33,89 @@ The photodiode's anode goes to `vss`, so photocurrent leaves `in` and the output
 light from a dark level near 0.24 V.
 
 With `en` low, `tia_bias` holds `pbias` at `vdd` and its own loop and `nbias` at `vss`, so
-every current source is off, and its start-up branch is switched off and held. Two switches in
-`tia_buffer` hold the core output and `out` at `vss`. When `en` rises, the bias starts as on a
-supply ramp, and the reference filter sets how long the dark level takes to settle.
+every current source is off, and its start-up branch is switched off and held. `tia_buffer`
+holds the core output and `out` at `vss`. When `en` rises, the bias starts as on a supply
+ramp, while `out` stays held at `vss` and apart from the follower. A detector in `tia_bias`
+compares five units of the filtered `nbias` with four units of `pbias` and raises `ready`
+through a Schmitt trigger once `nbias` carries about 80 % of its final current, 0.6 to 1.05 us
+after `en`. Until then a PMOS across the reference filter charges `vref` directly, and the loop
+settles `cout` at its dark or lit level behind the open output switch. At `ready` the bypass
+opens and the switch joins `out` to the follower, which already sits at its final level.
 
 ## Results
 
 Every figure below is from `signoff run signoff/tia.toml` of 2026-12-25, in which all four
-leaves are the netlists that Magic extracted from their layouts. The tt column is the typical
-corner (1.8 V, 27 C). The worst column is the worst of the five corners of the specification.
+leaves are the netlists that Magic extracted from their layouts, except the wake-up rows,
+which come from the five locked corners of `make crossings` of the same day on the same four
+extracted leaves, run after the wake-up bench gained its check that the IP is on. The tt
+column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners
+of the specification.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| eye_typical, eye (PRBS7, 20 and 60 uA) | at least 70 % | 99.8 % | 99.45 % (ss_hot, 60 uA) |
+| eye_typical, eye (PRBS7, 20 and 60 uA) | at least 70 % | 99.8 % | 99.77 % (ff_hot, 60 uA) |
 | zt (200 fF) | at least 71 dBohm | 73.5 dBohm | 72.0 dBohm (ff_cold) |
-| bw (200 fF) | at least 150 MHz | 292 MHz | 213 MHz (ss_hot) |
-| peaking (100 to 300 fF) | at most 2 dB | 0.57 dB | 0.93 dB (ff_hot, 300 fF) |
-| noise (1 to 200 MHz, 200 fF) | at most 90 nA | 44.6 nA | 53.8 nA (ff_hot) |
+| bw (200 fF) | at least 150 MHz | 344 MHz | 255 MHz (ss_hot) |
+| peaking (100 to 300 fF) | at most 2 dB | 0.41 dB | 0.69 dB (ff_hot, 300 fF) |
+| noise (1 to 200 MHz, 200 fF) | at most 90 nA | 36.5 nA | 42.9 nA (ff_hot) |
 | compression (60 uA, ss_cold) | at most 1 dB | | -0.22 dB (ss_cold) |
 | compression_mismatch (16 samples) | at most 1 dB | | -0.18 dB (ss_cold) |
-| power (tt) | at most 10 mW | 2.65 mW | |
-| startup | at most 2 us | 0 us | 0.25 us (ff_cold) |
-| stability (100 to 300 fF) | at least 45 deg | 59.0 deg | 56.0 deg (ff_hot, 300 fF) |
-| gbw (ss_cold, ss_hot) | at least 250 MHz | | 959 MHz (ss_hot) |
-| model_bw (model against transistors) | at most 15 % | 0.07 % | 0.11 % (ss_cold) |
-| pz (tt) | at most 15 % | 100 %, missed: ngspice `.pz` leaves 44 roots unpaired | |
-| bw_stretch | at least 250 MHz | 292 MHz | 213 MHz (ss_hot), missed |
-| noise_stretch | at most 60 nA | 44.6 nA | 53.8 nA (ff_hot) |
-| offset (30 samples, reported) | none | 30.7 mV mean, 21.5 mV 3 sigma | |
-| area of `tia_core` (reported) | none | 3593 um2 (68.8 by 52.2 um) | |
-| pd_current_typical, pd_current (`en` low) | at most 1 uA at tt, 25 uA everywhere | 0.18 uA | 0.44 uA (ff_hot) |
-| pd_out (`en` low) | at most 50 mV | 0.0001 mV | 0.05 mV (ff_hot) |
-| wakeup (1 ns and 1 us `en` edges) | at most 5 us | 3.33 us | 4.29 us (ss_hot, 1 us) |
-| wakeup_pulse (`en` low for 20 ns, 200 ns, 2 us) | at most 5 us | 2.86 us | 3.74 us (ss_hot, 2 us) |
-| wakeup_ramp (`en` low through the supply ramp) | at most 5 us | 3.23 us | 4.20 us (ss_hot) |
-| wakeup_excursion, wakeup_pulse_excursion (reported) | none | 588 mV, 773 mV | 706 mV (ff_cold, 1 us), 1100 mV (ss_hot, 200 ns) |
-| startup_open (`en` left open) | at most 2 us | 0 us | 0.12 us (ff_cold) |
+| power (tt) | at most 10 mW | 2.88 mW | |
+| startup | at most 2 us | 0 us | 0.26 us (ff_cold) |
+| stability (100 to 300 fF) | at least 45 deg | 59.8 deg | 55.0 deg (ff_hot, 300 fF) |
+| gbw (ss_cold, ss_hot) | at least 250 MHz | | 1250 MHz (ss_cold) |
+| model_bw (model against transistors) | at most 15 % | 0.07 % | 0.11 % (ff_hot) |
+| pz (tt) | at most 15 % | 100 %, missed: ngspice `.pz` leaves roots unpaired | |
+| bw_stretch | at least 250 MHz | 344 MHz | 255 MHz (ss_hot) |
+| noise_stretch | at most 60 nA | 36.5 nA | 42.9 nA (ff_hot) |
+| offset (30 samples, reported) | none | 29.4 mV mean, 18.9 mV 3 sigma | |
+| area of `tia_core` (reported) | none | 3674 um2 (76.2 by 48.2 um) | |
+| pd_current_typical, pd_current (`en` low) | at most 1 uA at tt, 25 uA everywhere | 0.18 uA | 0.64 uA (ff_hot) |
+| pd_out (`en` low) | at most 50 mV | 0.00002 mV | 0.0015 mV (ff_hot) |
+| wakeup (1 ns and 1 us `en` edges) | at most 2 us | 1.05 us | 1.36 us (ss_cold, 1 us) |
+| wakeup_pulse (`en` low for 20 ns, 200 ns, 2 us) | at most 2 us | 1.02 us | 1.31 us (ss_cold, 2 us) |
+| wakeup_ramp (`en` low through the supply ramp) | at most 2 us | 1.01 us | 1.31 us (ss_cold) |
+| wakeup_light (60 uA of dc light), wakeup_light_on | at most 2 us, on | 1.02 us, on | 1.30 us (ss_cold), on everywhere |
+| wakeup_excursion, wakeup_pulse_excursion, wakeup_ramp_excursion | at most 50 mV | 13.0, 13.2, 12.9 mV | 21.4 mV (ff_hot, 1 us), 21.1 mV (ff_hot, 2 us), 21.4 mV (ff_hot) |
+| wakeup_light_excursion | at most 50 mV | 15.8 mV | 24.8 mV (ff_hot) |
+| startup_open (`en` left open) | at most 2 us | 0 us | 0.40 us (ff_cold) |
 
 A start-up figure of 0 us means the bias was up before the supply reached 1.62 V. The verdict
 of that run is SIGNOFF OPEN, because the pz row is missed (see below). The open items are
 listed in `signoff/pending`. The offset is almost all systematic: the follower runs at twice
 the drain-source voltage of its diode-connected replica, and drain-induced barrier lowering of
-the 0.15 um devices puts the dark output about 32 mV above the replica's level.
+the 0.15 um devices puts the dark output about 30 mV above the replica's level.
+
+The bandwidth stretch is met at every corner. The triode halves of the input devices now have
+minimum length, because their conductance over Cc1 sets the GBW. A long triode half conducts
+in proportion to mobility, so its GBW grew at the cold corners while the first non-dominant
+pole pair (stages 2 and 3) did not, and the fast cold crossings then limited the phase margin.
+Stage 2 runs at 180 uA to lift that pair, Cc1 rose to 365 fF and Cf fell to 94 fF. Six
+attempts, the kept design among them, are recorded in `doc/notes/bw-stretch-attempts/`, and the
+error budget's "Bandwidth at 250 MHz" gives the analysis. The compensation branches' own
+margins fell to 38.7 degrees (Cc1 branch) and 42.4 degrees (Cc2 branch) at their worst
+crossing, from 70 and 46 degrees, while the TIA's own loop holds at least 50.8 degrees at every
+crossing (`make crossings`).
 
 The rows from pd_current down are the project's own, for the power-down mode, which the
 specification does not ask for. Every bench of the specification's rows ties `en` to `vdd`.
 Wake-up is timed from `en` crossing half of `vdd` to the last entry of `out` into 5 mV of its
-dark level. The excursion is how far `out` rises above its dark level on the way, a pulse of
-up to 0.82 us that the limiting stage must ignore for the wake-up time.
+final level. The excursion is how far `out` rises above that level on the way. A wake-up or
+start-up counts only if the IP is on at the end of the run. The `wakeup` and `startup` decks
+carry a twin with `en` tied high and end with a 10 uA, 200 ns light pulse on both. The IP is
+on when its final `out` lies within 5 mV of the twin's, its step within 10 % of the twin's, and
+the twin's step at least the specification's transimpedance. Otherwise the start-up bench
+gives no figure, and the wake-up bench prints only `wakeup_on = 0`, so the time and excursion
+rows have no value and fail.
 
-The three planted circuit faults are caught: Cc1 returned to `fbr` fails the stability row at
-every corner, Rf sized at l=13.55 fails the zt row at every corner (67.5 to 70.4 dBohm), and
-the start-up branch left ungated draws 1713 uA in power-down at tt against the 1 uA of the
-pd_current_typical row. The last two patch the schematic, which the drawings read, so LVS
-still matches and the simulation sees the slip.
+Five planted circuit faults are caught. Cc1 returned to `fbr` fails the stability row at every
+corner, Rf sized at l=13.55 fails the zt row at every corner, and the start-up branch left
+ungated draws about 1.7 mA in power-down at tt against the 1 uA of the pd_current_typical row.
+The wake-up released by `pd` alone (`ready` driven from `pd`, so the output switch, the output
+hold and the filter bypass follow `en` while `nbias` is still charging) fails the
+wakeup_light_excursion row, and `ready` stuck at its not-ready level fails the wakeup_light_on
+row through the twin check. Each patches the schematic and the drawing alike, so LVS still
+matches and the simulation sees the slip.
 
 Each leaf also has its own analog configuration, which checks DRC in the KLayout deck and in
 Magic, LVS in netgen, and one row on that leaf alone on its extracted netlist. All four end
@@ -93,11 +123,13 @@ SIGNOFF PASS in runs of the same day:
 
 | Configuration | Row | Limit | Worst corner | Area |
 |---|---|---|---|---|
-| `signoff/tia_core.toml` | gbw_core | at least 250 MHz | 971 MHz (ss_hot) | 3593 um2 |
-| `signoff/tia_bias.toml` | bias_startup | at most 2 us | 0.22 us (ff_cold) | 1851 um2 |
-| `signoff/tia_ref.toml` | ref_sink_margin | at least 50 mV | 88.8 mV (ff_hot) | 1757 um2 |
-| `signoff/tia_buffer.toml` | buffer_bw | at least 2 GHz | 3.24 GHz (ss_hot) | 289 um2 |
+| `signoff/tia_core.toml` | gbw_core | at least 250 MHz | 1291 MHz (ss_cold) | 3674 um2 |
+| `signoff/tia_bias.toml` | bias_startup | at most 2 us | 0.22 us (ff_cold) | 2850 um2 |
+| `signoff/tia_ref.toml` | ref_sink_margin | at least 50 mV | 88.8 mV (ff_hot) | 1860 um2 |
+| `signoff/tia_buffer.toml` | buffer_bw | at least 2 GHz | 2.33 GHz (ss_hot) | 341 um2 |
 
+The buffer's bandwidth fell from 3.24 GHz when the output switch joined the follower's path
+(about 110 ohm at ss_hot into 150 fF).
 The core's planted fault (one input finger on the wrong drain) and the bias cell's (one `xmk`
 finger with its source on `vss`) are both caught by LVS.
 
@@ -115,17 +147,19 @@ characteristics over the corners, with plots.
 operating point of the same netlists, reads every transistor's gm, gds, gmbs and charge
 derivatives, every resistor and capacitor (the extracted wiring included), and builds the
 nodal equations of the whole TIA (`model/tia.py`, `model/smallsignal.py`). It compares the
-model's bandwidth with the transistors' `.ac` in the same run (0.03 to 0.11 % over the five
+model's bandwidth with the transistors' `.ac` in the same run (0.04 to 0.11 % over the five
 corners, four extracted leaves), and gives the loop gain by Tian's method, the phase margin, the GBW and a white-noise
 estimate. At tt it also runs ngspice `.pz` on two netlists of the same operating point, the
 transistors and a linear netlist that the model writes from its own equations
 (`model/linear.py`, 81 unknowns), and pairs the roots below 3 GBW. A root without a partner
-counts as 100 %. ngspice's root search gives up on both and returns spurious complex pairs. On
-the transistors it leaves 44 roots below 3 GBW without a partner, the inner-loop pair at
-1358 MHz and every model pole above 1.1 GHz among them, and on the linear netlist 21. The pz
-row therefore reads 100 % and stays open as out of reach after seven recorded attempts (design
-note "ngspice .pz misses roots of the whole TIA"). The real roots that `.pz` returns on the
-transistors up to 1.1 GHz lie within 2.1 % of the model's.
+counts as 100 %. On the transistors `.pz` now runs to its end but returns 1682 roots below
+3 GBW that have no partner in the model, and on the linear netlist it gives up at its
+iteration limit and leaves 14 unpaired. The pz row therefore reads 100 % and stays open as out
+of reach after seven recorded attempts (design note "ngspice .pz misses roots of the whole
+TIA"). The roots that do pair on the transistors include the dominant closed-loop pair
+(311.1 MHz in the model, 310.3 MHz from `.pz`) and the inner-loop pair (1727 against
+1773 MHz), and every paired root up to 1.1 GHz agrees within 4.5 % (`make pole-zero`,
+2026-12-25, four extracted leaves).
 
 The [pole-zero table](doc/pole_zero.rst) lists each root below 3 GBW at tt with the nodes that
 hold its energy, the parts it is most sensitive to and the nearest root of the other kind. The
@@ -136,9 +170,11 @@ generated, by `make pole-zero` and `make sweeps`.
 The same rows at the ten crossings outside CI (slow devices with low passives, fast devices
 with high passives, fast devices at 1.62 V and 125 C, and the skewed corners), on the schematic
 and on the four extracted leaves, are in [the corner and crossing table](doc/crossings.rst).
-The worst figures on the four extracted leaves there are 71.65 dBohm, 206 MHz, 1.15 dB,
-56.2 nA and 51.9 degrees, and for power-down 0.44 uA, a wake-up of 4.47 us (ff at 1.62 V and
-125 C, passives high) and a start-up with `en` open of 0.51 us.
+The worst figures on the four extracted leaves there are 71.64 dBohm, 247 MHz, 0.89 dB,
+44.1 nA and 50.9 degrees, and for power-down 0.64 uA, a wake-up of 1.37 us (ff at 1.62 V and
+125 C, passives high), an excursion of 21.4 mV and a start-up with `en` open of 0.70 us. The
+bandwidth stretch is missed at one crossing, fast devices with high passives at 125 C
+(247.2 MHz), which is listed in `signoff/pending`. Bandwidth binds only at the five corners.
 
 ![Eye at tt](doc/plots/eye_tt.png)
 
@@ -174,9 +210,9 @@ total as it was.
 
 | Leaf | Size | Drawn as |
 |---|---|---|
-| `tia_bias` | 51.3 by 36.1 um | `xmref` in the middle of the eight `xmk` fingers between dummies; `xmpdiode` and `xmpmirror` one 8 um finger each, side by side between dummies on `vdd`; `xr` one straight piece; `xrfn` six segments over the 1 pF MIM; start-up, inverters, pull-up stack and clamps in small rows at the edge |
-| `tia_ref` | 55.3 by 31.8 um | `xmsource` five 8 um fingers between dummies; `xmreplica` one 5 um finger between dummies, drawn as the follower's fingers are; `xrhead` one straight piece; `xrfilter` ten segments beside the 2 pF MIM |
-| `tia_buffer` | 35.7 by 8.1 um | `xmsink` two rows of 25 gate-line units facing each other on one `nbias` line, dummies at the ends; `xmfollow` ten fingers in one row; the two `pd` switches beside `in` and `out` |
+| `tia_bias` | 55.0 by 51.8 um | `xmref` in the middle of the eight `xmk` fingers between dummies; `xmpdiode` and `xmpmirror` one 8 um finger each, side by side between dummies on `vdd`; `xr` one straight piece; `xrfn` six segments over the 1 pF MIM; start-up, inverters, pull-up stack and clamps in small rows at the edge; the detector's four `pbias` and five `nbias` units, its Schmitt trigger and the `ready` logic in rows of their own |
+| `tia_ref` | 58.5 by 31.8 um | `xmsource` five 8 um fingers between dummies; `xmreplica` one 5 um finger between dummies, drawn as the follower's fingers are; `xrhead` one straight piece; `xrfilter` ten segments beside the 2 pF MIM; the filter bypass and its half-size dummy in an n-well of their own on `vraw` |
+| `tia_buffer` | 42.0 by 8.1 um | `xmsink` two rows of 25 gate-line units facing each other on one `nbias` line, dummies at the ends; `xmfollow` ten fingers in one row; the output switch `xmconnect` between the follower and `out`; the holds on `in` and `out` beside them |
 
 ![Layout of tia_bias](doc/plots/tia_bias_layout.png)
 
@@ -191,9 +227,9 @@ total as it was.
 | `tia` | `in out en vdd vss` | `tia_open` with `fb` and `inn` joined at `in` |
 | `tia_open` | `fb inn out en vdd vss` | the four leaves and the inter-block wire loads |
 | `tia_core` | `inn inp fb cout nbias pbias vdd vss` | amplifier, Cc1 with Rc1, Cc2 with Rc2, Rf, Cf (drawn) |
-| `tia_bias` | `en nbias pbias pd vdd vss` | beta multiplier with start-up, RC filter on `nbias`, `en` pull-up, inverters and power-down clamps |
-| `tia_ref` | `vref nbias pbias vdd vss` | follower replica on a headroom resistor, RC filter |
-| `tia_buffer` | `in out nbias pd vdd vss` | NMOS source follower with a 50-unit sink, power-down switches on `in` and `out` |
+| `tia_bias` | `en nbias pbias ready hold pd vdd vss` | beta multiplier with start-up, RC filter on `nbias`, `en` pull-up, inverters and power-down clamps, wake-up detector with its Schmitt trigger, `ready` and `hold` |
+| `tia_ref` | `vref nbias pbias ready hold vdd vss` | follower replica on a headroom resistor, RC filter, filter bypass until `ready` |
+| `tia_buffer` | `in out nbias ready hold pd vdd vss` | NMOS source follower with a 50-unit sink, output switch closed by `ready`, holds on `in` (power-down) and `out` (until `ready`) |
 
 Every current source mirrors one of two gate lines. An NMOS of w=2 l=0.5 on `nbias`, or a
 PMOS of w=8 l=0.5 on `pbias`, carries 10 uA at tt. The cells are in `cells/`, the benches in
@@ -221,6 +257,7 @@ Other targets:
 | `make blocks CORNER=tt` | every block bench at one corner on the schematic, through `signoff sim benches/crossings.toml` |
 | `make crossings` | every bench at the five corners and the ten crossings, on the schematic and on the four extracted leaves, then `doc/crossings.rst` (about 10 minutes on 8 cores) |
 | `make modes` | the PRBS7 stream through a power-down at the five corners (about 4 minutes on 5 cores) |
+| `make characterise` | supply rejection and overload at the five corners, then the datasheet's two tables (about 5 minutes on 2 cores) |
 | `make signoff` | the whole sign-off of the TIA, then the open items |
 | `make plots` | the layout picture of every leaf and the tt eye and response in `doc/plots/` |
 | `make datasheet-plots` | the datasheet's plots at the five corners on the four extracted leaves (about 3 minutes) |
