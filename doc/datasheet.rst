@@ -146,7 +146,7 @@ Start-up with ``en`` open (us)                      0        0.40     10 us supp
 Rise of ``out`` during wake-up (mV)        6.9      13.0     21.4     ``en`` edges of 1 ns and 1 us (ss_cold, ff_hot)
 Rise of ``out`` after ``en`` pulses (mV)   6.5      13.2     21.1     ``en`` low for 20 ns to 2 us (ss_cold, ff_hot)
 Rise of ``out`` with 60 uA of light (mV)   8.5      15.8     24.8     above its lit level (ss_cold, ff_hot)
-Eye after wake-up, PRBS7 60 uA (%)         MODESMIN MODESTYP MODESMAX modes: first whole pattern 2 us after ``en`` rises
+Eye after wake-up, PRBS7 60 uA (%)         99.86    99.86    99.97    modes: first whole pattern 2 us after ``en`` rises
 ========================================== ======== ======== ======== ===========================================
 
 When ``en`` rises, the bias starts as on a supply ramp while ``out`` stays held at ``vss`` and
@@ -160,11 +160,11 @@ is the last 20 % of the sink currents settling. You can take ``ready`` as the ti
 leakage. With ``en`` open or high the pull-up draws nothing.
 
 In the mode runs, a 60 uA PRBS7 stream runs through ``en`` falling at 1 us and rising at 2 us.
-On the first whole pattern 5 us after ``en`` rises, the eye is 99.56 to 99.93 % against 99.45
-to 99.82 % on the first pattern of the run, the settled swing is within 0.25 mV of its value
-there, and the mean bias current is 98.9 to 99.4 % of it. The first pattern starts 0.2 us
-after the run does, and the bias current under the signal is still drifting down there by
-about 1 %, so that figure is no sign of a bias that sticks.
+On the first whole pattern that starts 2 us or more after ``en`` rises, the eye is 99.86 to
+99.97 % against 99.77 to 99.87 % on the first pattern of the run, the settled swing is within
+0.25 mV of its value there, and the mean bias current is 98.6 to 99.4 % of it. The first
+pattern starts 0.2 us after the run does, and the bias current under the signal is still
+drifting down there by about 1 %, so that figure is no sign of a bias that sticks.
 
 Supply rejection
 ----------------
@@ -283,8 +283,8 @@ transistors' ``.ac`` within 0.11 % at every corner and within 0.18 % at ten spot
 outside them. Its
 noise is white channel noise and 4kT/R only, so it reads about 20 % below the noise bench and
 serves trends. The sweeps over photodiode capacitance, supply and temperature are in the
-model sweep table (``doc/sweeps.rst``); the only miss there is 2.01 dB of peaking at ff_hot,
-1.62 V, 125 C with a 500 fF photodiode, outside the specified range.
+model sweep table (``doc/sweeps.rst``), where no point misses a limit of the specification's
+rows.
 
 Not specified or not measured
 -----------------------------

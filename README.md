@@ -134,7 +134,7 @@ The core's planted fault (one input finger on the wrong drain) and the bias cell
 finger with its source on `vss`) are both caught by LVS.
 
 `make modes` runs a 60 uA PRBS7 stream through `en` falling at 1 us and rising at 2 us, and
-measures the eye on the first whole pattern 5 us after `en` rises (`signoff sim
+measures the eye on the first whole pattern 2 us or more after `en` rises (`signoff sim
 benches/modes.toml prbs_toggle` at the five corners, 2026-12-25, four extracted leaves). The
 results are in the datasheet's power-down section.
 
