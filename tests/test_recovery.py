@@ -1,17 +1,13 @@
 """Burst recovery tests"""
 
-import os
-import pathlib
-import subprocess
-import sys
-
 import numpy as np
 import pytest
+
+from benchfiles import first_order, run_post, write_table
 
 from measure import prbs, recovery
 from measure.table import MeasureError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 NS = 1e-9
 DARK = 0.24
 START = 200 * NS
@@ -137,23 +133,6 @@ def test_run_shapes_that_give_no_figure():
         recovery.recovery_time(time, vout[:-1], burst(time))
 
 
-def write_table(path, columns):
-    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run_post(bench, folder):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(folder)
-    print(f"running measure.post {bench} on {folder}")
-    result = subprocess.run([sys.executable, "-m", "measure.post", bench], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
 
 
 @pytest.fixture
@@ -194,16 +173,6 @@ def test_post_burst_missing_and_garbled(folder):
     assert result.returncode != 0 and not figures
     assert "not a number" in result.stderr
 
-
-def first_order(time, source, tau):
-    """First-order response to a sampled source, exact for linear segments."""
-    step = time[1] - time[0]
-    a = np.exp(-step / tau)
-    ramp = tau / step * (1 - a)
-    result = np.zeros_like(source)
-    for n in range(len(source) - 1):
-        result[n + 1] = a * result[n] + source[n + 1] - a * source[n] - ramp * (source[n + 1] - source[n])
-    return result
 
 
 def test_post_overload(folder):

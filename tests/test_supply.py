@@ -1,17 +1,13 @@
 """Supply rejection tests"""
 
-import os
-import pathlib
-import subprocess
-import sys
-
 import numpy as np
 import pytest
+
+from benchfiles import run_post, write_table
 
 from measure import supply
 from measure.table import MeasureError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 FREQUENCY = np.logspace(5, 9, 161)
 
 
@@ -81,23 +77,6 @@ def test_labels():
         "1mhz", "10mhz", "100mhz", "1ghz", "2.5khz", "50hz"]
 
 
-def write_table(path, columns):
-    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run_post(folder):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(folder)
-    print(f"running measure.post supply on {folder}")
-    result = subprocess.run([sys.executable, "-m", "measure.post", "supply"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
 
 
 @pytest.fixture
@@ -111,7 +90,7 @@ def folder(tmp_path):
 
 
 def test_post_supply(folder):
-    result, figures = run_post(folder)
+    result, figures = run_post("supply", folder)
     assert result.returncode == 0, result.stderr
     for name in ("1mhz", "10mhz", "100mhz"):
         assert figures[f"supply_gain_{name}_db"] == pytest.approx(-40, abs=1e-4)
@@ -120,7 +99,7 @@ def test_post_supply(folder):
 
 def test_post_supply_missing_and_garbled(folder):
     (folder / "zt.txt").unlink()
-    result, figures = run_post(folder)
+    result, figures = run_post("supply", folder)
     assert result.returncode != 0 and not figures
     assert "zt.txt" in result.stderr
 
@@ -129,6 +108,6 @@ def test_post_supply_missing_and_garbled(folder):
     text = (folder / "supply.txt").read_text().splitlines()
     text[20] = " ".join(text[20].split()[:2])
     (folder / "supply.txt").write_text("\n".join(text) + "\n")
-    result, figures = run_post(folder)
+    result, figures = run_post("supply", folder)
     assert result.returncode != 0 and not figures
     assert "fields where the header has" in result.stderr
