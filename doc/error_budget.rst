@@ -167,10 +167,10 @@ Power
 Item                                Plan target    Measured
 =================================== ============== ==========================================
 Core supply current                 950 uA         943 uA (core bench)
-Bias block                          60 uA          21.5 uA (bias bench)
+Bias block                          60 uA          64.1 uA, 40 uA of it the wake-up detector (bias bench)
 Reference                           60 uA          48.7 uA (ref bench)
 Buffer sink                         500 uA         457 uA (buffer bench)
-Power, tt                           2.9 mW         2.65 mW (sign-off run, dark transient)
+Power, tt                           2.9 mW         2.73 mW (sign-off run, dark transient)
 =================================== ============== ==========================================
 
 Power-down
