@@ -116,13 +116,13 @@ def check_on(time, vout, twin, light, floor):
     twin_dark, twin_step = pulse_response(time, twin, start, end)
     if twin_step < floor * height:
         raise NotOn(f"twin steps {twin_step * 1e3:.4g} mV for {height * 1e6:.4g} uA, under the "
-                           f"{floor * height * 1e3:.4g} mV of {floor:.4g} ohm, so it is not on")
+                    f"{floor * height * 1e3:.4g} mV of {floor:.4g} ohm, so it is not on")
     if abs(dark - twin_dark) > DARK_MATCH:
         raise NotOn(f"dark output {dark:.4f} V against the twin's {twin_dark:.4f} V, "
-                           f"more than {DARK_MATCH * 1e3:g} mV apart")
+                    f"more than {DARK_MATCH * 1e3:g} mV apart")
     if abs(step - twin_step) > STEP_MATCH * twin_step:
         raise NotOn(f"pulse step {step * 1e3:.4g} mV against the twin's {twin_step * 1e3:.4g} mV, "
-                           f"more than {STEP_MATCH:.0%} apart")
+                    f"more than {STEP_MATCH:.0%} apart")
     return {"dark": dark, "step": step, "twin_dark": twin_dark, "twin_step": twin_step, "pulse": start}
 
 

@@ -45,11 +45,8 @@ opens and the switch joins `out` to the follower, which already sits at its fina
 ## Results
 
 Every figure below is from `signoff run signoff/tia.toml` of 2026-12-25, in which all four
-leaves are the netlists that Magic extracted from their layouts, except the wake-up rows,
-which come from the five locked corners of `make crossings` of the same day on the same four
-extracted leaves, run after the wake-up bench gained its check that the IP is on. The tt
-column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners
-of the specification.
+leaves are the netlists that Magic extracted from their layouts. The tt column is the typical
+corner (1.8 V, 27 C). The worst column is the worst of the five corners of the specification.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
