@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure.table import MeasureError, window_mean
-from measure.wakeup import last_crossing, prepare
+from measure.wakeup import last_crossing, prepare, settling_time
 
 BAND = 5e-3
 DARK_SPAN = 50e-9
@@ -61,13 +61,7 @@ def recovery_time(time, vout, current, band=BAND, dark_span=DARK_SPAN, hold=HOLD
     # Time the last entry into the band
     if time[-1] - hold < end:
         raise MeasureError(f"run ends at {time[-1]:g} s, too soon after the burst ends at {end:g} s")
-    outside = (np.abs(vout - dark) > band) & (time >= end)
-    if np.any(outside & (time >= time[-1] - hold)):
-        raise MeasureError(f"output never recovers: it is more than {band * 1e3:g} mV from its dark "
-                           f"level {dark:.4g} V within the last {hold * 1e9:g} ns")
-    if not np.any(outside):
-        return 0.0
-    last = int(np.flatnonzero(outside)[-1])
-    edge = dark + band if vout[last] > dark else dark - band
-    fraction = (vout[last] - edge) / (vout[last] - vout[last + 1])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - end)
+    try:
+        return settling_time(time, vout, end, band, hold, final=dark)
+    except MeasureError as error:
+        raise MeasureError(f"output never recovers to its dark level: {error}") from None

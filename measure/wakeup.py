@@ -44,16 +44,16 @@ def last_crossing(time, signal, level, rising):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
-def settling_time(time, signal, start, band=BAND, span=SETTLED_SPAN):
+def settling_time(time, signal, start, band=BAND, span=SETTLED_SPAN, final=None):
     """Seconds from start to the last entry of the signal into +/-band of its final value.
 
-    The final value is the last sample. A signal that leaves the band within
-    the last span has not settled and gives no figure.
+    The final value is the last sample unless one is given. A signal that
+    leaves the band within the last span has not settled and gives no figure.
     """
     time, signal = prepare(time, signal)
     if time[-1] - span < start:
         raise MeasureError(f"run ends at {time[-1]:g} s, too soon after {start:g} s to show settling")
-    final = signal[-1]
+    final = signal[-1] if final is None else final
     outside = (np.abs(signal - final) > band) & (time >= start)
     if np.any(outside & (time >= time[-1] - span)):
         raise MeasureError(f"output never settles: it leaves +/-{band * 1e3:g} mV of its final "
