@@ -21,6 +21,7 @@ VIA1_PITCH = 0.32
 VIA2 = 0.2
 VIA2_PITCH = 0.4
 COLUMN_MET1 = 0.26
+COLUMN_TOP = 0.06
 
 # Gate contact stack, as distances out from the gate-side diffusion edge
 BAR = 0.25
@@ -38,6 +39,7 @@ SIGNAL_STRAP = 0.5
 WIDE = {"vss", "vdd", "tail", "cout"}
 STRAP_SPACE = 0.3
 STRAP_END = 0.3
+STRAP_CLEAR = 0.3
 
 # Taps, implants and wells
 TAP = 0.41
@@ -120,11 +122,40 @@ def dummy(kind):
     return [rail, "dummy", rail]
 
 
-def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_order=None):
+def channel_nets(kind, islands, devices, gate_order=(), strap_order=()):
+    """Gate nets and source or drain nets of a channel row, in track order, the rail first"""
+    rail = RAIL[kind]
+    gates, straps = list(gate_order or ()), list(strap_order or ())
+    for tokens, *_ in islands:
+        columns, gate_devices = island(tokens)
+        for device in gate_devices:
+            if device != "dummy" and devices[device]["g"] not in gates:
+                gates.append(devices[device]["g"])
+        for net in columns:
+            if net not in straps:
+                straps.append(net)
+    if rail in straps:
+        straps.remove(rail)
+        straps.insert(0, rail)
+    return gates, straps
+
+
+def reach(kind, islands, devices, gate_order=(), strap_order=()):
+    """How far a channel row reaches from its edge on the gate side and on the strap side"""
+    gates, straps = channel_nets(kind, islands, devices, gate_order, strap_order)
+    deepest = max(item[1] for item in islands)
+    gate_side = GATE_LINE + (len(gates) - 1) * TRACK_PITCH + TRACK / 2 if gates else BAR_TOP
+    strap_side = deepest + STRAP_CLEAR + (len(straps) - 1) * TRACK_PITCH + TRACK
+    return gate_side, strap_side
+
+
+def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_order=None, channel=None):
     """Draw diffusion islands left to right from x; side is where the gate contacts go.
 
-    Each island is (tokens, w), and devices gives each finger's terminals. Gates and
-    contacts are drawn, implants and wells are not.
+    Each island is (tokens, w), or (tokens, w, l) with a length of its own, and devices gives
+    each finger's terminals. Gates and contacts are drawn, implants and wells are not. Given
+    channel (x0, x1), every gate net and every source or drain net gets its own metal2 track
+    from x0 to x1, the straps beyond the diffusion, so any x there can take a link.
     """
     sign = 1 if side == "top" else -1
 
@@ -141,10 +172,11 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
     junctions = {}
     left = x
 
-    for tokens, w in islands:
+    for tokens, w, *own in islands:
+        length = own[0] if own else l
         nets, gate_devices = island(tokens)
         lengths = [END] + [INNER] * (len(gate_devices) - 1) + [END]
-        width = sum(lengths) + l * len(gate_devices)
+        width = sum(lengths) + length * len(gate_devices)
         diffusion.append(put(tech.DIFF, left, 0, left + width, -w))
 
         # Columns and gates
@@ -156,20 +188,20 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
             position += span
             if index < len(gate_devices):
                 gates.append((gate_devices[index], position))
-                position += l
+                position += length
 
         # Junction areas, shared columns split between their fingers
         add_junctions(junctions, gates, nets, lengths, w, devices)
 
         # Gate poly and runs of equal gate nets
         for device, gate_x in gates:
-            put(tech.POLY, gate_x, -w - ENDCAP, gate_x + l, BAR)
+            put(tech.POLY, gate_x, -w - ENDCAP, gate_x + length, BAR)
         for device, gate_x in gates:
             net = rail if device == "dummy" else devices[device]["g"]
             if runs and runs[-1]["net"] == net and runs[-1]["island"] == len(diffusion):
-                runs[-1]["x1"] = gate_x + l
+                runs[-1]["x1"] = gate_x + length
             else:
-                runs.append(dict(net=net, x0=gate_x, x1=gate_x + l, island=len(diffusion),
+                runs.append(dict(net=net, x0=gate_x, x1=gate_x + length, island=len(diffusion),
                                  dummy=device == "dummy", left=columns[-len(nets)]["x"],
                                  right=columns[-1]["x"]))
         left += width + GAP
@@ -183,6 +215,13 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
         li_low, li_high = licons[0] - CUT / 2 - 0.08, licons[-1] + CUT / 2 + 0.08
         put(tech.LI, cx - CUT / 2, li_low, cx + CUT / 2, li_high)
         column["li"] = (li_low, li_high)
+
+        # Contact a channel row's columns over their whole length
+        if channel:
+            mcons = cuts(li_low, li_high, CUT, MCON_PITCH)
+            for cy in mcons:
+                put(tech.MCON, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+            column["top"] = mcons[-1] + CUT / 2 + COLUMN_TOP
 
     # Gate contacts, one poly bar for each run
     npc = []
@@ -204,9 +243,10 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
             put(tech.MCON, cx - CUT / 2, GATE_LICON, cx + CUT / 2, GATE_LICON + CUT)
 
         # Tie columns of the gate's own net (dummies, diode connection) to the strip
+        # A channel row ties dummies alone, as its tracks make the diode connections.
         tied = [c for c in columns if c["net"] == run["net"]
                 and run["left"] - 0.01 <= c["x"] <= run["right"] + 0.01
-                and x0 - END <= c["x"] <= x1 + END]
+                and x0 - END <= c["x"] <= x1 + END and (run["dummy"] or not channel)]
         strip = [x0, x1]
         for column in tied:
             column["tied"] = True
@@ -233,10 +273,20 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
         put(tech.VIA1, via_x - VIA1 / 2, centre - VIA1 / 2, via_x + VIA1 / 2, centre + VIA1 / 2)
         span = gate_tracks.setdefault(run["net"], [run["strip"][0], run["strip"][1], centre])
         span[0], span[1] = min(span[0], run["strip"][0]), max(span[1], run["strip"][1])
+    if channel:
+        gate_tracks = {net: (*channel, GATE_LINE + track * TRACK_PITCH) for track, net in enumerate(order)}
     gates = {}
     for net, (x0, x1, centre) in gate_tracks.items():
         box = put(tech.MET2, x0, centre - TRACK / 2, x1, centre + TRACK / 2)
         gates[net] = [box]
+
+    if channel:
+        straps = channel_straps(put, columns, kind, islands, devices, gate_order, strap_order, channel)
+        gate_side, strap_side = reach(kind, islands, devices, gate_order, strap_order)
+        box = (min(x, channel[0]), min(y(-strap_side), y(gate_side)),
+               max(left - GAP, channel[1]), max(y(-strap_side), y(gate_side)))
+        return Row(box=box, diffusion=diffusion, npc=npc_boxes(npc, y), straps=straps, gates=gates,
+                   junctions=junctions)
 
     # Source and drain straps, tracks shared where pieces do not overlap
     pieces = []
@@ -268,7 +318,7 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
         else:
             tracks.append([piece])
             piece["track"] = len(tracks) - 1
-    depth = min(w for _, w in islands)
+    depth = min(item[1] for item in islands)
     count = len(tracks)
     strap = snap(min(STRAP_MAX, (depth - 0.2 - (count - 1) * STRAP_SPACE) / count))
     if strap < 0.32:
@@ -298,14 +348,38 @@ def row(cell, kind, x, edge, side, l, islands, devices, gate_order=None, strap_o
             put(tech.MET1, cx - COLUMN_MET1 / 2, bottom, cx + COLUMN_MET1 / 2, top)
 
     top = GATE_LINE + (len(order) - 1) * TRACK_PITCH + TRACK / 2 if order else GATE_MET1[1]
-    far = y(-max(w for _, w in islands) - ENDCAP)
+    far = y(-max(item[1] for item in islands) - ENDCAP)
     box = (x, min(far, y(top)), left - GAP, max(far, y(top)))
-    npc_boxes = []
+    return Row(box=box, diffusion=diffusion, npc=npc_boxes(npc, y), straps=straps, gates=gates,
+               junctions=junctions)
+
+
+def channel_straps(put, columns, kind, islands, devices, gate_order, strap_order, channel):
+    """One metal2 track a source or drain net across the channel, beyond the deepest diffusion"""
+    _, nets = channel_nets(kind, islands, devices, gate_order, strap_order)
+    deepest = max(item[1] for item in islands)
+    straps = {}
+    for index, net in enumerate(nets):
+        near = -(deepest + STRAP_CLEAR + index * TRACK_PITCH)
+        straps[net] = [put(tech.MET2, channel[0], near - TRACK, channel[1], near)]
+        centre = near - TRACK / 2
+        for column in columns:
+            if column["net"] != net:
+                continue
+            cx = column["x"]
+            top = GATE_MET1[0] + 0.01 if column.get("tied") else column["top"]
+            put(tech.VIA1, cx - VIA1 / 2, centre - VIA1 / 2, cx + VIA1 / 2, centre + VIA1 / 2)
+            put(tech.MET1, cx - COLUMN_MET1 / 2, centre - VIA1 / 2 - 0.085, cx + COLUMN_MET1 / 2, top)
+    return straps
+
+
+def npc_boxes(npc, y):
+    """NPC over each gate contact bar"""
+    boxes = []
     for x0, x1 in npc:
         low, high = y(GATE_LICON - NPC_OVER), y(GATE_LICON + CUT + NPC_OVER)
-        npc_boxes.append((x0, min(low, high), x1, max(low, high)))
-    return Row(box=box, diffusion=diffusion, npc=npc_boxes, straps=straps, gates=gates,
-               junctions=junctions)
+        boxes.append((x0, min(low, high), x1, max(low, high)))
+    return boxes
 
 
 def npc_cover(cell, boxes):
@@ -455,10 +529,11 @@ def interleave(devices, first, second):
 
 
 def width(l, islands):
+    """Width of a row of islands, each of length l or of its own"""
     total = 0.0
-    for tokens, _ in islands:
+    for tokens, _, *own in islands:
         count = len(tokens) // 2
-        total += 2 * END + INNER * (count - 1) + l * count + GAP
+        total += 2 * END + INNER * (count - 1) + (own[0] if own else l) * count + GAP
     return total - GAP
 
 

@@ -19,11 +19,9 @@ LOGIC = {"n": ["xmschn1", "xmschn2", "xmschnf", "xmnandn2", "xmnandn1", "xmready
          "p": ["xmdetreset", "xmschp1", "xmschp2", "xmschpf", "xmnandp1", "xmnandp2", "xmreadyp", "xmholdp"]}
 
 # Channel rows (um)
-STRAP_CLEAR = 0.3
 ROW_SPACE = 0.4
 INSET = 0.1
 RING_SPACE = 1.0
-COLUMN_TOP = 0.06
 
 # Links and passives (um)
 # Space links so that a via3 pad on one stays 0.3 um from its neighbour.
@@ -51,172 +49,6 @@ def unit(device):
 def dummy_of(device):
     size = DEVICES[device]
     return (mos.dummy(size["kind"]), size["w"], size["l"])
-
-
-def nets_of(kind, islands, gate_order=(), strap_order=()):
-    """Gate nets and source or drain nets of a channel row, in track order"""
-    rail = mos.RAIL[kind]
-    gates, straps = list(gate_order), list(strap_order)
-    for tokens, _, _ in islands:
-        columns, fingers = mos.island(tokens)
-        for device in fingers:
-            if device != "dummy" and DEVICES[device]["g"] not in gates:
-                gates.append(DEVICES[device]["g"])
-        for net in columns:
-            if net not in straps:
-                straps.append(net)
-    if rail in straps:
-        straps.remove(rail)
-        straps.insert(0, rail)
-    return gates, straps
-
-
-def reach(kind, islands, gate_order=(), strap_order=()):
-    """How far a channel row reaches from its edge on the gate side and on the strap side"""
-    gates, straps = nets_of(kind, islands, gate_order, strap_order)
-    deepest = max(w for _, w, _ in islands)
-    gate_side = mos.GATE_LINE + (len(gates) - 1) * mos.TRACK_PITCH + mos.TRACK / 2 if gates else mos.BAR_TOP
-    strap_side = deepest + STRAP_CLEAR + (len(straps) - 1) * mos.TRACK_PITCH + mos.TRACK
-    return gate_side, strap_side
-
-
-def island_width(islands):
-    total = 0.0
-    for tokens, _, l in islands:
-        count = len(tokens) // 2
-        total += 2 * mos.END + mos.INNER * (count - 1) + l * count + mos.GAP
-    return total - mos.GAP
-
-
-def channel_row(cell, kind, x, edge, side, islands, span, gate_order=(), strap_order=()):
-    """Draw islands of their own width and length, gates on side, straps in a channel beyond.
-
-    Each island is (tokens, w, l). Every gate net and every source or drain net gets its
-    own metal2 track across span, so any x in span can take a link.
-    """
-    sign = 1 if side == "top" else -1
-    rail = mos.RAIL[kind]
-
-    def y(distance):
-        return mos.snap(edge + sign * distance)
-
-    def put(layer, x0, d0, x1, d1):
-        return mos.rect(cell, layer, x0, y(d0), x1, y(d1))
-
-    gate_nets, strap_nets = nets_of(kind, islands, gate_order, strap_order)
-    deepest = max(w for _, w, _ in islands)
-    diffusion, columns, runs, junctions = [], [], [], {}
-    left = x
-
-    for number, (tokens, w, l) in enumerate(islands):
-        nets, fingers = mos.island(tokens)
-        width = 2 * mos.END + mos.INNER * (len(fingers) - 1) + l * len(fingers)
-        diffusion.append(put(tech.DIFF, left, 0, left + width, -w))
-
-        # Place columns and gates
-        position = left
-        gates = []
-        for index, net in enumerate(nets):
-            columns.append(dict(net=net, x=mos.snap(position + mos.END / 2), w=w, island=number))
-            position += mos.END
-            if index < len(fingers):
-                gates.append((fingers[index], position))
-                position += l
-
-        # Add junctions, shared columns split between their fingers
-        mos.add_junctions(junctions, gates, nets, [mos.END] * len(nets), w, DEVICES)
-
-        # Draw gate poly and collect runs of one gate net
-        for device, gate_x in gates:
-            put(tech.POLY, gate_x, -w - mos.ENDCAP, gate_x + l, mos.BAR)
-            net = rail if device == "dummy" else DEVICES[device]["g"]
-            if runs and runs[-1]["net"] == net and runs[-1]["island"] == number:
-                runs[-1]["x1"] = gate_x + l
-            else:
-                runs.append(dict(net=net, x0=gate_x, x1=gate_x + l, island=number, dummy=device == "dummy"))
-        left += width + mos.GAP
-
-    # Contact every column
-    for column in columns:
-        cx, w = column["x"], column["w"]
-        licons = mos.cuts(-w + 0.06, -0.06, mos.CUT, mos.LICON_PITCH)
-        for cy in licons:
-            put(tech.LICON, cx - mos.CUT / 2, cy - mos.CUT / 2, cx + mos.CUT / 2, cy + mos.CUT / 2)
-        low, high = licons[0] - mos.CUT / 2 - 0.08, licons[-1] + mos.CUT / 2 + 0.08
-        put(tech.LI, cx - mos.CUT / 2, low, cx + mos.CUT / 2, high)
-        mcons = mos.cuts(low, high, mos.CUT, mos.MCON_PITCH)
-        for cy in mcons:
-            put(tech.MCON, cx - mos.CUT / 2, cy - mos.CUT / 2, cx + mos.CUT / 2, cy + mos.CUT / 2)
-        column["top"] = mcons[-1] + mos.CUT / 2 + COLUMN_TOP
-
-    # Contact gates, one poly bar for each run
-    npc = []
-    for index, run in enumerate(runs):
-        x0, x1 = run["x0"], run["x1"]
-        if x1 - x0 < mos.CUT + 0.16:
-            middle = (x0 + x1) / 2
-            x0, x1 = mos.snap(middle - mos.CUT / 2 - 0.08), mos.snap(middle + mos.CUT / 2 + 0.08)
-        if index and runs[index - 1]["bar"][1] > x0 - 0.21:
-            raise ValueError(f"gate bars of {runs[index - 1]['net']} and {run['net']} too close")
-        run["bar"] = (x0, x1)
-        put(tech.POLY, x0, mos.BAR, x1, mos.BAR_TOP)
-        licons = mos.cuts(x0 + 0.08, x1 - 0.08, mos.CUT, mos.LICON_PITCH)
-        for cx in licons:
-            put(tech.LICON, cx - mos.CUT / 2, mos.GATE_LICON, cx + mos.CUT / 2, mos.GATE_LICON + mos.CUT)
-        npc.append((licons[0] - mos.CUT / 2 - mos.NPC_OVER, licons[-1] + mos.CUT / 2 + mos.NPC_OVER))
-        put(tech.LI, x0, mos.GATE_LICON, x1, mos.GATE_LICON + mos.CUT)
-        for cx in mos.cuts(x0 + 0.06, x1 - 0.06, mos.CUT, mos.MCON_PITCH):
-            put(tech.MCON, cx - mos.CUT / 2, mos.GATE_LICON, cx + mos.CUT / 2, mos.GATE_LICON + mos.CUT)
-
-        # Tie a dummy's gate to the rail columns of its island
-        strip = [x0, x1]
-        if run["dummy"]:
-            for column in columns:
-                if column["island"] == run["island"] and column["net"] == rail:
-                    column["top"] = mos.GATE_MET1[0] + 0.01
-                    strip = [min(strip[0], column["x"] - mos.COLUMN_MET1 / 2),
-                             max(strip[1], column["x"] + mos.COLUMN_MET1 / 2)]
-        run["strip"] = strip
-        put(tech.MET1, strip[0], mos.GATE_MET1[0], strip[1], mos.GATE_MET1[1])
-
-    # Run gate tracks on metal2 beyond the bars
-    gates = {}
-    for run in runs:
-        if run["dummy"]:
-            continue
-        centre = mos.GATE_LINE + gate_nets.index(run["net"]) * mos.TRACK_PITCH
-        via_x = mos.snap((run["strip"][0] + run["strip"][1]) / 2)
-        if centre > mos.GATE_LINE:
-            put(tech.MET1, via_x - mos.COLUMN_MET1 / 2, mos.GATE_MET1[1] - 0.01,
-                via_x + mos.COLUMN_MET1 / 2, centre + mos.TRACK / 2)
-        put(tech.VIA1, via_x - mos.VIA1 / 2, centre - mos.VIA1 / 2, via_x + mos.VIA1 / 2, centre + mos.VIA1 / 2)
-    for net in gate_nets:
-        centre = mos.GATE_LINE + gate_nets.index(net) * mos.TRACK_PITCH
-        gates[net] = [put(tech.MET2, span[0], centre - mos.TRACK / 2, span[1], centre + mos.TRACK / 2)]
-
-    # Run source and drain tracks on metal2 on the far side of the diffusion
-    straps = {}
-    for index, net in enumerate(strap_nets):
-        near = -(deepest + STRAP_CLEAR + index * mos.TRACK_PITCH)
-        straps[net] = [put(tech.MET2, span[0], near - mos.TRACK, span[1], near)]
-        centre = near - mos.TRACK / 2
-        for column in columns:
-            if column["net"] != net:
-                continue
-            cx = column["x"]
-            put(tech.VIA1, cx - mos.VIA1 / 2, centre - mos.VIA1 / 2, cx + mos.VIA1 / 2, centre + mos.VIA1 / 2)
-            put(tech.MET1, cx - mos.COLUMN_MET1 / 2, centre - mos.VIA1 / 2 - 0.085,
-                cx + mos.COLUMN_MET1 / 2, column["top"])
-
-    gate_side, strap_side = reach(kind, islands, gate_order, strap_order)
-    far, near = y(-strap_side), y(gate_side)
-    box = (min(x, span[0]), min(far, near), max(left - mos.GAP, span[1]), max(far, near))
-    npc_boxes = []
-    for x0, x1 in npc:
-        low, high = y(mos.GATE_LICON - mos.NPC_OVER), y(mos.GATE_LICON + mos.CUT + mos.NPC_OVER)
-        npc_boxes.append((x0, min(low, high), x1, max(low, high)))
-    return mos.Row(box=box, diffusion=diffusion, npc=npc_boxes, straps=straps, gates=gates,
-                   junctions={d: {k: round(v, 4) for k, v in e.items()} for d, e in junctions.items()})
 
 
 class Links:
@@ -276,8 +108,8 @@ def nmos_islands():
                        strap_order=["vss", "nbias", "ncore", "start", "pbias", "active", "pd"])
     logic_order = dict(gate_order=["sense", "up", "active", "wait", "ready"],
                        strap_order=["vss", "schn", "up", "nandmid", "wait", "ready", "hold", "vdd"])
-    needed = 2 * mos.RING_CLEAR + max(island_width(k_islands), island_width(small_islands),
-                                      island_width(logic_islands))
+    needed = 2 * mos.RING_CLEAR + max(mos.width(None, k_islands), mos.width(None, small_islands),
+                                      mos.width(None, logic_islands))
     return (k_islands, k_order), (small_islands, small_order), (logic_islands, logic_order), needed
 
 
@@ -288,18 +120,20 @@ def nmos_ring(cell, x, y, inner_width):
     # Stack the K row, gates up, under the small devices, gates down
     inner = (x + mos.TAP, y + mos.TAP, x + mos.TAP + inner_width)
     span = (inner[0] + INSET, inner[2] - INSET)
-    k_gate, k_strap = reach("n", k_islands, **k_order)
-    small_gate, small_strap = reach("n", small_islands, **small_order)
+    k_gate, k_strap = mos.reach("n", k_islands, DEVICES, **k_order)
+    small_gate, small_strap = mos.reach("n", small_islands, DEVICES, **small_order)
     k_edge = mos.snap(inner[1] + mos.RING_CLEAR + k_strap)
     small_edge = mos.snap(k_edge + k_gate + ROW_SPACE + small_gate)
     left = inner[0] + mos.RING_CLEAR
-    k_row = channel_row(cell, "n", mos.snap(left), k_edge, "top", k_islands, span, **k_order)
-    small_row = channel_row(cell, "n", mos.snap(left), small_edge, "bottom", small_islands, span, **small_order)
+    k_row = mos.row(cell, "n", mos.snap(left), k_edge, "top", None, k_islands, DEVICES, channel=span, **k_order)
+    small_row = mos.row(cell, "n", mos.snap(left), small_edge, "bottom", None, small_islands, DEVICES, channel=span,
+                        **small_order)
 
     # Stack the ready logic on top, gates up
-    logic_gate, logic_strap = reach("n", logic_islands, **logic_order)
+    logic_gate, logic_strap = mos.reach("n", logic_islands, DEVICES, **logic_order)
     logic_edge = mos.snap(small_edge + small_strap + ROW_SPACE + logic_strap)
-    logic_row = channel_row(cell, "n", mos.snap(left), logic_edge, "top", logic_islands, span, **logic_order)
+    logic_row = mos.row(cell, "n", mos.snap(left), logic_edge, "top", None, logic_islands, DEVICES, channel=span,
+                        **logic_order)
     rows = [k_row, small_row, logic_row]
     mos.npc_cover(cell, [b for r in rows for b in r.npc])
     mos.implant(cell, "n", rows)
@@ -331,10 +165,10 @@ def pmos_islands():
     logic_islands = [unit(device) for device in LOGIC["p"]]
     logic_order = dict(gate_order=["sense", "up", "active", "wait", "ready"],
                        strap_order=["vdd", "sense", "schp", "up", "vss", "wait", "ready", "hold"])
-    if island_width(logic_islands) > mirror_width:
+    if mos.width(None, logic_islands) > mirror_width:
         raise ValueError("the PMOS ready logic no longer fits over the mirror row")
     stack = [(small_islands, small_order)] + [(islands, {}) for islands in pull_rows]
-    narrow = max(island_width(islands) for islands, _ in stack)
+    narrow = max(mos.width(None, islands) for islands, _ in stack)
     needed = 2 * mos.RING_CLEAR + mirror_width + RING_SPACE + narrow
     return mirror_islands, (logic_islands, logic_order), stack, narrow, needed
 
@@ -357,16 +191,17 @@ def pmos_ring(cell, x, y, inner_width):
     rows = []
     bottom = inner[1] + mos.RING_CLEAR
     for islands, order in stack:
-        gate_side, strap_side = reach("p", islands, **order)
+        gate_side, strap_side = mos.reach("p", islands, DEVICES, **order)
         edge = mos.snap(bottom + strap_side)
-        rows.append(channel_row(cell, "p", narrow_left, edge, "top", islands, span, **order))
+        rows.append(mos.row(cell, "p", narrow_left, edge, "top", None, islands, DEVICES, channel=span, **order))
         bottom = edge + gate_side + ROW_SPACE
 
     # Ready logic over the mirror row, gates up, its tracks ending left of the stack
-    gate_side, strap_side = reach("p", logic_islands, **logic_order)
+    gate_side, strap_side = mos.reach("p", logic_islands, DEVICES, **logic_order)
     edge = mos.snap(mirror_row.box[3] + ROW_SPACE + strap_side)
     logic_span = (inner[0] + INSET, mos.snap(mirror_row.box[2]))
-    logic_row = channel_row(cell, "p", mos.snap(left), edge, "top", logic_islands, logic_span, **logic_order)
+    logic_row = mos.row(cell, "p", mos.snap(left), edge, "top", None, logic_islands, DEVICES, channel=logic_span,
+                        **logic_order)
     everything = [mirror_row, logic_row] + rows
     mos.npc_cover(cell, [b for r in everything for b in r.npc])
     mos.implant(cell, "p", everything)
