@@ -1,8 +1,14 @@
 # Receive TIA
 
 CORNER ?= tt
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+SETUP := $(VENV)/installed
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+# Take the machine's Python before PATH changes, to create the environment with
+HOST_PYTHON := $(or $(shell command -v python3),python3)
+# Put the environment first on PATH, so signoff's post-scripts and command benches get it
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Every leaf with a layout script is drawn
 DRAWN := $(sort $(basename $(notdir $(wildcard layout/tia_*.py))))
 CONFIG := signoff/tia.toml
@@ -37,9 +43,19 @@ layout:
 klayout-python:
 	@echo $(KLAYOUT_PYTHON)
 
-# Install the Python packages the project imports
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# Install the Python packages the project imports into build/venv
+setup: $(SETUP)
+
+# Reinstall only when requirements.txt changes
+$(SETUP): requirements.txt
+	@echo "setup: installing requirements.txt into $(VENV)"
+	test -x $(VENV)/bin/pip || $(HOST_PYTHON) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Give every target that runs Python the environment
+eye test signoff $(BENCHES) blocks crossings modes characterise plots datasheet-plots pole-zero sweeps \
+    prbs-stimulus: $(SETUP)
 
 # Test the measurement code
 test:
