@@ -9,6 +9,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 HOST_PYTHON := $(or $(shell command -v python3),python3)
 # Put the environment first on PATH, so signoff's post-scripts and command benches get it
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# Give the tools a home folder they can write when the caller has none
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
 # Every leaf with a layout script is drawn
 DRAWN := $(sort $(basename $(notdir $(wildcard layout/tia_*.py))))
 CONFIG := signoff/tia.toml
