@@ -236,14 +236,33 @@ the design notes in `doc/notes/`.
 
 ## Getting started
 
-The machine needs ngspice, Magic, netgen, KLayout with its Python module, the SKY130 kit under
-`$PDK_ROOT` (sky130A) and the `signoff` command. Then two commands set up and run everything
+The machine needs `python3` with its venv module, ngspice, Magic, netgen, KLayout with its
+Python module, the SKY130 kit (sky130A) and the `signoff` command. On Debian the venv module
+comes with the `python3-venv` package (`python3.13-venv` for Debian's Python 3.13), which
+`.ci/run` installs when `python3 -m venv` fails. Then two commands set up and run everything
 from a fresh clone:
 
 ```
 make setup eye     # install the Python packages, run the PRBS7 eye at tt, draw build/plots/eye_tt.png
 make setup test    # install the Python packages and run the measurement tests
 ```
+
+`make setup` creates a virtual environment in `build/venv` and installs `requirements.txt`
+into it, because Debian's own Python refuses `pip install` outside one (PEP 668). It installs
+again only when `requirements.txt` is newer than `build/venv/installed`, and every target that
+runs Python sets itself up the same way. The Makefile puts `build/venv/bin` first on `PATH`, so
+the `python3` of signoff's post-scripts and command benches is the environment's when you run
+them through make. Activate it (`. build/venv/bin/activate`) before you call `signoff` or
+`pytest` yourself.
+
+Beyond a `PATH` that reaches the tools in `/usr/local/bin`, three variables matter, and each
+may be left unset:
+
+| Variable | Used for | When unset |
+|---|---|---|
+| `PDK_ROOT` | the kit, for signoff and the kit check of `.ci/run` | `/opt/pdk` |
+| `PYTHON_EXE` | the Python with the `klayout` module, for the layout scripts and pictures | `/opt/eda/bin/python` |
+| `HOME` | the caches and settings of pip, matplotlib and the other tools | `build/home`, also when empty |
 
 Other targets:
 
@@ -269,9 +288,10 @@ and with `--nets` totals the wiring of any nets of another extracted leaf.
 compensation loop inside the closed TIA on the schematic.
 
 The Python packages are numpy, scipy, control (the model's state-space form), pytest and
-matplotlib (for the plots only). The layout scripts and the layout pictures run under the
-machine's `$PYTHON_EXE`, which has the `klayout` module (`make klayout-python` prints the one
-the Makefile and CI use).
+matplotlib (for the plots only). The layout scripts and the layout pictures run under
+`$PYTHON_EXE` instead, which has the `klayout` module (`make klayout-python` prints the one the
+Makefile and CI use). `scripts/xor_gds.py` compares two drawings of a cell layer by layer
+under the same Python, and exits non-zero on any difference in shapes or labels.
 
 ## Sign-off
 
@@ -284,6 +304,6 @@ signoff/tia_core.toml`, `signoff/tia_bias.toml`, `signoff/tia_ref.toml` and
 SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`,
 which CI prints after every run.
 
-CI runs `bash .ci/run`: it checks for the tools and the kit, installs the Python packages in a
-fresh environment, runs `make test`, draws the leaves with `make layout`, runs `signoff run` on
+CI runs `bash .ci/run`: it checks for the tools and the kit, installs the Python packages with
+`make setup`, runs `make test`, draws the leaves with `make layout`, runs `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.
