@@ -3,8 +3,11 @@
 CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
-# Every leaf with a layout script is drawn
-DRAWN := $(sort $(basename $(notdir $(wildcard layout/tia_*.py))))
+# Every leaf with a layout script is drawn, then the macro that places them
+MACRO := tia_open tia
+LEAVES := $(filter-out $(MACRO),$(sort $(basename $(notdir $(wildcard layout/tia_*.py)))))
+DRAWN := $(LEAVES) $(MACRO)
+MAGIC_RC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/tia.toml
 BENCHES := prbs ac noise compression dc startup loop powerdown wakeup
 BLOCKS := block_core block_bias block_startup block_ref block_buffer block_slew block_noise_breakdown
@@ -22,16 +25,21 @@ SWEEP_TEMPERATURE := -40,0,27,85,125
 LOCKED_CORNERS = $(shell $(PYTHON) scripts/crossings_table.py --config $(CONFIG) --list-corners)
 CORNERS_ALL = $(shell $(PYTHON) scripts/crossings_table.py --list-corners)
 
-.PHONY: eye test signoff pending blocks crossings modes characterise layout klayout-python plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
+.PHONY: eye test signoff pending blocks crossings modes characterise layout lef klayout-python plots datasheet-plots pole-zero sweeps prbs-stimulus setup $(BENCHES)
 
 # Run the PRBS7 eye at one corner and draw it
 eye: layout
 	signoff sim $(CONFIG) prbs --corner $(CORNER)
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs build/plots/eye_$(CORNER).png
 
-# Draw every drawn leaf
+# Draw every leaf, then the macro
 layout:
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+
+# Write the macro's abstract from its drawing with Magic
+lef:
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) scripts/lef.tcl </dev/null
 
 # Print the Python that has the klayout module
 klayout-python:
@@ -79,7 +87,7 @@ characterise: layout
 
 # Redraw the committed plots at tt
 plots: layout
-	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
+	for cell in $(LEAVES) tia; do $(KLAYOUT_PYTHON) scripts/plot_layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) scripts/plot.py eye build/signoff/tia.sim.prbs/spec/prbs doc/plots/eye_tt.png
 	signoff sim $(CONFIG) ac --corner tt
