@@ -235,9 +235,9 @@ def draw(layout, top):
 
     # Join cout from Cc1's plate to the buffer input: metal4 out, vias down clear of the plate
     # The landing stays 1.34 um from Cc1's CAPM, which keeps unrelated metal3 away.
-    drop_x = mos.snap(buffer.box.left - 0.2 - PAD / 2)
-    rect(top, tech.MET4, (edge.x - 0.9, cout_y - 0.5, drop_x + PAD / 2, cout_y + 0.5))
-    stack(top, drop_x, cout_y, tech.MET4, tech.MET2)
+    drop_x = mos.snap(buffer.box.left - 0.2 - 0.25)
+    rect(top, tech.MET4, (edge.x - 0.9, cout_y - 0.5, drop_x + 0.25, cout_y + 0.5))
+    stack(top, drop_x, cout_y, tech.MET4, tech.MET2, 0.5)
     wire(top, [(drop_x, cout_y), (buffer.pin("in").left + 0.5, cout_y)], [tech.MET2])
 
     # Bring fb and inn down to the bottom edge side by side
@@ -335,18 +335,17 @@ def draw(layout, top):
         for net in ("nbias_outer", "nbias_inner"):
             stack(top, columns[net], y, tech.MET1, tech.MET2, PAD)
     ref_vss = ref.pin("vss")
-    y = mos.snap(ref_vss.center().y)
+    y = mos.snap(ref_vss.top - STRAP)
     rect(top, tech.MET1, (vss_x, y - STRAP / 2, ref_vss.left + 0.3, y + STRAP / 2))
     vss_tap(y)
-    rect(top, tech.MET1, (vss_x, vss_strap[0], gap_vss + STRAP / 2, vss_strap[1]))
+    buffer_tap = mos.snap(buffer.box.left + 20.0)
+    rect(top, tech.MET1, (vss_x, vss_strap[0], buffer_tap + STRAP / 2, vss_strap[1]))
     vss_tap((vss_strap[0] + vss_strap[1]) / 2)
     bias_vss = bias.pin("vss")
     y = mos.snap(bias_vss.bottom + 2.5)
     rect(top, tech.MET1, (gap_vss - STRAP / 2, vss_strap[0], gap_vss + STRAP / 2, y + STRAP / 2))
     rect(top, tech.MET1, (gap_vss - STRAP / 2, y - STRAP / 2, bias_vss.left + 0.3, y + STRAP / 2))
-    ring_top = buffer.box.top - 0.4
-    x = mos.snap(buffer.box.left + 20.0)
-    rect(top, tech.MET1, (x - STRAP / 2, ring_top, x + STRAP / 2, vss_strap[1]))
+    rect(top, tech.MET1, (buffer_tap - STRAP / 2, buffer.box.top - 0.4, buffer_tap + STRAP / 2, vss_strap[1]))
 
     # Tap vdd from the rail into the core and the reference down the left channel
     core_vdd = core.pin("vdd")
