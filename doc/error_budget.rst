@@ -416,7 +416,8 @@ Wiring of the other leaves
 
 Once drawn, ``tia_bias``, ``tia_ref`` and ``tia_buffer`` lost the wire-load estimates of their
 schematics, and every row simulates the wiring that extraction finds instead. The estimates
-between the blocks stay in ``cells/tia.spice``, since the leaves are not yet placed together.
+between the blocks stayed in ``cells/tia.spice`` until the leaves were placed together in the
+macro (see "Wiring between the leaves").
 The figures below are each net's extracted capacitance to every other net inside its leaf
 (``signoff extract``, then ``python3 scripts/parasitics.py build/extracted/CELL.spice --nets
 ...``), beside the estimate that the schematic carried for it.
@@ -450,3 +451,65 @@ corner. ``sense`` slows the detector's reset, which the reset device covers (see
 ``ready`` after a short ``en`` pulse). The output switch moves the follower's and the sinks'
 drains off ``out``, which now carries only the switch and the hold device.
 
+Wiring between the leaves
+-------------------------
+
+The four leaves are placed in one drawn macro, ``tia_open``, and ``tia`` adds the strap that
+joins ``fb`` and ``inn``. ``cells/tia.spice`` no longer carries wire-load estimates, so the
+wiring between the leaves is what extraction of the macro finds. The table gives each net's
+capacitance to every other net in the extracted ``tia``, the same nets' capacitance inside the
+four leaves extracted alone, and the difference, which is the wiring between the leaves. All
+figures are from the extracted layout, made on 2026-12-25 by ``signoff extract
+signoff/tia_macro.toml tia`` and each leaf's own ``signoff extract``, then ``python3
+scripts/parasitics.py build/extracted/CELL.spice --nets ...``.
+
+=============================== ============= =========== ================== =======================
+Net                             Estimate (fF) Macro (fF)  In the leaves (fF) Between the leaves (fF)
+=============================== ============= =========== ================== =======================
+``in`` (``fb``, ``inn``, strap) 16            18.1        17.3               0.8
+``cout``                        10            77.9        77.3               0.6
+``vref``                        6             112.1       100.9              11.2
+``nbias``                       25            167.4       119.1              48.3
+``pbias``                       25            116.5       91.2               25.3
+``out``                         6             4.5         4.0                0.5
+``pd``                          8             45.4        32.9               12.5
+``ready``                       12            68.8        32.7               36.2
+``hold``                        12            54.0        20.0               34.0
+``en``                          4             30.7        21.2               9.6
+=============================== ============= =========== ================== =======================
+
+The input node gains 0.8 fF and ``cout`` 0.6 fF, far under their estimates, because ``fb`` and
+``inn`` leave the core's bottom edge side by side and ``cout`` runs about 4 um from Cc1's top
+plate to the buffer's input. The gate lines and the control lines carry more than their
+estimates. ``nbias`` runs about 230 um between its ``vss`` shields, from the core's left edge
+through the channel over the core to the buffer, with branches up to the bias and the
+reference. ``ready`` and ``hold`` reach the reference's left edge through the left channel,
+about 130 um out of their way. None of these nets is in the signal path. The extra 48 fF on
+``nbias`` adds about 5 % to the 1 pF of its filter, which the wake-up rows see once they
+simulate the extracted macro. ``vref`` gains 0.6 % on its 2 pF filter.
+
+The extracted macro's bandwidth with a 200 fF photodiode into 150 fF is 343.4 MHz at tt and
+254.3 MHz at ss_hot, its worst corner (``signoff run signoff/tia_macro.toml``, 2026-12-25,
+extracted layout). The four extracted leaves with the estimates gave 344 and 255 MHz in the
+release's sign-off run.
+
+============ ==========================================================
+Item         Size
+============ ==========================================================
+``tia``      138.5 by 113.7 um, 15747 um2 (``tia.area_um2`` of the run)
+``tia_open`` 138.5 by 112.7 um
+Leaves alone 8725 um2, 55 % of the macro
+============ ==========================================================
+
+The pins of ``build/lef/tia.lef`` (``make lef``) are given in the drawing's own coordinates.
+The abstract's origin of (0, 1) puts its lower left corner at the bottom of the ``in`` strap.
+
+======= ====== ======================================== ======
+Pin     Layer  Rectangle (um)                           Edge
+======= ====== ======================================== ======
+``in``  met4   (70.265, -1.000) to (72.675, 0.100)      bottom
+``out`` met2   (131.000, 11.510) to (138.475, 12.010)   right
+``en``  met3   (80.175, 56.340) to (138.475, 56.740)    right
+``vdd`` met4   (0.000, 110.715) to (138.475, 112.715)   top
+``vss`` met4   (1.500, 0.000) to (3.500, 110.215)       left
+======= ====== ======================================== ======

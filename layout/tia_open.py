@@ -301,7 +301,7 @@ def draw(layout, top):
     pd_pin = buffer.pin("pd")
     x = mos.snap(pd_pin.center().x)
     wire(top, [(gap_columns["pd"], tracks["pd"]), (x, tracks["pd"]), (x, pd_pin.top - 0.3)], [tech.MET3, tech.MET2])
-    wire(top, [(gap_columns["en"], tracks["en"]), (width, tracks["en"])], [tech.MET3])
+    wire(top, [(gap_columns["en"], tracks["en"]), (width - WIRE / 2, tracks["en"])], [tech.MET3])
     en_pin = rect(top, tech.MET3, (width - 1.0, tracks["en"] - WIRE / 2, width, tracks["en"] + WIRE / 2))
 
     # Drop the bias outputs down the gap to their tracks
