@@ -40,7 +40,8 @@ VREF_X = VSS_TAP_X + STRAP / 2 + SPACE + WIRE / 2
 FIRST_COLUMN = VREF_X + 0.8
 LEFT_COLUMNS = ["nbias_outer", "nbias", "nbias_inner", "pbias_outer", "pbias", "pbias_inner", "ready", "hold"]
 
-# Channel tracks above the core, bottom first; nbias lowest so its drop to the buffer stays on metal3
+# Channel tracks above the core, bottom first
+# nbias takes the lowest track, so its drop to the buffer can stay on metal3 between its shields.
 TRACKS = ["vss_low", "nbias", "vss_high", "vdd_low", "pbias", "vdd_high", "ready", "hold", "pd", "en"]
 
 # Columns left of the bias pins, counted in pitches from the nbias column
@@ -107,10 +108,10 @@ def clip(points, start=None, end=None):
 
 
 def shielded(cell, points, layers, start=None, end=None, ties=()):
-    """A gate line with a supply shield on both sides, clipped at its ends.
+    """A gate line with a supply shield on both sides.
 
     start and end give where both shields stop, as a coordinate along the first
-    and last segments; ties lists the ends (0 or -1) that land on a shield track,
+    and last segments. ties lists the ends (0 or -1) that land on a shield track,
     where a via joins the shield to it.
     """
     wire(cell, points, layers)
@@ -171,7 +172,7 @@ def read_leaves(layout):
 
 
 def cout_exit(layout, core):
-    """Height range of the metal4 edge that cout shows at the core's right side"""
+    """x and height range of the metal4 edge that cout shows at the core's right side"""
     metal = db.Region(core.cell.begin_shapes_rec(layout.find_layer(*tech.MET4))).merged()
     point = core.trans.inverted() * db.DPoint(*core.centre("cout"))
     for polygon in metal.each():
@@ -181,7 +182,8 @@ def cout_exit(layout, core):
             edges = [e for e in shape.each_edge() if e.p1.x == right and e.p2.x == right]
             edge = max(edges, key=lambda e: abs(e.p1.y - e.p2.y))
             low, high = sorted((edge.p1.y, edge.p2.y))
-            return core.trans * db.DPoint(right, 0), (core.trans * db.DPoint(0, low)).y, (core.trans * db.DPoint(0, high)).y
+            low_point, high_point = core.trans * db.DPoint(right, low), core.trans * db.DPoint(right, high)
+            return low_point.x, low_point.y, high_point.y
     raise ValueError("tia_core: cout has no metal4 shape under its label")
 
 
@@ -236,7 +238,7 @@ def draw(layout, top):
     # Join cout from Cc1's plate to the buffer input: metal4 out, vias down clear of the plate
     # The landing stays 1.34 um from Cc1's CAPM, which keeps unrelated metal3 away.
     drop_x = mos.snap(buffer.box.left - 0.2 - 0.25)
-    rect(top, tech.MET4, (edge.x - 0.9, cout_y - 0.5, drop_x + 0.25, cout_y + 0.5))
+    rect(top, tech.MET4, (edge - 0.9, cout_y - 0.5, drop_x + 0.25, cout_y + 0.5))
     stack(top, drop_x, cout_y, tech.MET4, tech.MET2, 0.5)
     wire(top, [(drop_x, cout_y), (buffer.pin("in").left + 0.5, cout_y)], [tech.MET2])
 

@@ -217,12 +217,38 @@ total as it was.
 
 ![Layout of tia_buffer](doc/plots/tia_buffer_layout.png)
 
+### The macro
+
+`layout/tia_open.py` places the four leaf drawings as subcells and draws only straight metal
+between them. `layout/tia.py` adds the strap that joins `fb` and `inn` under the bottom edge and
+labels it `in`, and `make lef` writes the abstract `build/lef/tia.lef` from `build/gds/tia.gds`
+with Magic. The core sits on the bottom edge, which faces the input pad, with the buffer on its
+right. The reference (drawn upside down, so `vref` faces the core) and the bias cell sit above
+a channel of tracks over the core.
+
+| Net | Route |
+|---|---|
+| `in` | `fb` and `inn` leave the core's bottom edge 0.6 um apart, joined in `tia` by a 2.4 um strap |
+| `cout` | metal4 from Cc1's top plate to a via stack beside the buffer, about 4 um in all |
+| `vref` | metal4 from the reference's plate down the left channel to `inp`, clear of `cout` and `out` |
+| `nbias`, `pbias` | one line each from the bias through the channel to every user, with `vss` or `vdd` shields on both sides |
+| `ready`, `hold`, `pd` | from the bias through the channel to the reference's left edge and the buffer's top edge |
+| `en`, `out` | along the channel and from the buffer to the right edge |
+| `vdd`, `vss` | metal4 rails along the top and left edges, tapped into each leaf's own rails |
+
+The rails are on metal4, so metal5 stays free for the chip's power grid, which can cross the
+macro and drop its vias onto them. The substrate is tapped by `vss` alone. `tia` measures 138.5
+by 113.7 um (15747 um2), and the error budget's "Wiring between the leaves" sets the extracted
+wiring of every net between the leaves against the estimates that it replaced.
+
+![Layout of tia](doc/plots/tia_layout.png)
+
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
 | `tia` | `in out en vdd vss` | `tia_open` with `fb` and `inn` joined at `in` |
-| `tia_open` | `fb inn out en vdd vss` | the four leaves and the inter-block wire loads |
+| `tia_open` | `fb inn out en vdd vss` | the four leaves, drawn as one macro with the wiring between them |
 | `tia_core` | `inn inp fb cout nbias pbias vdd vss` | amplifier, Cc1 with Rc1, Cc2 with Rc2, Rf, Cf (drawn) |
 | `tia_bias` | `en nbias pbias ready hold pd vdd vss` | beta multiplier with start-up, RC filter on `nbias`, `en` pull-up, inverters and power-down clamps, wake-up detector with its Schmitt trigger, `ready` and `hold` |
 | `tia_ref` | `vref nbias pbias ready hold vdd vss` | follower replica on a headroom resistor, RC filter, filter bypass until `ready` |
@@ -249,14 +275,15 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make layout` | `build/gds/CELL.gds` for every leaf with a script `layout/CELL.py`, which every sign-off run needs |
+| `make layout` | `build/gds/CELL.gds` for every leaf with a script `layout/CELL.py`, then `tia_open` and `tia`, which every sign-off run needs |
+| `make lef` | `build/lef/tia.lef`, the macro's abstract, from `build/gds/tia.gds` with Magic |
 | `make ac CORNER=ss_hot` | one bench (`prbs`, `ac`, `noise`, `compression`, `dc`, `startup`, `loop`, `powerdown`, `wakeup`) at one corner, on the four extracted leaves |
 | `make blocks CORNER=tt` | every block bench at one corner on the schematic, through `signoff sim benches/crossings.toml` |
 | `make crossings` | every bench at the five corners and the ten crossings, on the schematic and on the four extracted leaves, then `doc/crossings.rst` (about 10 minutes on 8 cores) |
 | `make modes` | the PRBS7 stream through a power-down at the five corners (about 4 minutes on 5 cores) |
 | `make characterise` | supply rejection and overload at the five corners, then the datasheet's two tables (about 5 minutes on 2 cores) |
 | `make signoff` | the whole sign-off of the TIA, then the open items |
-| `make plots` | the layout picture of every leaf and the tt eye and response in `doc/plots/` |
+| `make plots` | the layout picture of every leaf and of `tia`, and the tt eye and response in `doc/plots/` |
 | `make datasheet-plots` | the datasheet's plots at the five corners on the four extracted leaves (about 3 minutes) |
 | `make pole-zero` | the model bench at tt, then `doc/pole_zero.rst` and its map |
 | `make sweeps` | the model over photodiode, supply and temperature with spot checks, then `doc/sweeps.rst` (about 1 minute) |
@@ -280,10 +307,15 @@ signoff/tia.toml` runs every bench at the five corners and the mismatch samples 
 extracted leaves, holds each figure to the specification's locked limits and to the project's
 own power-down rows, and plants the faults listed in the configuration. `signoff run
 signoff/tia_core.toml`, `signoff/tia_bias.toml`, `signoff/tia_ref.toml` and
-`signoff/tia_buffer.toml` each check one drawn leaf alone: DRC, LVS, extraction and its own row. Only a run whose last line is SIGNOFF PASS is signed off.
+`signoff/tia_buffer.toml` each check one drawn leaf alone: DRC, LVS, extraction and its own row.
+`signoff run signoff/tia_macro.toml` checks the drawn `tia` in the same way, with its abstract
+and the bandwidth of the extracted macro at every corner (at least 150 MHz with a 200 fF
+photodiode, 254.3 MHz at ss_hot), and plants an `nbias` drop left open in the macro, which LVS
+catches. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`,
 which CI prints after every run.
 
 CI runs `bash .ci/run`: it checks for the tools and the kit, installs the Python packages in a
-fresh environment, runs `make test`, draws the leaves with `make layout`, runs `signoff run` on
+fresh environment, runs `make test`, draws the leaves and the macro with `make layout`, writes
+the abstract with `make lef`, runs `signoff run` on
 every configuration in `signoff/`, and prints `signoff/pending`.

@@ -5,9 +5,8 @@ Seen in the first `make lef`: the `vss` pin of `build/lef/tia.lef` was a 26 um p
 
 ## Cause
 
-The taps into the leaves were via stacks placed inside the metal4 rail. Magic makes a pin from
-the largest rectangle of the label's metal around the label, and the via3 cuts break the rail's
-metal4 into pieces, so the pin stopped at the nearest stack above and below the label. The
+The taps into the leaves were via stacks placed inside the metal4 rail. Magic wrote the pin as
+the metal4 around the label up to the via3 cuts of the nearest stack above and below it. The
 `vdd` rail had no cuts inside it and came out whole.
 
 ## Fix
