@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure import compression, crossings, eye, loop, noise, prbs, response, startup, wakeup
-from measure import recovery, supply
+from measure import probes, recovery, supply
 from measure.table import MeasureError, read_table, require_increasing, window_mean
 
 DEAD_BIAS = startup.DEAD_BIAS
@@ -278,6 +278,10 @@ def main(argv=None):
             except ValueError:
                 raise MeasureError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})") from None
         run = Run(folder, vdd)
+
+        # Check that every probe reaches a net of the netlists that ran
+        paths = probes.check_run(run.folder)
+        progress(f"{len(paths)} probed nets and sources found in {probes.CELLS} and {probes.DECK}")
 
         # Check the bias first
         figures = [] if options.bench in OWN_BIAS_CHECK else bias_current(run)

@@ -2,12 +2,14 @@
 
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+PROBE_CASES = ROOT / "tests" / "cases" / "probes"
 
 
 def write_table(path, columns):
@@ -17,6 +19,12 @@ def write_table(path, columns):
     lines = [" " + "".join(f"{name:<16}" for name in names)]
     lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_netlists(folder, form="hierarchical"):
+    """Copy a run's deck and cells.spice, whose probes all resolve, into a run folder."""
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(PROBE_CASES / form / name, pathlib.Path(folder) / name)
 
 
 def run_post(bench, folder, *options, env_extra=None):

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from benchfiles import ROOT, first_order, run_post, write_table
+from benchfiles import ROOT, first_order, run_post, write_netlists, write_table
 
 from measure import prbs
 
@@ -40,6 +40,7 @@ def z_matrix_runs(frequency, loop_gain):
 @pytest.fixture
 def folder(tmp_path):
     write_table(tmp_path / "bias.txt", {"time": [0.0, 1e-9], "ibias": [19e-6, 20e-6]})
+    write_netlists(tmp_path)
     return tmp_path
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benchfiles import first_order, run_post, write_table
+from benchfiles import first_order, run_post, write_netlists, write_table
 
 from measure import prbs, recovery
 from measure.table import MeasureError
@@ -138,6 +138,7 @@ def test_run_shapes_that_give_no_figure():
 @pytest.fixture
 def folder(tmp_path):
     write_table(tmp_path / "bias.txt", {"time": [0.0, 1e-9], "ibias": [19e-6, 20e-6]})
+    write_netlists(tmp_path)
     return tmp_path
 
 

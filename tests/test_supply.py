@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benchfiles import run_post, write_table
+from benchfiles import run_post, write_netlists, write_table
 
 from measure import supply
 from measure.table import MeasureError
@@ -82,6 +82,7 @@ def test_labels():
 @pytest.fixture
 def folder(tmp_path):
     write_table(tmp_path / "bias.txt", {"time": [0.0, 1e-9], "ibias": [19e-6, 20e-6]})
+    write_netlists(tmp_path)
     frequency, real, imaginary = flat(0.01)
     write_table(tmp_path / "supply.txt", {"frequency": frequency, "supply_re": real, "supply_im": imaginary})
     frequency, real, imaginary = flat(4e3)
