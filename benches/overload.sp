@@ -4,7 +4,7 @@
 
 * Supply and device under test
 vdd vdd 0 {vdd}
-x1 in out vdd vdd 0 tia
+x1 in in out vdd vdd 0 tia_open
 .include benches/bias_probe.inc
 
 * Photodiode, PRBS7 photocurrent with 150 ps edges beside its junction

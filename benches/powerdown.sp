@@ -9,7 +9,7 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 ven endrive 0 pwl(0 0 1u {vdd} {tfall} {vdd} {tfall + 1n} 0)
 ren endrive en 2k $ output resistance of the chip's driver
-x1 in out en vdd 0 tia
+x1 in in out en vdd 0 tia_open
 .include benches/bias_probe.inc
 
 * Dark photodiode and limiting-stage load

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 ven endrive 0 pwl(0 {vdd} {tfall} {vdd} {tfall + 1n} 0 {tlow + tfall + 1n} 0 {tlow + tfall + 2n} {vdd})
 ren endrive en 2k $ output resistance of the chip's driver
-x1 in out en vdd 0 tia
+x1 in in out en vdd 0 tia_open
 .include benches/bias_probe.inc
 
 * Photodiode, 16 PRBS7 patterns back to back with 150 ps edges

@@ -9,21 +9,21 @@
 * Supply ramp and two devices under test
 * x2's en is left open, so only its own pull-up raises it.
 vdd vdd 0 pwl(0 0 10u {vdd})
-x1 in out vdd vdd 0 tia
-x2 in_open out_open en_open vdd 0 tia
+x1 in in out vdd vdd 0 tia_open
+x2 in_open in_open out_open en_open vdd 0 tia_open
 .include benches/bias_probe.inc
 
 * Twin on a supply that never ramps, en tied high
 * x1 already ties en high on the ramp, so the twin that tells whether both ended up on
 * must be one that never went through a start-up.
 vdd_twin vdd_twin 0 {vdd}
-x3 in_twin out_twin vdd_twin vdd_twin 0 tia
+x3 in_twin in_twin out_twin vdd_twin vdd_twin 0 tia_open
 
 * Bias probes on x2, as on x1
 vprobe_bias_open probe_mid probe_bias_open 0
-xprobe_bias_open probe_bias_open x2.xopen.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprobe_bias_open probe_bias_open x2.nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vprobe_start_open probe_mid probe_start_open 0
-xprobe_start_open probe_start_open x2.xopen.xbias.start 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprobe_start_open probe_start_open x2.xbias.start 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dark photodiodes with the closing 200 ns pulse
 vlight light 0 pwl(0 0 {tpulse} 0 {tpulse + 150p} {ipulse} {tpulse + 200n} {ipulse} {tpulse + 200n + 150p} 0)

@@ -5,7 +5,7 @@
 * Supply with its ripple source, and the device under test
 vdd vdd_dc 0 {vdd}
 vripple vdd vdd_dc dc 0 ac 1
-x1 in out vdd vdd 0 tia
+x1 in in out vdd vdd 0 tia_open
 .include benches/bias_probe.inc
 
 * Dark photodiode and limiting-stage load

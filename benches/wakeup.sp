@@ -14,11 +14,11 @@
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ven endrive 0 pwl(0 0 {tramp} {vstart} {tfall} {vstart} {tfall + tedge} 0 {trise} 0 {trise + tedge} {vdd})
 ren endrive en 2k $ output resistance of the chip's driver
-x1 in out en vdd 0 tia
+x1 in in out en vdd 0 tia_open
 .include benches/bias_probe.inc
 
 * Twin with en tied high, which never powers down
-x2 in_twin out_twin vdd vdd 0 tia
+x2 in_twin in_twin out_twin vdd vdd 0 tia_open
 
 * Photodiodes with dc light, the closing 200 ns pulse and their junctions
 * The junction keeps in from running far below vss while the held IP returns no

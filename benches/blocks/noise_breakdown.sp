@@ -7,7 +7,7 @@
 
 * Supply, photodiode and limiting-stage load
 vdd vdd 0 {vdd}
-x1 in out vdd vdd 0 tia
+x1 in in out vdd vdd 0 tia_open
 ipd in 0 dc 0 ac 1
 cpd in 0 200f
 cload out 0 150f

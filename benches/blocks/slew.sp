@@ -1,4 +1,5 @@
 * Slew and headroom budget of the core in the whole TIA
+* The core's devices are read by their schematic names, so run this bench with --schematic.
 .include cells/tia_bias.spice
 .include cells/tia_ref.spice
 .include cells/tia_buffer.spice
@@ -7,7 +8,7 @@
 
 * Supply, dark photodiode and limiting-stage load
 vdd vdd 0 {vdd}
-x1 in out vdd vdd 0 tia
+x1 in in out vdd vdd 0 tia_open
 cpd in 0 200f
 cload out 0 150f
 
@@ -24,14 +25,14 @@ set num_threads=1
 op
 
 * Read stage currents and bias the replicas like the real devices
-let itail = @m.x1.xopen.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
-let istage3 = @m.x1.xopen.xcore.xsource3.msky130_fd_pr__pfet_01v8[id]
-let vdsat3 = abs(@m.x1.xopen.xcore.xsource3.msky130_fd_pr__pfet_01v8[vdsat])
-let vdstail = v(x1.xopen.xcore.tail)
-let vdsattail = @m.x1.xopen.xcore.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-let pbias_dark = v(x1.xopen.pbias)
-let o2_dark = v(x1.xopen.xcore.o2)
-let cout_dark = v(x1.xopen.cout)
+let itail = @m.x1.xcore.xtail.msky130_fd_pr__nfet_01v8[id]
+let istage3 = @m.x1.xcore.xsource3.msky130_fd_pr__pfet_01v8[id]
+let vdsat3 = abs(@m.x1.xcore.xsource3.msky130_fd_pr__pfet_01v8[vdsat])
+let vdstail = v(x1.xcore.tail)
+let vdsattail = @m.x1.xcore.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let pbias_dark = v(x1.pbias)
+let o2_dark = v(x1.xcore.o2)
+let cout_dark = v(x1.cout)
 alter vpbias_copy dc = pbias_dark
 alter vo2_copy dc = o2_dark
 alter vdsource dc = cout_dark
@@ -43,8 +44,8 @@ let cdevices = abs(imag(i(vdsource)) + imag(i(vddrive))) / (2 * pi * 100meg)
 setplot op1
 
 * Add Cc1 and Cf as the kit gives them at this corner, the buffer gate and the wire load on cout
-let cc1 = @c.x1.xopen.xcore.xcc1.c1[capacitance]
-let cf = @c.x1.xopen.xcore.xcf.c1[capacitance]
+let cc1 = @c.x1.xcore.xcc1.c1[capacitance]
+let cf = @c.x1.xcore.xcf.c1[capacitance]
 let ccout = ac1.cdevices + cc1 + cf + 29f + 10f
 let slew1 = itail / cc1 * 1e-9
 let cc1_ff = cc1 * 1e15
@@ -67,7 +68,7 @@ echo "cout_dark_v = $&cout_dark"
 echo "cout_ceiling_v = $&ceiling"
 echo "tail_vds_mv = $&vdstail_mv"
 echo "tail_vdsat_mv = $&vdsattail_mv"
-echo "vref_v = $&v(x1.xopen.vref)"
+echo "vref_v = $&v(x1.vref)"
 echo "out_dark_v = $&v(out)"
 .endc
 .end
