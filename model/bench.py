@@ -7,9 +7,9 @@ import os
 import pathlib
 import sys
 
-from measure import response
+from measure import probes, response
 from measure.startup import DEAD_BIAS
-from measure.table import MeasureError, read_table, spice_number
+from measure.table import MeasureError, read_table, read_text, spice_number
 from model import linear, netlist, roots, tia
 from model import operating_point as op
 
@@ -35,16 +35,35 @@ def setting_from_environment():
     return {
         "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
         "cells": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "tops": [],
         "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
         "corner": os.environ["SIGNOFF_CORNER"],
         "setting": tia.Setting(temperature=float(os.environ["SIGNOFF_TEMP"]), photodiode=photodiode),
     }
 
 
+def read_cells(run):
+    """The cells of the run, and the top levels of TOP unless tia_open is among the cells.
+
+    An extracted macro brings its own flat tia_open, which TOP would define a second time.
+    """
+    subcircuits = netlist.read_files(run["cells"])
+    if tia.OPEN_TOP not in subcircuits:
+        run["tops"] = [TOP]
+        subcircuits = netlist.read_files(run["cells"], TOP)
+    op.progress(f"{tia.OPEN_TOP} from {TOP if run['tops'] else run['cells']}")
+    return subcircuits
+
+
+def netlists(run):
+    return [run["cells"], *run["tops"]]
+
+
 def bench_lines(setting):
+    # fb and inn are joined here, so that x1 is tia_open and its nets keep the macro's flat names
     return [f".param cpd={setting.photodiode:.6g}",
             "vdd vdd 0 {vdd}",
-            "x1 in out vdd vdd 0 tia",
+            "x1 in in out vdd vdd 0 tia_open",
             "ipd in 0 dc 0 ac 1",
             "cpd in 0 {cpd}",
             f"cload out 0 {setting.load:.6g}"]
@@ -58,8 +77,10 @@ def operating_point(run, items, transistor_ac=True):
         control += ["set wr_singlescale", "set wr_vecnames", "ac dec 40 100k 10g",
                     "let zt_re = real(v(out))", "let zt_im = imag(v(out))",
                     "wrdata ac.txt zt_re zt_im"]
-    deck = op.deck_text("Operating point and transimpedance", run["header"], run["cells"], TOP,
+    deck = op.deck_text("Operating point and transimpedance", run["header"], netlists(run),
                         bench_lines(run["setting"]), control)
+    checked = probes.check([(str(path), read_text(path)) for path in netlists(run)] + [("deck", deck)])
+    op.progress(f"{len(checked)} probed nets found in the netlists")
     text = op.run_ngspice(deck, run["folder"], "operating_point")
     printed = op.read_printed(text, names)
     bias = printed[op.bias_vector(items)]
@@ -81,7 +102,7 @@ def gave_up(text):
 def pole_zero_run(run):
     """ngspice .pz of the closed loop on the transistors, from the photodiode current to the output."""
     control = ["op", "pz in 0 out 0 cur pz", "print all"]
-    deck = op.deck_text("Poles and zeros of the closed loop", run["header"], run["cells"], TOP,
+    deck = op.deck_text("Poles and zeros of the closed loop", run["header"], netlists(run),
                         bench_lines(run["setting"]), control)
     text = op.run_ngspice(deck, run["folder"], "pole_zero")
     return roots.read_pz(text), gave_up(text)
@@ -150,7 +171,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         run = setting_from_environment()
-        subcircuits = netlist.read_files(run["cells"], TOP)
+        subcircuits = read_cells(run)
         items = tia.elements(subcircuits, tia.INPUT, tia.INPUT)
         op.progress(f"{len(items)} elements at {run['corner']}, "
                     f"photodiode {run['setting'].photodiode * 1e15:.0f} fF")

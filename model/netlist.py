@@ -22,6 +22,7 @@ class Element:
     value: float = 0.0
     params: dict = dataclasses.field(default_factory=dict)
     local: tuple = ()
+    flat: tuple = ()
 
 
 @dataclasses.dataclass
@@ -89,17 +90,23 @@ def instance_parameters(fields):
     return params
 
 
-def flatten(subcircuits, lines, prefix="", mapping=None):
+def flatten(subcircuits, lines, prefix="", mapping=None, flat_prefix="", flat_mapping=None):
     """Kit devices, capacitors and sources below a list of netlist lines.
 
-    Nodes are named by their hierarchical path (x1.xopen.o1); ground is 0.
+    Nodes are named by their hierarchical path (x1.xcore.o1); ground is 0. Each element
+    also keeps its nets as a flat extraction of the lines' own level names them
+    (xcore_o1), the same whether the level below is hierarchical or already flat.
     """
     mapping = mapping or {}
+    flat_mapping = flat_mapping or {}
 
     def node(name):
         if name in GROUNDS:
             return "0"
         return mapping.get(name, prefix + name)
+
+    def flat(names):
+        return tuple("0" if name in GROUNDS else flat_mapping.get(name, flat_prefix + name) for name in names)
 
     elements = []
     for line in lines:
@@ -121,28 +128,32 @@ def flatten(subcircuits, lines, prefix="", mapping=None):
                         f"instance {path} has {len(nets)} nets, {model} has {len(child.ports)} ports")
                 if params:
                     raise MeasureError(f"instance {path} passes parameters to {model}")
-                elements += flatten(subcircuits, child.lines, path + ".", dict(zip(child.ports, nets)))
+                elements += flatten(subcircuits, child.lines, path + ".", dict(zip(child.ports, nets)),
+                                    f"{flat_prefix}{name}_", dict(zip(child.ports, flat(local))))
             elif model in MOSFETS:
                 if len(nets) != 4:
                     raise MeasureError(f"transistor {path} needs four nets")
-                elements.append(Element("mos", path, tuple(nets), model, 0.0, params, local))
+                elements.append(Element("mos", path, tuple(nets), model, 0.0, params, local, flat(local)))
             elif RESISTOR.match(model):
                 if len(nets) != 3:
                     raise MeasureError(f"resistor {path} needs three nets")
-                elements.append(Element("res", path, tuple(nets), model, 0.0, params, local))
+                elements.append(Element("res", path, tuple(nets), model, 0.0, params, local, flat(local)))
             elif model == MIM:
                 if len(nets) != 2:
                     raise MeasureError(f"capacitor {path} needs two nets")
-                elements.append(Element("mim", path, tuple(nets), model, 0.0, params, local))
+                elements.append(Element("mim", path, tuple(nets), model, 0.0, params, local, flat(local)))
             else:
                 raise MeasureError(f"instance {path}: unknown subcircuit {model}")
         elif letter == "c":
             if len(fields) != 4:
                 raise MeasureError(f"capacitor {path} needs two nets and a value")
+            local = tuple(fields[1:3])
             elements.append(Element("cap", path, (node(fields[1]), node(fields[2])), "",
-                                    spice_number(fields[3]), {}, tuple(fields[1:3])))
+                                    spice_number(fields[3]), {}, local, flat(local)))
         elif letter in "vi":
-            elements.append(Element("source", path, (node(fields[1]), node(fields[2]))))
+            local = tuple(fields[1:3])
+            elements.append(Element("source", path, (node(fields[1]), node(fields[2])), local=local,
+                                    flat=flat(local)))
         else:
             raise MeasureError(f"element {path}: kind '{letter}' is not modelled")
     return elements

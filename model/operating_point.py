@@ -11,8 +11,9 @@ from model import netlist
 MOS_VALUES = ["vds", "vdsat", "id", "gm", "gds", "gmbs", "cgso", "cgdo", "cgbo", "capbd", "capbs"] + [
     f"c{x}{y}" for x in "gdsb" for y in "gdsb"]
 PRINTED = re.compile(r"^(@\S+\[\w+\]|v\(\S+\))\s*=\s*(\S+)\s*$", re.M)
-# The bias cell's devices are found by their nets, since an extracted cell renumbers them
-BIAS_CELL = "x1.xopen.xbias."
+# The bias cell's devices are found by their flat nets, since an extracted cell renumbers them
+BIAS_CORE = "xbias_ncore"
+BIAS_NODE = "xbias_nres"
 ERRORS = re.compile(r"^(error|.*\berror:|.*singular matrix|.*simulation\(s\) aborted|"
                     r".*timestep too small)", re.I | re.M)
 TIMEOUT = 600
@@ -31,9 +32,8 @@ def only(found, what):
 
 def bias_vector(elements):
     """The drain current of the bias core's reference diode (gate and drain on ncore)."""
-    core = BIAS_CELL + "ncore"
     found = [element for element in elements if element.kind == "mos"
-             and element.path.startswith(BIAS_CELL) and element.nodes[:3] == (core, core, "0")]
+             and element.flat[:3] == (BIAS_CORE, BIAS_CORE, "vss")]
     return f"{netlist.ngspice_name(only(found, 'bias reference device'))}[id]"
 
 
@@ -43,9 +43,10 @@ def bias_resistor(elements):
     It carries a dc current, which gives the body's temperature factor.
     """
     found = [element for element in elements if element.kind == "res"
-             and element.path.startswith(BIAS_CELL) and set(element.nodes[:2]) == {BIAS_CELL + "nres", "0"}]
+             and set(element.flat[:2]) == {BIAS_NODE, "vss"}]
     element = only(found, "bias resistor")
-    return element, f"v({BIAS_CELL}nres)", f"@r.{netlist.ngspice_name(element)}.rbody[i]"
+    node = element.nodes[element.flat.index(BIAS_NODE)]
+    return element, f"v({node})", f"@r.{netlist.ngspice_name(element)}.rbody[i]"
 
 
 def vectors(elements):
@@ -142,10 +143,9 @@ def element_values(elements, printed):
     return result
 
 
-def deck_text(title, header, cells, top, bench, control):
-    """A deck from the kit header, the cells, the top levels and a bench."""
-    lines = [f"* {title}", f".include {pathlib.Path(header).resolve()}",
-             f".include {pathlib.Path(cells).resolve()}", f".include {pathlib.Path(top).resolve()}"]
+def deck_text(title, header, netlists, bench, control):
+    """A deck from the kit header, the cells and top levels, and a bench."""
+    lines = [f"* {title}"] + [f".include {pathlib.Path(path).resolve()}" for path in [header, *netlists]]
     lines += bench
     lines += [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
     return "\n".join(lines)

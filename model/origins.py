@@ -7,7 +7,7 @@ import numpy as np
 import scipy.linalg
 
 from measure.table import read_text
-from model import bench, netlist, roots, tia
+from model import bench, roots, tia
 from model import operating_point as op
 
 STEP = 0.01
@@ -16,7 +16,7 @@ STEP = 0.01
 def load(folder, temperature):
     """The model rebuilt from a model bench run folder."""
     folder = pathlib.Path(folder)
-    subcircuits = netlist.read_files(folder / "cells.spice", bench.TOP)
+    subcircuits = bench.read_cells({"cells": folder / "cells.spice", "tops": []})
     items = tia.elements(subcircuits, tia.INPUT, tia.INPUT)
     printed = op.read_printed(read_text(folder / "operating_point.log"), op.vectors(items))
     values = op.element_values(items, printed)
@@ -65,7 +65,10 @@ def node_shares(network):
 
 
 def short_node(name):
-    return name.replace(tia.PREFIX, "").replace("xcore.", "")
+    """A node by its flat name in tia_open, without the core's prefix (xcore_o1 is o1)."""
+    if name.startswith(tia.PREFIX):
+        name = name[len(tia.PREFIX):].replace(".", "_")
+    return name.removeprefix("xcore_")
 
 
 def root_rows(roots_of, network, roles, limit):

@@ -7,7 +7,7 @@ import sys
 
 from measure.crossings import missed
 from measure.table import MeasureError
-from model import bench, netlist, tia
+from model import bench, tia
 from model import operating_point as op
 
 PHOTODIODES = [50e-15, 100e-15, 200e-15, 300e-15, 400e-15, 500e-15]
@@ -50,7 +50,7 @@ def evaluate(model):
 def main():
     try:
         run = bench.setting_from_environment()
-        subcircuits = netlist.read_files(run["cells"], bench.TOP)
+        subcircuits = bench.read_cells(run)
         items = tia.elements(subcircuits, tia.INPUT, tia.INPUT)
         values = bench.operating_point(run, items, transistor_ac=False)
     except MeasureError as error:

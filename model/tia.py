@@ -16,33 +16,48 @@ OPEN_TOP = "tia_open"
 SUPPLY = "vdd"
 INPUT = "in"
 OUTPUT = "out"
-PREFIX = "x1.xopen."
+PREFIX = "x1."
 SWEEP = np.logspace(5, 10, 401)
 LOOP_SWEEP = np.logspace(1, np.log10(20e9), 401)
 
-# Devices of the core by gate and channel nets, so that extracted fingers find their role
+# Roles go by the nets of tia_open as its flat extraction names them (xcore_o1), which the
+# model also gives a hierarchical netlist, because the macro renumbers every device.
 CORE_ROLES = {
-    ("inp", frozenset({"dio", "fbl"})): "input saturated half, inp side",
-    ("inp", frozenset({"fbl", "tail"})): "input triode half, inp side",
-    ("inn", frozenset({"o1", "fbr"})): "input saturated half, inn side",
-    ("inn", frozenset({"fbr", "tail"})): "input triode half, inn side",
-    ("nbias", frozenset({"tail", "vss"})): "stage-1 tail",
-    ("dio", frozenset({"dio", "vdd"})): "mirror diode",
-    ("dio", frozenset({"o1", "vdd"})): "mirror output",
-    ("o1", frozenset({"o2", "vdd"})): "stage-2 driver",
-    ("nbias", frozenset({"o2", "vss"})): "stage-2 sink",
-    ("o2", frozenset({"cout", "vss"})): "stage-3 driver",
+    ("vref", frozenset({"xcore_dio", "xcore_fbl"})): "input saturated half, inp side",
+    ("vref", frozenset({"xcore_fbl", "xcore_tail"})): "input triode half, inp side",
+    ("inn", frozenset({"xcore_o1", "xcore_fbr"})): "input saturated half, inn side",
+    ("inn", frozenset({"xcore_fbr", "xcore_tail"})): "input triode half, inn side",
+    ("nbias", frozenset({"xcore_tail", "vss"})): "stage-1 tail",
+    ("xcore_dio", frozenset({"xcore_dio", "vdd"})): "mirror diode",
+    ("xcore_dio", frozenset({"xcore_o1", "vdd"})): "mirror output",
+    ("xcore_o1", frozenset({"xcore_o2", "vdd"})): "stage-2 driver",
+    ("nbias", frozenset({"xcore_o2", "vss"})): "stage-2 sink",
+    ("xcore_o2", frozenset({"cout", "vss"})): "stage-3 driver",
     ("pbias", frozenset({"cout", "vdd"})): "stage-3 source",
 }
 CORE_PASSIVES = {
-    ("res", frozenset({"cm2", "fbr"})): "Rc2",
-    ("res", frozenset({"cm1", "fbl"})): "Rc1",
+    ("res", frozenset({"xcore_cm2", "xcore_fbr"})): "Rc2",
+    ("res", frozenset({"xcore_cm1", "xcore_fbl"})): "Rc1",
     ("res", frozenset({"cout", "fb"})): "Rf",
-    ("mim", frozenset({"o2", "cm2"})): "Cc2",
-    ("mim", frozenset({"cout", "cm1"})): "Cc1",
+    ("mim", frozenset({"xcore_o2", "xcore_cm2"})): "Cc2",
+    ("mim", frozenset({"cout", "xcore_cm1"})): "Cc1",
     ("mim", frozenset({"fb", "cout"})): "Cf",
 }
+# Devices of the other leaves whose every net is a net between blocks
+TOP_ROLES = {
+    ("pbias", frozenset({"pbias", "vdd"})): "bias pbias diode",
+    ("pd", frozenset({"nbias", "vss"})): "bias nbias clamp",
+    ("en", frozenset({"pd", "vss"})): "bias pd inverter",
+    ("en", frozenset({"pd", "vdd"})): "bias pd inverter",
+    ("ready", frozenset({"hold", "vss"})): "bias hold inverter",
+    ("ready", frozenset({"hold", "vdd"})): "bias hold inverter",
+    ("hold", frozenset({"out", "vss"})): "follower output hold",
+    ("pd", frozenset({"cout", "vss"})): "follower input hold",
+    ("mim", frozenset({"nbias", "vss"})): "bias filter capacitor",
+    ("mim", frozenset({"vref", "vss"})): "reference filter capacitor",
+}
 BLOCK_NAMES = {"xbias": "bias", "xref": "reference", "xbuffer": "follower", "xcore": "core"}
+OUTER = "top"
 
 
 @dataclasses.dataclass
@@ -53,27 +68,44 @@ class Setting:
     load: float = LOAD
 
 
+def block(nets):
+    """The leaf that the nets lie in, by their flat prefix; OUTER for none or several."""
+    found = {BLOCK_NAMES[net.split("_", 1)[0]] for net in nets if net.split("_", 1)[0] in BLOCK_NAMES}
+    return found.pop() if len(found) == 1 else OUTER
+
+
+def flat_name(element):
+    """The element's name inside tia_open as a flat extraction would write it."""
+    if not element.path.startswith(PREFIX):
+        raise MeasureError(f"{element.path} is not below {PREFIX}")
+    return element.path[len(PREFIX):].replace(".", "_")
+
+
 def role(element):
-    """A readable name for the element's part in the circuit."""
-    block = element.path[len(PREFIX):].split(".", 1)[0]
-    nets = list(element.local)
-    if block == "xcore":
-        if element.kind == "mos":
-            drain, gate, source, _ = nets
-            if drain == source:
-                return "core dummy"
-            name = CORE_ROLES.get((gate, frozenset({drain, source})))
-            if name:
-                return name
-        elif element.kind in ("res", "mim"):
-            name = CORE_PASSIVES.get((element.kind, frozenset(nets[:2])))
-            if name:
-                return name
-        elif element.kind == "cap":
-            return "core wiring"
-    if element.kind == "cap":
-        return f"{BLOCK_NAMES.get(block, block)} wiring"
-    return f"{BLOCK_NAMES.get(block, block)} {element.path.rsplit('.', 1)[-1]}"
+    """A readable name for the element's part in the circuit, from its nets."""
+    nets = list(element.flat)
+    if not nets:
+        raise MeasureError(f"{element.path} has no nets")
+    where = block(nets)
+    if element.kind == "mos":
+        drain, gate, source, _ = nets
+        if drain == source:
+            return "dummy" if where == OUTER else f"{where} dummy"
+        name = CORE_ROLES.get((gate, frozenset({drain, source}))) or TOP_ROLES.get((gate, frozenset({drain, source})))
+        if name:
+            return name
+    elif element.kind in ("res", "mim"):
+        name = CORE_PASSIVES.get((element.kind, frozenset(nets[:2]))) or TOP_ROLES.get(
+            (element.kind, frozenset(nets[:2])))
+        if name:
+            return name
+    elif element.kind == "cap":
+        return f"{where} wiring"
+
+    # Name a device between blocks by its whole flat path, which is unique
+    if where == OUTER:
+        return f"{OUTER} {flat_name(element)}"
+    return f"{where} {element.path.rsplit('.', 1)[-1]}"
 
 
 def elements(subcircuits, feedback, amplifier):

@@ -10,18 +10,18 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import loop  # noqa: E402
-from measure.table import read_table  # noqa: E402
+from measure import loop, probes  # noqa: E402
+from measure.table import MeasureError, read_table  # noqa: E402
 
 # Branch resistor and split node of each loop
 LOOPS = {"inner": ("xrc2 cm2", "fbr"), "outer": ("xrc1 cm1", "fbl")}
 
-PROBE = """let vinn_re = real(v(x1.xopen.xcore.{node}))
-let vinn_im = imag(v(x1.xopen.xcore.{node}))
-let vfb_re = real(v(x1.xopen.xcore.{node}_return))
-let vfb_im = imag(v(x1.xopen.xcore.{node}_return))
-let ivinj_re = real(i(v.x1.xopen.xcore.vbreak))
-let ivinj_im = imag(i(v.x1.xopen.xcore.vbreak))
+PROBE = """let vinn_re = real(v(x1.xcore.{node}))
+let vinn_im = imag(v(x1.xcore.{node}))
+let vfb_re = real(v(x1.xcore.{node}_return))
+let vfb_im = imag(v(x1.xcore.{node}_return))
+let ivinj_re = real(i(v.x1.xcore.vbreak))
+let ivinj_im = imag(i(v.x1.xcore.vbreak))
 let vcout_re = vinn_re
 let vcout_im = vinn_im
 wrdata {name} vinn_re vinn_im vfb_re vfb_im ivinj_re ivinj_im vcout_re vcout_im
@@ -61,7 +61,7 @@ def main():
     core, node = broken_core(args.which)
     (folder / "broken.spice").write_text(core + broken_top())
     deck = (f"* {args.which} compensation loop\n.param vtest=1 itest=0\n"
-            f".include {folder}/broken.spice\nvdd vdd 0 {{vdd}}\nx1 in out vdd vdd 0 tia_broken\n"
+            f".include {folder}/broken.spice\nvdd vdd 0 {{vdd}}\nx1 in in out vdd vdd 0 tia_open_broken\n"
             f"cpd in 0 {args.cpd}\ncload out 0 150f\n.control\nset num_threads=1\nset wr_singlescale\n"
             "set wr_vecnames\nac dec 40 10 20g\n" + PROBE.format(node=node, name="voltage.txt") +
             "alterparam vtest=0\nalterparam itest=1\nreset\nac dec 40 10 20g\n" +
@@ -80,6 +80,13 @@ def main():
     if result.returncode != 0 or len(runs) != 1:
         sys.exit(f"compensation_loop: the run failed, see {out}\n{result.stdout}{result.stderr}")
     folder = runs[0].parent
+
+    # Check that the probes reached the broken core
+    try:
+        paths = probes.check_run(folder)
+    except MeasureError as error:
+        sys.exit(f"compensation_loop: {error}")
+    print(f"compensation_loop: {len(paths)} probed nets and sources found in the run's netlists", flush=True)
     frequency, ratio = loop.return_ratio(read_table(folder / "voltage.txt"), read_table(folder / "current.txt"))
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     crossings = loop.unity_crossings(frequency, np.abs(ratio))

@@ -1,12 +1,13 @@
 """Small-signal model tests"""
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from measure.table import MeasureError
-from model import netlist, sweep, tia
+from model import bench, netlist, origins, sweep, tia
 from model import operating_point as op
 from model.bench import bandwidth_error_pct
 from model.smallsignal import Network, add_transistor
@@ -223,40 +224,138 @@ def test_read_printed_values_and_missing():
         op.read_printed("@m.x1.m1[gm] = 1.5e-0x\n", ["@m.x1.m1[gm]"])
 
 
-BIAS = op.BIAS_CELL
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
+BIAS_NODES = {"hierarchical": "x1.xbias.", "flat": "x1.xbias_"}
 
 
-def bias_resistor(path=BIAS + "x7", model="sky130_fd_pr__res_high_po"):
-    return netlist.Element("res", path, (BIAS + "nres", "0", "0"), model)
+def bias_resistor(path="x1.xbias.x7", model="sky130_fd_pr__res_high_po"):
+    return netlist.Element("res", path, ("x1.xbias.nres", "0", "0"), model, flat=("xbias_nres", "vss", "vss"))
 
 
 def body_probe(voltage, current):
     items = [bias_resistor()]
     _, node, branch = op.bias_resistor(items)
-    prefix = f"@r.{BIAS}x7"
+    prefix = "@r.x1.xbias.x7"
     printed = {node: voltage, branch: current,
                f"{prefix}.rhead[resistance]": 200.0, f"{prefix}.rbody[resistance]": 9800.0}
     return items, printed
 
 
-def test_bias_devices_found_by_their_nets():
-    # Extracted cells renumber devices, so names say nothing
-    core = BIAS + "ncore"
-    reference = netlist.Element("mos", BIAS + "x3", (core, core, "0", "0"), "sky130_fd_pr__nfet_01v8")
-    mirror = netlist.Element("mos", BIAS + "x4", (BIAS + "pbias", core, BIAS + "nres", "0"),
-                             "sky130_fd_pr__nfet_01v8")
-    filtered = netlist.Element("res", BIAS + "x9", (core, BIAS + "nbias", "0"), "sky130_fd_pr__res_high_po_0p35")
-    items = [mirror, reference, filtered, bias_resistor(model="sky130_fd_pr__res_high_po_1p41")]
-    assert op.bias_vector(items) == f"@m.{BIAS}x3.msky130_fd_pr__nfet_01v8[id]"
-    element, node, branch = op.bias_resistor(items)
-    assert element.path == BIAS + "x7"
-    assert node == f"v({BIAS}nres)" and branch == f"@r.{BIAS}x7.x0.rbody[i]"
+def case_items(form, feedback="in", amplifier="in"):
+    subcircuits = netlist.read_files(CASES / f"{form}.spice")
+    return tia.elements(subcircuits, feedback, amplifier)
 
-    # None or two of a kind fail
+
+# Both forms of tia_open: the schematic over leaves, and the flat macro with renumbered devices
+ROLES = {
+    "hierarchical": {
+        "xbias.x0": "bias x0", "xbias.x1": "bias x1", "xbias.x2": "bias x2", "xbias.x3": "bias x3",
+        "xbias.x4": "bias pbias diode", "xbias.x5": "bias filter capacitor", "xbias.x6": "dummy",
+        "xbias.c0": "bias wiring",
+        "xcore.x0": "input saturated half, inp side", "xcore.x1": "input saturated half, inn side",
+        "xcore.x2": "input triode half, inp side", "xcore.x3": "input triode half, inn side",
+        "xcore.x4": "stage-3 source", "xcore.x5": "Rf", "xcore.x6": "Cf", "xcore.x7": "Cc1",
+        "xcore.x8": "Rc1", "xcore.c0": "core wiring", "xcore.c1": "top wiring",
+        "xbuffer.x0": "follower output hold", "xbuffer.x1": "follower x1", "cw_nbias": "top wiring"},
+    "flat": {
+        "x0": "follower x0", "x1": "input triode half, inn side", "x2": "bias filter capacitor",
+        "x3": "input saturated half, inp side", "x4": "bias pbias diode", "x5": "bias x5", "x6": "Rf",
+        "x7": "input saturated half, inn side", "x8": "dummy", "x9": "input triode half, inp side",
+        "x10": "bias x10", "x11": "Cf", "x12": "follower output hold", "x13": "bias x13", "x14": "Cc1",
+        "x15": "stage-3 source", "x16": "Rc1", "x17": "bias x17", "c0": "core wiring", "c1": "top wiring",
+        "c2": "bias wiring", "c3": "top wiring", "c4": "top wiring"},
+}
+
+
+@pytest.mark.parametrize("form", sorted(ROLES))
+def test_roles_from_flat_nets(form):
+    print(f"{form} tia_open")
+    items = case_items(form)
+    assert {item.path.removeprefix("x1."): tia.role(item) for item in items} == ROLES[form]
+
+
+def test_both_forms_give_the_same_named_roles():
+    named = {}
+    for form in ROLES:
+        roles = {tia.role(item) for item in case_items(form)}
+        named[form] = {role for role in roles if not role.split()[-1].startswith("x")}
+    assert named["hierarchical"] == named["flat"]
+    assert len(named["flat"]) == 16
+
+
+@pytest.mark.parametrize("form", sorted(ROLES))
+def test_flat_names_of_both_forms(form):
+    by_path = {item.path: item for item in case_items(form, "fb", "inn")}
+    stage3 = next(item for item in by_path.values() if tia.role(item) == "stage-3 source")
+    assert stage3.flat == ("vdd", "pbias", "cout", "vdd")
+    assert stage3.nodes == ("vdd", "x1.pbias", "x1.cout", "vdd")
+    triode = next(item for item in by_path.values() if tia.role(item) == "input triode half, inp side")
+    assert triode.flat == ("xcore_fbl", "vref", "xcore_tail", "vss")
+    assert triode.nodes == (f"x1.xcore{'.' if form == 'hierarchical' else '_'}fbl", "x1.vref",
+                            f"x1.xcore{'.' if form == 'hierarchical' else '_'}tail", "0")
+    rf = next(item for item in by_path.values() if tia.role(item) == "Rf")
+    assert rf.nodes == ("x1.cout", "fb", "0")
+
+
+@pytest.mark.parametrize("form, reference, resistor", [
+    ("hierarchical", "x1.xbias.x0", "x1.xbias.x2"), ("flat", "x1.x17", "x1.x10")])
+def test_bias_devices_found_by_their_flat_nets(form, reference, resistor):
+    # Extracted cells renumber devices, so names say nothing
+    items = case_items(form)
+    assert op.bias_vector(items) == f"@m.{reference}.msky130_fd_pr__nfet_01v8[id]"
+    element, node, branch = op.bias_resistor(items)
+    assert element.path == resistor
+    assert node == f"v({BIAS_NODES[form]}nres)"
+    assert branch == f"@r.{resistor}.rbody[i]"
+
+
+@pytest.mark.parametrize("form", sorted(ROLES))
+def test_bias_devices_none_or_two_fail(form):
+    items = case_items(form)
+    mirror = [item for item in items if item.kind == "mos" and item.flat[1] == "xbias_ncore"
+              and item.flat[0] != "xbias_ncore"]
     with pytest.raises(MeasureError, match="0 devices look like the bias reference"):
-        op.bias_vector([mirror])
+        op.bias_vector(mirror)
+    resistor, _, _ = op.bias_resistor(items)
     with pytest.raises(MeasureError, match="2 devices look like the bias resistor"):
-        op.bias_resistor(items + [bias_resistor(BIAS + "x8")])
+        op.bias_resistor(items + [resistor])
+
+
+def test_wrapper_paths_find_no_bias():
+    # Elements read through the tia wrapper carry the wrapper's own level in their flat names
+    subcircuits = netlist.read_files(CASES / "hierarchical.spice")
+    items = netlist.flatten(subcircuits, ["xopen fb inn out vdd vdd vss tia_open"], tia.PREFIX)
+    with pytest.raises(MeasureError, match="0 devices look like the bias reference"):
+        op.bias_vector(items)
+
+
+@pytest.mark.parametrize("name, short", [("x1.xcore.o1", "o1"), ("x1.xcore_o1", "o1"), ("x1.cout", "cout"),
+                                         ("x1.xbias.ncore", "xbias_ncore"), ("x1.xbias_ncore", "xbias_ncore"),
+                                         ("in", "in")])
+def test_short_node_names(name, short):
+    assert origins.short_node(name) == short
+
+
+def test_cells_with_the_macro_skip_the_top_file(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text((CASES / "flat.spice").read_text())
+    run = {"cells": flat, "tops": []}
+    subcircuits = bench.read_cells(run)
+    assert run["tops"] == [] and list(subcircuits) == ["tia_open"]
+
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text((CASES / "hierarchical.spice").read_text().split(".subckt tia_open")[0])
+    run = {"cells": leaves, "tops": []}
+    subcircuits = bench.read_cells(run)
+    assert run["tops"] == [bench.TOP]
+    assert {"tia_bias", "tia_core", "tia_buffer", "tia_open", "tia"} <= set(subcircuits)
+
+
+def test_role_needs_the_top_prefix():
+    element = netlist.Element("mos", "x2.x0", ("a", "b", "c", "0"), "sky130_fd_pr__nfet_01v8",
+                              flat=("a", "b", "c", "vss"))
+    with pytest.raises(MeasureError, match="not below x1."):
+        tia.role(element)
 
 
 @pytest.mark.parametrize("voltage, factor", [(0.1, 1.0), (0.1049, 1.05)])
