@@ -16,6 +16,9 @@ BUDGETS = [
     ("fbl", ("fbl",), None, 10.0),
     ("fbr", ("fbr",), None, 10.0),
 ]
+# Nets inside the core, which a flat extraction of tia_open prefixes (o1 is xcore_o1)
+CORE_INNER = ("o1", "o2", "fbl", "fbr")
+MACRO_PREFIX = "xcore_"
 
 
 def read_capacitors(path):
@@ -69,3 +72,19 @@ def budget_table(capacitors, budgets=BUDGETS):
         femtofarads = farads * 1e15
         rows.append((item, femtofarads, limit, femtofarads <= limit))
     return rows
+
+
+def macro_budgets(budgets=BUDGETS):
+    """The core's budgets in the flat names of an extracted tia_open."""
+    def rename(net):
+        return MACRO_PREFIX + net if net in CORE_INNER else net
+    return [(item, tuple(rename(net) for net in nets), rename(other) if other else None, limit)
+            for item, nets, other, limit in budgets]
+
+
+def budgets_for(capacitors):
+    """The core's budgets as the netlist names the core's nets, alone or inside the flat macro."""
+    present = {net for first, second, _ in capacitors for net in (first, second)}
+    if any(net.startswith(MACRO_PREFIX) for net in present):
+        return macro_budgets()
+    return BUDGETS

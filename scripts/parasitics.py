@@ -26,7 +26,11 @@ def main():
                     raise MeasureError(f"net {net} has no capacitor in the netlist")
                 print(f"{net:26s} {parasitics.group_total(capacitors, [net]) * 1e15:6.2f} fF")
             return 0
-        rows = parasitics.budget_table(capacitors)
+        budgets = parasitics.budgets_for(capacitors)
+        if budgets is not parasitics.BUDGETS:
+            print("parasitics: the core's nets inside a flat tia_open, wiring between the blocks included",
+                  flush=True)
+        rows = parasitics.budget_table(capacitors, budgets)
     except MeasureError as error:
         sys.exit(f"parasitics: {error}")
     for item, femtofarads, limit, met in rows:

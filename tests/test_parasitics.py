@@ -74,3 +74,28 @@ def test_garbled_capacitor_fails(tmp_path, line, message):
 def test_netlist_without_capacitors_fails(tmp_path):
     with pytest.raises(MeasureError, match="no capacitors"):
         parasitics.read_capacitors(write(tmp_path, "* deck\nR1 a b 1k\n"))
+
+
+def test_macro_names_the_core_nets_flat(tmp_path):
+    text = (CASES / "extracted_small.spice").read_text().replace(" o1", " xcore_o1")
+    capacitors = parasitics.read_capacitors(write(tmp_path, text))
+    budgets = parasitics.budgets_for(capacitors)
+    assert ("o1", ("xcore_o1",), None, 10.0) in budgets
+    assert ("input node (inn and fb)", ("inn", "fb"), None, 10.0) in budgets
+    assert ("cout to fb", ("cout",), "fb", 5.0) in budgets
+    rows = parasitics.budget_table(capacitors, [budget for budget in budgets if budget[0] in ("o1", "cout to fb")])
+    assert [(item, round(value, 6), met) for item, value, _, met in rows] == [
+        ("cout to fb", 4.0, True), ("o1", 4.5, True)]
+
+
+def test_leaf_keeps_the_core_names():
+    capacitors = parasitics.read_capacitors(CASES / "extracted_small.spice")
+    assert parasitics.budgets_for(capacitors) is parasitics.BUDGETS
+    assert ("o1", ("o1",), None, 10.0) in parasitics.BUDGETS
+
+
+def test_macro_without_a_core_net_fails(tmp_path):
+    text = (CASES / "extracted_small.spice").read_text().replace(" o1", " xcore_o1")
+    capacitors = parasitics.read_capacitors(write(tmp_path, text))
+    with pytest.raises(MeasureError, match="xcore_o2"):
+        parasitics.budget_table(capacitors, parasitics.budgets_for(capacitors))
