@@ -58,6 +58,9 @@ TOP_ROLES = {
 }
 BLOCK_NAMES = {"xbias": "bias", "xref": "reference", "xbuffer": "follower", "xcore": "core"}
 OUTER = "top"
+# Nets that tia_open itself names; Magic names a flat macro's other nets by place (net_35_955_87_78)
+TOP_NETS = {"fb", "inn", "out", "en", "vdd", "vss", "0", "nbias", "pbias", "ready", "hold", "pd", "vref",
+            "cout"}
 
 
 @dataclasses.dataclass
@@ -68,10 +71,42 @@ class Setting:
     load: float = LOAD
 
 
+def prefix(net):
+    """The leaf instance that a flat net name starts with, or None."""
+    first = net.split("_", 1)[0]
+    return first if first in BLOCK_NAMES and "_" in net else None
+
+
 def block(nets):
     """The leaf that the nets lie in, by their flat prefix; OUTER for none or several."""
-    found = {BLOCK_NAMES[net.split("_", 1)[0]] for net in nets if net.split("_", 1)[0] in BLOCK_NAMES}
+    found = {BLOCK_NAMES[prefix(net)] for net in nets if prefix(net)}
     return found.pop() if len(found) == 1 else OUTER
+
+
+def name_unnamed_nets(items):
+    """Prefix each net that a flat macro names by place with the one leaf whose devices reach it.
+
+    Inside a hierarchical tia_open such a net already carries its leaf's prefix
+    (xbias_net_32_78_31_03), so both forms then name it alike. A net is named from the
+    devices on it, never from wiring capacitors, and one that devices of two leaves
+    reach keeps its place name.
+    """
+    unnamed = {net for item in items for net in item.flat if not prefix(net) and net not in TOP_NETS}
+    devices = {net: [item for item in items if item.kind != "cap" and net in item.flat] for net in unnamed}
+    found = {}
+
+    # Spread the prefixes along chains of unnamed nets, such as resistor segments
+    for _ in range(len(unnamed)):
+        grown = False
+        for net in sorted(unnamed - found.keys()):
+            leaves = {prefix(other) or found.get(other) for item in devices[net] for other in item.flat} - {None}
+            if len(leaves) == 1:
+                found[net] = leaves.pop()
+                grown = True
+        if not grown:
+            break
+    return [dataclasses.replace(item, flat=tuple(f"{found[net]}_{net}" if net in found else net
+                                                 for net in item.flat)) for item in items]
 
 
 def flat_name(element):
@@ -115,7 +150,7 @@ def elements(subcircuits, feedback, amplifier):
     top = subcircuits[OPEN_TOP]
     # Tie en to the supply, as every bench of the specification does
     mapping = dict(zip(top.ports, [feedback, amplifier, OUTPUT, SUPPLY, SUPPLY, "0"]))
-    return netlist.flatten(subcircuits, top.lines, PREFIX, mapping)
+    return name_unnamed_nets(netlist.flatten(subcircuits, top.lines, PREFIX, mapping))
 
 
 def stamp(network, items, values, scale=None):

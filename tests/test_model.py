@@ -251,7 +251,7 @@ ROLES = {
     "hierarchical": {
         "xbias.x0": "bias x0", "xbias.x1": "bias x1", "xbias.x2": "bias x2", "xbias.x3": "bias x3",
         "xbias.x4": "bias pbias diode", "xbias.x5": "bias filter capacitor", "xbias.x6": "dummy",
-        "xbias.c0": "bias wiring",
+        "xbias.x7": "bias x7", "xbias.x8": "bias x8", "xbias.x9": "bias x9", "xbias.c0": "bias wiring",
         "xcore.x0": "input saturated half, inp side", "xcore.x1": "input saturated half, inn side",
         "xcore.x2": "input triode half, inp side", "xcore.x3": "input triode half, inn side",
         "xcore.x4": "stage-3 source", "xcore.x5": "Rf", "xcore.x6": "Cf", "xcore.x7": "Cc1",
@@ -262,8 +262,9 @@ ROLES = {
         "x3": "input saturated half, inp side", "x4": "bias pbias diode", "x5": "bias x5", "x6": "Rf",
         "x7": "input saturated half, inn side", "x8": "dummy", "x9": "input triode half, inp side",
         "x10": "bias x10", "x11": "Cf", "x12": "follower output hold", "x13": "bias x13", "x14": "Cc1",
-        "x15": "stage-3 source", "x16": "Rc1", "x17": "bias x17", "c0": "core wiring", "c1": "top wiring",
-        "c2": "bias wiring", "c3": "top wiring", "c4": "top wiring"},
+        "x15": "stage-3 source", "x16": "Rc1", "x17": "bias x17", "x18": "bias x18", "x19": "bias x19",
+        "x20": "bias x20", "c0": "core wiring", "c1": "top wiring", "c2": "bias wiring", "c3": "top wiring",
+        "c4": "top wiring", "c5": "top wiring", "c6": "bias wiring"},
 }
 
 
@@ -295,6 +296,29 @@ def test_flat_names_of_both_forms(form):
                             f"x1.xcore{'.' if form == 'hierarchical' else '_'}tail", "0")
     rf = next(item for item in by_path.values() if tia.role(item) == "Rf")
     assert rf.nodes == ("x1.cout", "fb", "0")
+
+
+@pytest.mark.parametrize("form, segments", [("hierarchical", ("xbias.x7", "xbias.x8", "xbias.x9")),
+                                            ("flat", ("x19", "x20", "x18"))])
+def test_nets_named_by_place_take_their_leaf(form, segments):
+    # The flat macro's filter segments join on nets that Magic names by place
+    by_path = {item.path: item for item in case_items(form)}
+    assert [by_path[f"x1.{path}"].flat for path in segments] == [
+        ("xbias_ncore", "xbias_net_1", "vss"), ("xbias_net_1", "xbias_net_2", "vss"), ("xbias_net_2", "nbias", "vss")]
+
+
+def test_a_net_that_two_leaves_reach_keeps_its_place_name():
+    items = [netlist.Element("mos", "x1.x0", ("x1.net_5", "x1.xcore_o1", "0", "0"), "sky130_fd_pr__nfet_01v8",
+                             flat=("net_5", "xcore_o1", "vss", "vss")),
+             netlist.Element("mos", "x1.x1", ("x1.net_5", "x1.xbias_up", "0", "0"), "sky130_fd_pr__nfet_01v8",
+                             flat=("net_5", "xbias_up", "vss", "vss")),
+             netlist.Element("res", "x1.x2", ("x1.net_6", "x1.xref_vraw", "0"), "sky130_fd_pr__res_high_po",
+                             flat=("net_6", "xref_vraw", "vss")),
+             netlist.Element("cap", "x1.c0", ("x1.net_6", "x1.xcore_o1"), flat=("net_6", "xcore_o1"))]
+    named = tia.name_unnamed_nets(items)
+    assert [item.flat for item in named] == [("net_5", "xcore_o1", "vss", "vss"), ("net_5", "xbias_up", "vss", "vss"),
+                                             ("xref_net_6", "xref_vraw", "vss"), ("xref_net_6", "xcore_o1")]
+    assert [tia.role(item) for item in named] == ["core x0", "bias x1", "reference x2", "top wiring"]
 
 
 @pytest.mark.parametrize("form, reference, resistor", [

@@ -18,9 +18,14 @@ X14 cout xcore_cm1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 X15 vdd pbias cout vdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.29 as=1.16 ps=8.29 w=8 l=0.5
 X16 xcore_cm1 xcore_fbl vss sky130_fd_pr__res_high_po_1p41 l=2
 X17 xbias_ncore xbias_ncore vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X18 net_2 nbias vss sky130_fd_pr__res_high_po_0p35 l=5
+X19 xbias_ncore net_1 vss sky130_fd_pr__res_high_po_0p35 l=5
+X20 net_1 net_2 vss sky130_fd_pr__res_high_po_0p35 l=5
 C0 xcore_o1 vss 4.1f
 C1 cout fb 4.5f
 C2 xbias_ncore vss 1.5f
 C3 nbias vss 25f
 C4 xcore_o1 xbias_ncore 0.1f
+C5 net_2 xcore_o1 0.1f
+C6 net_1 vss 0.2f
 .ends tia_open

@@ -7,6 +7,9 @@ X3 ncore nbias vss sky130_fd_pr__res_high_po_0p35 l=17.18
 X4 vdd pbias pbias vdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.29 as=2.32 ps=16.58 w=8 l=0.5
 X5 nbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 X6 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X7 ncore net_1 vss sky130_fd_pr__res_high_po_0p35 l=5
+X8 net_1 net_2 vss sky130_fd_pr__res_high_po_0p35 l=5
+X9 net_2 nbias vss sky130_fd_pr__res_high_po_0p35 l=5
 C0 ncore vss 1.5f
 .ends tia_bias
 .subckt tia_core inn inp fb cout nbias pbias vdd vss
