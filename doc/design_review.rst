@@ -442,8 +442,14 @@ names another run.
      - Extracting the macro flat would detach the bias probes
      - A probe through the ``tia`` wrapper names no node once ``tia_open`` is extracted flat.
      - serious
-     - None yet: the leaves are still extracted one by one, and the macro is the next release.
-     - not covered yet
+     - Every deck instantiates ``tia_open`` with ``fb`` and ``inn`` joined and probes by
+       ``x1.<leaf>.<net>``, which signoff renames for the flat macro. The post command, the
+       model and the compensation-loop script fail on a probed net or source that the run's
+       netlists do not hold, and the model finds blocks and roles by flat net names.
+     - every bench at tt on the extracted macro (start-up probe 39.4 uA at its peak);
+       ``tests/test_probes.py`` (present, wrapper, misspelt, missing and garbled, on both
+       forms); ``tests/test_model.py`` (roles and bias devices on both forms); design note
+       "Bias probes detach from the flat macro"
    * - 40
      - The stretch's GBW step assumed a weak-inversion input pair
      - 1.4 times the current would give about 1.2 times the GBW and cost tail margin.

@@ -143,9 +143,11 @@ characteristics over the corners, with plots.
 `python3 -m model.bench` is the `model` bench of the sign-off. At each corner it runs an
 operating point of the same netlists, reads every transistor's gm, gds, gmbs and charge
 derivatives, every resistor and capacitor (the extracted wiring included), and builds the
-nodal equations of the whole TIA (`model/tia.py`, `model/smallsignal.py`). It compares the
-model's bandwidth with the transistors' `.ac` in the same run (0.04 to 0.11 % over the five
-corners, four extracted leaves), and gives the loop gain by Tian's method, the phase margin, the GBW and a white-noise
+nodal equations of the whole TIA (`model/tia.py`, `model/smallsignal.py`). Each element's
+block and role come from its nets as the flat extraction of `tia_open` names them (`xcore_o1`,
+`xbias_ncore`), so the model reads the schematic over four leaves and the flat macro alike.
+It compares the model's bandwidth with the transistors' `.ac` in the same run (0.04 to 0.11 %
+over the five corners, four extracted leaves), and gives the loop gain by Tian's method, the phase margin, the GBW and a white-noise
 estimate. At tt it also runs ngspice `.pz` on two netlists of the same operating point, the
 transistors and a linear netlist that the model writes from its own equations
 (`model/linear.py`, 81 unknowns), and pairs the roots below 3 GBW. A root without a partner
@@ -234,6 +236,14 @@ PMOS of w=8 l=0.5 on `pbias`, carries 10 uA at tt. The cells are in `cells/`, th
 The error budget is in `doc/error_budget.rst`, the review table in `doc/design_review.rst` and
 the design notes in `doc/notes/`.
 
+Every bench instantiates `tia_open` with `fb` and `inn` joined in the deck
+(`x1 in in out en vdd 0 tia_open`), and probes inner nets by `x1.<net>` or `x1.<leaf>.<net>`.
+signoff renames such a path for the flat macro (`x1.xbias.start` to `x1.xbias_start`) only below
+a cell that the deck instantiates itself, so a path through the `tia` wrapper would name no node.
+The post command fails when a probed net or source is absent from the run's `run.sp` and
+`cells.spice`, and names it. Benches that read devices by name (`@m.x1.xcore...`) run with
+`--schematic` only, because extraction renumbers the devices.
+
 ## Getting started
 
 The machine needs ngspice, Magic, netgen, KLayout with its Python module, the SKY130 kit under
@@ -264,7 +274,9 @@ Other targets:
 
 `python3 scripts/parasitics.py` sets the wiring capacitance of `build/extracted/tia_core.spice`
 (from `signoff extract signoff/tia_core.toml tia_core`) against the budgets of the error budget,
-and with `--nets` totals the wiring of any nets of another extracted leaf.
+and with `--nets` totals the wiring of any nets of another extracted leaf. Given the flat
+`tia_open`, it reads the core's inner nets by their flat names (`xcore_o1`), with the wiring
+between the blocks included.
 `python3 scripts/compensation_loop.py inner|outer --corner CORNER` gives the margin of one
 compensation loop inside the closed TIA on the schematic.
 
