@@ -98,7 +98,9 @@ def read_netlist(texts):
                 cells.setdefault(current.name, current)
                 current = None
             elif keyword.startswith("."):
-                continue
+                # Initial conditions and saves outside .control probe nets too
+                if current is None and keyword not in (".include", ".inc", ".lib"):
+                    probe_lines.append(line)
             elif current is not None:
                 nodes, model = element_nodes(fields)
                 current.nets.update(nodes)

@@ -47,6 +47,17 @@ def test_a_source_inside_an_instance():
         probes.check([("cells.spice", cells), ("run.sp", deck.replace("v.x1.vbreak", "v.x1.vbrake"))])
 
 
+@pytest.mark.parametrize("line", [".ic v(x1.xbias.strat)=0", ".save v(x1.xbias.strat)",
+                                  ".nodeset v(x1.xbias.strat)=0.5"])
+def test_dot_lines_outside_control_are_probes_too(tmp_path, line):
+    folder = case(tmp_path, "hierarchical")
+    edit(folder / "run.sp", "cload out 0 150f", f"cload out 0 150f\n{line}")
+    with pytest.raises(MeasureError, match="x1.xbias.strat"):
+        probes.check_run(folder)
+    edit(folder / "run.sp", "strat", "start")
+    assert ("net", "x1.xbias.start") in probes.check_run(folder)
+
+
 def test_the_first_definition_wins():
     # The deck's own copy comes after cells.spice, so ngspice never sees it
     cells = ".subckt leaf a\nr1 a inner 1k\n.ends leaf\n"
