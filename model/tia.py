@@ -20,8 +20,8 @@ PREFIX = "x1."
 SWEEP = np.logspace(5, 10, 401)
 LOOP_SWEEP = np.logspace(1, np.log10(20e9), 401)
 
-# Roles go by the nets of tia_open as its flat extraction names them (xcore_o1), which the
-# model also gives a hierarchical netlist, because the macro renumbers every device.
+# Roles go by nets, named as a flat extraction of tia_open names them (xcore_o1), because the
+# macro renumbers every device. A hierarchical tia_open gets the same names.
 CORE_ROLES = {
     ("vref", frozenset({"xcore_dio", "xcore_fbl"})): "input saturated half, inp side",
     ("vref", frozenset({"xcore_fbl", "xcore_tail"})): "input triode half, inp side",
