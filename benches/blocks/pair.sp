@@ -7,8 +7,8 @@ Stage-1 pair: composite transconductance and tail headroom
 
 * Supply, gate lines and reference
 vdd vdd 0 {vdd}
-xbias vdd nbias pbias pd vdd 0 tia_bias
-xref vref nbias pbias vdd 0 tia_ref
+xbias vdd nbias pbias ready hold pd vdd 0 tia_bias
+xref vref nbias pbias ready hold vdd 0 tia_ref
 
 * Inputs at vref, driven differentially
 einp inp_dc 0 vref 0 1
