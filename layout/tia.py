@@ -38,6 +38,10 @@ def draw(layout, top):
     for net in ("out", "en", "vdd", "vss"):
         layer, box = macro.layers[net], macro.pin(net)
         ports.append((net, layer, mos.rect(top, layer, box.left, box.bottom, box.right, box.top)))
+
+    # Carry the vss rail down to the strap's edge, so that its pin reaches the boundary
+    vss = macro.pin("vss")
+    mos.rect(top, macro.layers["vss"], vss.left, edge - STRAP, vss.right, vss.bottom + OVERLAP)
     for net, layer, box in ports:
         mos.label(top, net, layer, box)
     return top.dbbox()
