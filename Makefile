@@ -91,9 +91,10 @@ blocks:
 	signoff sim $(CROSSINGS) $(BLOCKS) --corner $(CORNER) --schematic --out build/blocks
 
 # Run every bench at the locked corners and the crossings, then tabulate
+# A run that gives no figure exits non-zero; the table marks its entry failed, so go on to it.
 crossings: layout
-	signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS) --corner $(CORNERS_ALL) --samples 0 --schematic --out build/crossings/schematic
-	signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS_EXTRACTED) --corner $(CORNERS_ALL) --samples 0 --out build/crossings/extracted
+	-signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS) --corner $(CORNERS_ALL) --samples 0 --schematic --out build/crossings/schematic
+	-signoff sim $(CROSSINGS) $(BENCHES) $(BLOCKS_EXTRACTED) --corner $(CORNERS_ALL) --samples 0 --out build/crossings/extracted
 	$(PYTHON) scripts/crossings_table.py schematic=build/crossings/schematic extracted=build/crossings/extracted
 
 # Run the PRBS7 stream through a power-down at the locked corners

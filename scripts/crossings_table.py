@@ -28,6 +28,8 @@ each corner's capacitor setting. The power, GBW and compression rows bind only a
 corners in sign-off, and the tail margin target only at ss_cold, but the table shows them
 everywhere. The power-down current, the wake-up time and excursion (1 ns and 1 us ``en``
 edges) and the start-up with ``en`` open are the project's own rows, held to their own limits.
+The schematic runs carry no wiring, because every cell lost its wire-load estimates when it was
+drawn, while the extracted runs carry all that Magic finds in the macro.
 """
 
 
@@ -41,14 +43,15 @@ def section(netlist, folder, corners, limits):
     headings = ["Corner", "Conditions"]
     headings += [f"{heading} ({unit})" for _, heading, unit, _, _ in crossings.ROWS]
     rows = [[corner, crossings.describe(corners[corner])] + entries for corner, entries in whole]
-    for cell in crossings.LEAVES:
+    for cell in ["tia_open"] + crossings.LEAVES:
         found = crossings.leaf_netlist(folder, cell)
         if found != netlist:
             raise crossings.MeasureError(f"{folder} simulated the {found} {cell}, not the {netlist} one")
-    title = "Four leaves extracted" if netlist == "extracted" else "Schematic"
+    title = "Extracted macro" if netlist == "extracted" else "Schematic"
     text = f"\n{title}\n{'-' * len(title)}\n\n"
-    text += (f"Whole TIA, from ``{folder}``. Every run there simulated the {netlist} netlist of each "
-             "of the four leaves, as read from the cells of each run.\n\n" + crossings.rst_table(headings, rows))
+    text += (f"Whole TIA, from ``{folder}``. Every run there simulated the {netlist} netlist of "
+             "``tia_open``, and every block bench that of its leaf, as read from the cells of each "
+             "run.\n\n" + crossings.rst_table(headings, rows))
 
     # Blocks
     headings = ["Corner"] + [f"{heading} ({unit})" if unit else heading

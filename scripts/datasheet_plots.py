@@ -52,7 +52,7 @@ class Runs:
         return read_table(path, columns)
 
     def caption(self, bench):
-        return f"signoff sim {self.config} {bench}, four extracted leaves, runs in {self.folder}"
+        return f"signoff sim {self.config} {bench}, extracted macro, runs in {self.folder}"
 
 
 def finish(figure, caption):
@@ -213,12 +213,11 @@ def main():
         runs = Runs(args.runs, args.config)
         limits = crossings.row_limits(args.limits)
 
-        # Check every run simulated the drawn leaves
-        for cell in crossings.LEAVES:
-            netlist = crossings.leaf_netlist(runs.folder, cell)
-            if netlist != "extracted":
-                raise MeasureError(f"{runs.folder} simulated the {netlist} {cell}, not the extracted one")
-        progress(f"{runs.folder}: four extracted leaves, corners {', '.join(corners)}")
+        # Check every run simulated the drawn macro
+        netlist = crossings.leaf_netlist(runs.folder, "tia_open")
+        if netlist != "extracted":
+            raise MeasureError(f"{runs.folder} simulated the {netlist} tia_open, not the extracted one")
+        progress(f"{runs.folder}: extracted macro, corners {', '.join(corners)}")
 
         # Draw every plot before writing any
         figures = []
