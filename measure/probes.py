@@ -4,14 +4,13 @@ import dataclasses
 import pathlib
 import re
 
-from measure.table import MeasureError, read_text
+from measure.table import MeasureError, read_text, spice_lines
 
 DECK = "run.sp"
 CELLS = "cells.spice"
 # A path into a subcircuit instance (x1.xbias.start), and a source inside one (i(v.x1.xcore.vbreak))
 NET = re.compile(r"(?<![\w.@#])(x\w*(?:\.\w+)+)", re.I)
 SOURCE = re.compile(r"\bi\(\s*v\.(x\w*(?:\.\w+)+)\s*\)", re.I)
-COMMENT = re.compile(r"\s+(\$\s|;).*")
 # Node counts of the elements that are not subcircuit instances
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
                "e": 4, "g": 4, "m": 4, "j": 3, "q": 3}
@@ -36,22 +35,6 @@ class Netlist:
     probe_lines: list
 
 
-def logical_lines(text, source):
-    """Lines with continuations joined and comments dropped, in lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = COMMENT.sub("", raw.rstrip())
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{source}: continuation with nothing before it ({raw.strip()})")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip().lower())
-    return lines
-
-
 def element_nodes(fields):
     """The nets of one element line, and the subcircuit it instantiates (or None)."""
     name = fields[0]
@@ -73,7 +56,7 @@ def read_netlist(texts):
     cells, top, probe_lines = {}, {}, []
     for source, text in texts:
         current, control = None, False
-        for line in logical_lines(text, source):
+        for line in spice_lines(text, source):
             fields = line.split()
             keyword = fields[0]
             if keyword == ".control":

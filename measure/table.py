@@ -11,6 +11,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "p": 1e-12, "f": 1e-15, "": 1.0}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)(?:f|ohm|v|a|s|hz)?$")
 FREQUENCY_TOLERANCE = 1e-6
+# An inline comment: a dollar sign between blanks, or a semicolon
+SPICE_COMMENT = re.compile(r"\s+(\$\s|\$$|;).*")
 
 
 class MeasureError(ValueError):
@@ -23,6 +25,23 @@ def spice_number(text):
     if not match:
         raise MeasureError(f"not a number ({text})")
     return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def spice_lines(text, source=None):
+    """SPICE lines with continuations joined, comments and blank lines dropped, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = SPICE_COMMENT.sub("", raw.rstrip())
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                where = f"{source}: " if source else ""
+                raise MeasureError(f"{where}continuation with nothing before it ({raw.strip()})")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip().lower())
+    return lines
 
 
 def read_text(path):

@@ -3,7 +3,7 @@
 import dataclasses
 import re
 
-from measure.table import MeasureError, read_text, spice_number
+from measure.table import MeasureError, read_text, spice_lines, spice_number
 
 
 MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
@@ -32,27 +32,11 @@ class Subcircuit:
     lines: list
 
 
-def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped, in lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError(f"continuation with nothing before it ({raw.strip()})")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return [line.lower() for line in lines]
-
-
 def read_subcircuits(text, source="netlist"):
     """Every .subckt of a netlist text, by name."""
     subcircuits = {}
     current = None
-    for line in logical_lines(text):
+    for line in spice_lines(text):
         fields = line.split()
         if fields[0] == ".subckt":
             if current is not None:

@@ -5,6 +5,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from measure import table
 from measure.table import MeasureError, read_table, require_increasing, spice_number, window_mean
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -102,3 +103,18 @@ def test_spice_numbers_with_suffixes(text, value):
 def test_garbled_spice_number_fails(text):
     with pytest.raises(MeasureError):
         spice_number(text)
+
+
+def test_spice_lines_join_continuations_and_drop_comments():
+    text = ("* title\n"
+            "R1 A B 1k $ load\n"
+            "+ tc1=0.1 ; first order\n"
+            "\n"
+            ".include $ROOT/cells.spice\n"
+            "C1 a 0 1f $\n")
+    assert table.spice_lines(text) == ["r1 a b 1k tc1=0.1", ".include $root/cells.spice", "c1 a 0 1f"]
+
+
+def test_spice_lines_refuse_a_leading_continuation():
+    with pytest.raises(table.MeasureError, match="deck.sp: continuation with nothing before it"):
+        table.spice_lines("* title\n+ w=1\n", "deck.sp")
