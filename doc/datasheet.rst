@@ -3,14 +3,15 @@ Receive TIA for SKY130: datasheet
 
 The IP converts the current of a photodiode into a single-ended voltage for the limiting
 stage of an optical link. It gives at least 71 dBohm and 150 MHz with a 200 fF photodiode at
-every corner from 1.62 to 1.98 V and -40 to 125 C (at least 255 MHz, the specification's
+every corner from 1.62 to 1.98 V and -40 to 125 C (at least 254 MHz, the specification's
 250 MHz stretch), and draws 2.9 mW at 1.8 V. The core is a
 three-stage amplifier with reversed nested indirect compensation on split-length NMOS input
 devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 94 fF MIM capacitor. A
 beta-multiplier bias, a replica reference for the non-inverting input and an NMOS source
 follower complete it. An enable pin powers the IP down to under 0.7 uA, and the IP wakes
-in under 1.4 us with ``out`` never more than 25 mV above its final level. All four leaves are
-drawn, and every figure here comes from their extracted netlists unless it says otherwise.
+in under 1.4 us with ``out`` never more than 20 mV above its final level. The IP is one drawn
+macro with a LEF abstract, and every figure here comes from its extracted netlist unless it
+says otherwise.
 
 Block diagram
 -------------
@@ -86,7 +87,7 @@ ss at 1.62 V with high passives at -40 and 125 C; ff at 1.98 V with low passives
 125 C). Typical is tt. The photodiode is 200 fF unless a row says otherwise. The last column
 names the netlist and the run.
 
-* **sign-off**: ``signoff run signoff/tia.toml`` of 2026-12-25, all four leaves extracted.
+* **sign-off**: ``signoff run signoff/tia.toml`` of 2026-12-25, on the extracted macro.
 * **crossings**: the five locked corners of ``make crossings`` (``signoff sim
   benches/crossings.toml``), the same netlists, 2026-12-25.
 * **model**: the model bench inside the sign-off run, or ``make sweeps`` (``doc/sweeps.rst``).
@@ -99,20 +100,20 @@ names the netlist and the run.
 Characteristic                           Minimum  Typical  Maximum  Source
 ======================================== ======== ======== ======== ====================================
 Midband transimpedance (dBohm)           72.01    73.53    74.92    extracted, sign-off (ff_cold, ss_hot)
--3 dB bandwidth (MHz)                    255.4    343.7    449.9    extracted, sign-off (ss_hot, ff_cold)
-Peaking, 100 to 300 fF (dB)              0        0.08     0.69     extracted, sign-off (max ff_hot, 300 fF)
-Input noise, 1 to 200 MHz (nA rms)       31.8     36.5     42.9     extracted, sign-off (ss_cold, ff_hot)
-Phase margin, 100 to 300 fF (deg)        55.0     64.5     75.0     extracted, sign-off (ff_hot 300 fF, ss_cold 100 fF)
+-3 dB bandwidth (MHz)                    254.3    343.4    450.5    extracted, sign-off (ss_hot, ff_cold)
+Peaking, 100 to 300 fF (dB)              0        0.04     0.61     extracted, sign-off (max ff_hot, 300 fF)
+Input noise, 1 to 200 MHz (nA rms)       31.3     36.0     42.3     extracted, sign-off (ss_cold, ff_hot)
+Phase margin, 100 to 300 fF (deg)        55.9     65.8     76.5     extracted, sign-off (ff_hot 300 fF, ss_cold 100 fF)
 Amplifier GBW (MHz)                      1250     1607     2089     extracted, crossings loop bench (ss_cold, ff_cold)
-Eye opening, PRBS7 at 20 and 60 uA (%)   99.77    99.78    99.88    extracted, sign-off (ff_hot, 60 uA)
+Eye opening, PRBS7 at 20 and 60 uA (%)   99.75    99.77    99.88    extracted, sign-off (ff_hot, 60 uA)
 Gain compression at 60 uA, ss_cold (dB)           -0.22             extracted, sign-off
-Same, 16 mismatch samples (dB)           -0.28             -0.18    extracted, sign-off
+Same, 16 mismatch samples (dB)           -0.30             -0.19    extracted, sign-off
 Supply power, dark (mW)                  1.75     2.88     4.89     extracted, crossings (ss_cold, ff_hot)
-Start-up after the supply ramp (us)               0        0.26     extracted, sign-off (ff_cold)
-Output dark level (V)                    0.18     0.24     0.33     extracted, crossings (ss_cold, ff_hot)
-Untrimmed output offset, 3 sigma (mV)             18.9              extracted, sign-off, 30 samples at tt
-Untrimmed output offset, mean (mV)                29.4              extracted, sign-off, 30 samples at tt
-Model bandwidth error (%)                0.04     0.07     0.11     model against extracted, sign-off
+Start-up after the supply ramp (us)               0        0.27     extracted, sign-off (ff_cold)
+Output dark level (V)                    0.18     0.24     0.34     extracted leaves, crossings block bench (ss_cold, ff_hot)
+Untrimmed output offset, 3 sigma (mV)             25.3              extracted, sign-off, 30 samples at tt
+Untrimmed output offset, mean (mV)                28.9              extracted, sign-off, 30 samples at tt
+Model bandwidth error (%)                0.05     0.08     0.14     model against extracted, sign-off
 ======================================== ======== ======== ======== ====================================
 
 A start-up time of 0 us means that the bias is up before the supply ramp reaches 1.62 V. The
@@ -121,14 +122,14 @@ stage must accept or trim. Its mean is systematic: the follower runs at twice th
 voltage of its diode-connected replica, and drain-induced barrier lowering puts the dark output
 about 30 mV above the replica's level (see the error budget). The specification's stretch
 bandwidth of 250 MHz is met at every corner. It is missed at one crossing outside them, fast
-devices with high passives at 1.98 V and 125 C (247.2 MHz, ``make crossings``).
+devices with high passives at 1.98 V and 125 C (246.6 MHz, ``make crossings``).
 
 Power-down
 ----------
 
 Every figure below has ``en`` driven low through 2 kohm, or rising from low, with a 200 fF
-photodiode and 150 fF on ``out`` (the five locked corners of ``make crossings``, four extracted
-leaves, the project's own rows). Wake-up is timed from ``en`` crossing half of ``vdd`` to the
+photodiode and 150 fF on ``out`` (the project's own rows in ``signoff run signoff/tia.toml`` of
+2026-12-25, on the extracted macro). Wake-up is timed from ``en`` crossing half of ``vdd`` to the
 last entry of ``out`` into 5 mV of its final level, and the rise is how far ``out`` goes above
 that level on the way.
 
@@ -137,16 +138,16 @@ Characteristic                             Minimum  Typical  Maximum  Condition
 ========================================== ======== ======== ======== ===========================================
 Supply current, ``en`` low (uA)            0.11     0.18     0.64     From 5 us after ``en`` falls (ss_cold, ff_hot)
 ``out`` level, ``en`` low (mV)                      0.00002  0.0015   Distance from ``vss`` (ff_hot)
-Wake-up, ``en`` edge of 1 ns or 1 us (us)  0.78     1.05     1.36     From settled power-down (ff_cold, ss_cold)
-Wake-up after ``en`` low for 20 ns (us)    0.78     0.98     1.26     From normal operation (ff_cold, ss_cold)
-Wake-up after ``en`` low for 2 us (us)     0.79     1.02     1.31     From normal operation (ff_cold, ss_cold)
-Wake-up, ``en`` low through the ramp (us)  0.78     1.01     1.31     10 us supply ramp, ``en`` rises 2 us later
-Wake-up with 60 uA of dc light (us)        0.78     1.02     1.30     From settled power-down (ff_cold, ss_cold)
-Start-up with ``en`` open (us)                      0        0.40     10 us supply ramp (ff_cold)
-Rise of ``out`` during wake-up (mV)        6.9      13.0     21.4     ``en`` edges of 1 ns and 1 us (ss_cold, ff_hot)
-Rise of ``out`` after ``en`` pulses (mV)   6.5      13.2     21.1     ``en`` low for 20 ns to 2 us (ss_cold, ff_hot)
-Rise of ``out`` with 60 uA of light (mV)   8.5      15.8     24.8     above its lit level (ss_cold, ff_hot)
-Eye after wake-up, PRBS7 60 uA (%)         99.86    99.86    99.97    modes: first whole pattern 2 us after ``en`` rises
+Wake-up, ``en`` edge of 1 ns or 1 us (us)  0.79     1.06     1.38     From settled power-down (ff_cold, ss_cold)
+Wake-up after ``en`` low for 20 ns (us)    0.79     0.99     1.27     From normal operation (ff_cold, ss_cold)
+Wake-up after ``en`` low for 2 us (us)     0.80     1.02     1.32     From normal operation (ff_cold, ss_cold)
+Wake-up, ``en`` low through the ramp (us)  0.79     1.03     1.32     10 us supply ramp, ``en`` rises 2 us later
+Wake-up with 60 uA of dc light (us)        0.79     1.03     1.32     From settled power-down (ff_cold, ss_cold)
+Start-up with ``en`` open (us)                      0        0.47     10 us supply ramp (ff_cold)
+Rise of ``out`` during wake-up (mV)        4.6      9.7      16.2     ``en`` edges of 1 ns and 1 us (ss_cold, ff_hot)
+Rise of ``out`` after ``en`` pulses (mV)   4.6      9.8      16.7     ``en`` low for 20 ns to 2 us (ss_cold, ff_hot)
+Rise of ``out`` with 60 uA of light (mV)   8.3      12.9     18.9     above its lit level (ss_cold, ff_hot)
+Eye after wake-up, PRBS7 60 uA (%)         99.85    99.85    99.97    modes: first whole pattern 2 us after ``en`` rises
 ========================================== ======== ======== ======== ===========================================
 
 When ``en`` rises, the bias starts as on a supply ramp while ``out`` stays held at ``vss`` and
@@ -160,9 +161,9 @@ is the last 20 % of the sink currents settling. You can take ``ready`` as the ti
 leakage. With ``en`` open or high the pull-up draws nothing.
 
 In the mode runs, a 60 uA PRBS7 stream runs through ``en`` falling at 1 us and rising at 2 us.
-On the first whole pattern that starts 2 us or more after ``en`` rises, the eye is 99.86 to
-99.97 % against 99.77 to 99.87 % on the first pattern of the run, the settled swing is within
-0.25 mV of its value there, and the mean bias current is 98.6 to 99.4 % of it. The first
+On the first whole pattern that starts 2 us or more after ``en`` rises, the eye is 99.85 to
+99.97 % against 99.75 to 99.87 % on the first pattern of the run, the settled swing is within
+0.2 mV of its value there, and the mean bias current is 98.6 to 99.4 % of it. The first
 pattern starts 0.2 us after the run does, and the bias current under the signal is still
 drifting down there by about 1 %, so that figure is no sign of a bias that sticks.
 
@@ -210,23 +211,23 @@ after it. The design note "Overload closes the eye at the slow corners" gives th
 Plots
 -----
 
-Transimpedance at every corner, 200 fF, four extracted leaves (``make datasheet-plots``):
+Transimpedance at every corner, 200 fF, extracted macro (``make datasheet-plots``):
 
 .. image:: plots/zt_corners.png
 
-The eye at the worst corner, ss_hot with 60 uA (``make datasheet-plots``, four extracted
-leaves). Note that the settled levels overshoot by 6 to 13 % of the swing for about 2 ns after
-a long run of equal bits, which the eye opening does not count:
+The eye at the worst corner, ff_hot with 60 uA (``make datasheet-plots``, extracted macro).
+Note that the settled levels overshoot by about 6 to 9 % of the swing for about 2 ns after a
+long run of equal bits, which the eye opening does not count:
 
 .. image:: plots/eye_worst.png
 
-Input-referred noise density at every corner (``make datasheet-plots``, four extracted
-leaves, output noise divided by \|Zt\|):
+Input-referred noise density at every corner (``make datasheet-plots``, extracted macro,
+output noise divided by \|Zt\|):
 
 .. image:: plots/noise_density.png
 
 Loop gain and phase by Tian's method at every corner, 200 fF (``make datasheet-plots``,
-four extracted leaves):
+extracted macro):
 
 .. image:: plots/loop_corners.png
 
@@ -244,25 +245,49 @@ Layout of ``tia_core`` (``make plots``):
 
 .. image:: plots/tia_core_layout.png
 
-Area
-----
+Layout
+------
 
-Each leaf is drawn on its own, and their areas are the bounding boxes of the drawings (LVS
-figures of the leaves' own sign-off runs):
+The IP is one drawn macro, ``tia``, with a LEF abstract written by Magic (``make lef``). It
+measures 138.5 by 113.7 um. The core sits on the bottom edge, which faces the input pad, with
+the buffer on its right. The reference and the bias cell sit above a channel of shielded gate
+lines, and the ``vss`` and ``vdd`` rails run on metal4 along the left and top edges, so metal5
+is free for the chip's power grid.
 
-============== ================ ==========
-Leaf           Size (um)        Area (um2)
-============== ================ ==========
-``tia_core``   76.2 by 48.2     3674
-``tia_bias``   55.0 by 51.8     2850
-``tia_ref``    58.5 by 31.8     1860
-``tia_buffer`` 42.0 by 8.1      341
-Sum                             8725
-============== ================ ==========
+.. image:: plots/tia_layout.png
 
-The leaves are not yet placed together, so the area of the whole IP, with the wiring between
-the leaves and the supply rails, is not known. The sum is its lower bound. The largest single
-parts are the 2 pF MIM of the reference filter and the 1 pF MIM of the ``nbias`` filter.
+The pins are read from the abstract, in the drawing's coordinates, whose lower left corner is
+(0, -1). Everything else is under obstructions on every layer up to metal4.
+
+====== ====== ====== ============================================
+Pin    Layer  Edge   Rectangle (um)
+====== ====== ====== ============================================
+in     metal4 bottom (70.265, -1.000) to (72.675, 0.100)
+out    metal2 right  (131.000, 11.510) to (138.475, 12.010)
+en     metal3 right  (80.175, 56.340) to (138.475, 56.740)
+vdd    metal4 top    (0.000, 110.715) to (138.475, 112.715)
+vss    metal4 left   (1.500, -1.000) to (3.500, 110.215), reaching the bottom edge
+====== ====== ====== ============================================
+
+Each leaf is drawn by its own script and placed whole in the macro. The areas are the
+bounding boxes of the drawings (LVS figures of ``signoff run`` of each configuration,
+2026-12-25):
+
+=============== ================ ==========
+Cell            Size (um)        Area (um2)
+=============== ================ ==========
+``tia_core``    76.2 by 48.2     3674
+``tia_bias``    55.0 by 51.8     2850
+``tia_ref``     58.5 by 31.8     1860
+``tia_buffer``  42.0 by 8.1      341
+Sum of leaves                    8725
+``tia``         138.5 by 113.7   15747
+=============== ================ ==========
+
+The leaves fill 55 % of the macro. The rest holds the two rails, the left channel (``vref``,
+the gate lines on their way to the reference, and the supply taps) and the channel above the
+core. The largest single parts are the 2 pF MIM of the reference filter and the 1 pF MIM of the
+``nbias`` filter.
 
 Layouts of ``tia_bias``, ``tia_ref`` and ``tia_buffer`` (``make plots``):
 
@@ -279,26 +304,30 @@ Model
 point of the same netlists at each corner: every transistor's gm, gds, gmbs and charge
 derivatives, every resistor (with its body's temperature factor read from the bias resistor)
 and every capacitor, including the extracted wiring. Its bandwidth agrees with the
-transistors' ``.ac`` within 0.11 % at every corner and within 0.18 % at ten spot checks
-outside them. Its
-noise is white channel noise and 4kT/R only, so it reads about 20 % below the noise bench and
-serves trends. The sweeps over photodiode capacitance, supply and temperature are in the
-model sweep table (``doc/sweeps.rst``), where no point misses a limit of the specification's
-rows.
+transistors' ``.ac`` within 0.14 % at every corner and within 0.19 % at ten spot checks
+outside them (on the extracted macro). Its noise is white channel noise and 4kT/R only, so it
+reads about 20 % below the noise bench and serves trends. The sweeps over photodiode
+capacitance, supply and temperature are in the model sweep table (``doc/sweeps.rst``). Two of
+its points miss the phase margin row, both with a 50 fF photodiode at ss_cold and 1.89 or
+1.98 V, below the specified 100 fF (see below). No point within the specified range misses a
+limit of the specification's rows.
 
 Not specified or not measured
 -----------------------------
 
 * Output impedance and the response to a dc photocurrent are not measured. This release has no
   dc photocurrent cancellation, so a dc current shifts the output level by Zt times the current.
-* The four leaves are drawn and extracted, but not yet placed together. The wiring between them
-  is the estimate of ``cells/tia.spice`` (see the error budget).
 * The pole-zero comparison with ngspice ``.pz`` is missed and reads 100 %. On the transistors
   ``.pz`` returns 1682 roots below 3 GBW that have no partner in the model, and on the model's
   own linear netlist it gives up and leaves 14 unpaired (see the pole-zero table). The roots
   that pair on the transistors, the dominant closed-loop pair at 311 MHz and the inner-loop
   pair at 1.73 GHz among them, agree within 4.5 % up to 1.1 GHz and within 2.7 % for those two
   pairs.
+* Below the specified 100 fF the inner compensation loop's resonance can cross unity. With a
+  50 fF photodiode at ss_cold and 1.98 V the loop gain rises to +0.6 dB at 1.4 GHz and crosses
+  unity there with 32 degrees (loop bench on the extracted macro, ``signoff sim
+  benches/sweeps.toml loop``), and at 100 fF it peaks 1.0 dB below unity. Keep the photodiode
+  at 100 fF or more.
 * The ``en`` input has no hysteresis, and ``en`` edges slower than 1 us are not simulated. The
   ``ready`` detector has a Schmitt trigger of its own.
 * ESD protection and the input pad are not part of the IP.

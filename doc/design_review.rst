@@ -7,7 +7,7 @@ below gives its failing case, its severity, what was done and the test or run th
 it. Cases 1 to 10 are the first round and cases 11 to 16 the second. Cases found while the
 circuit and the layout were built follow in the same form. The third round covers the
 power-down mode and the pole-zero check, and the fourth, which closes the page, the bandwidth
-stretch and the clean wake-up. Figures are from
+stretch, the clean wake-up and the drawn macro. Figures are from
 ``signoff run signoff/tia.toml`` of 2026-12-25 on the extracted ``tia_core`` unless a row names
 another run. "Crossings" means ``make crossings`` of the same day (``doc/crossings.rst``).
 
@@ -370,8 +370,9 @@ same day, unless a row names another run.
 Fourth round: bandwidth stretch, clean wake-up, supply and overload
 -------------------------------------------------------------------
 
-The plan gained the bandwidth stretch at every corner, a clean and fast wake-up, and the
-supply and overload benches. Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25
+The plan gained the bandwidth stretch at every corner, a clean and fast wake-up, the
+supply and overload benches, and the drawn macro (cases 39 and 41, whose figures are on the
+extracted macro). Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25
 on four extracted leaves, from the locked corners of ``make crossings`` of the same day for the
 wake-up rows and the crossings, and from each leaf's own analog configuration, unless a row
 names another run.
@@ -446,7 +447,8 @@ names another run.
        ``x1.<leaf>.<net>``, which signoff renames for the flat macro. The post command, the
        model and the compensation-loop script fail on a probed net or source that the run's
        netlists do not hold, and the model finds blocks and roles by flat net names.
-     - every bench at tt on the extracted macro (start-up probe 39.4 uA at its peak);
+     - every row of ``signoff run signoff/tia.toml`` on the extracted macro, with its five
+       faults caught (start-up probe 39.4 uA at its peak at tt);
        ``tests/test_probes.py`` (present, wrapper, misspelt, missing and garbled, on both
        forms); ``tests/test_model.py`` (roles and bias devices on both forms); design note
        "Bias probes detach from the flat macro"
@@ -461,5 +463,19 @@ names another run.
        current added to the pair. The least tail margin is 53.0 mV (ff_cold, schematic,
        ``make crossings``). The compensation branches' own margins fell to
        38.7 and 42.4 degrees at their worst crossing, while the TIA loop holds 50.9 degrees.
-     - bw_stretch met at every corner (255 MHz at ss_hot); 247.2 MHz at one crossing, listed
+     - bw_stretch met at every corner (255 MHz at ss_hot, 254 MHz on the extracted macro);
+       247.2 MHz at one crossing (246.6 MHz on the extracted macro), listed
        as pending; attempt records under ``doc/notes/bw-stretch-attempts/``
+   * - 41
+     - The lighter input node of the drawn macro lifts the inner-loop resonance
+     - With a 50 fF photodiode at ss_cold and 1.98 V, |T| rises back to +0.6 dB at 1.4 GHz and
+       crosses unity a second time with 32.1 degrees on the transistors. At 100 fF it peaks
+       1.0 dB below unity.
+     - moderate
+     - None yet. The specification's rows set the photodiode at 100 to 300 fF, where every
+       corner and sweep point holds, and the datasheet limits the photodiode to that range.
+       The estimates had put about 15 fF more on the input node, which hid the peak (49.9
+       degrees at the same point). Found by ``make sweeps`` on the extracted macro.
+     - model sweep misses table (``doc/sweeps.rst``); ``signoff sim benches/sweeps.toml loop``
+       at ss_cold, 1.98 V, 50 and 100 fF; listed in ``signoff/pending``; design note
+       "Inner-loop resonance crosses unity with a 50 fF photodiode"

@@ -485,8 +485,31 @@ estimates. ``nbias`` runs about 230 um between its ``vss`` shields, from the cor
 through the channel over the core to the buffer, with branches up to the bias and the
 reference. ``ready`` and ``hold`` reach the reference's left edge through the left channel,
 about 130 um out of their way. None of these nets is in the signal path. The extra 48 fF on
-``nbias`` adds about 5 % to the 1 pF of its filter, which the wake-up rows see once they
-simulate the extracted macro. ``vref`` gains 0.6 % on its 2 pF filter.
+``nbias`` adds about 5 % to the 1 pF of its filter, and ``vref`` gains 0.6 % on its 2 pF
+filter.
+
+Of the plan's wiring budgets, the input node's (at most 10 fF on ``inn`` and ``fb`` together)
+was already missed inside the core (17.3 fF, listed in ``signoff/pending``), and the macro adds
+0.8 fF to it. ``cout`` to ``fb`` stays at 4.5 fF against its 5 fF. The other nets between the
+leaves have no budget of their own, only the estimates above. The table sets the rows on the
+extracted macro against the same rows on four extracted leaves with the estimates, both from
+``signoff run signoff/tia.toml`` of 2026-12-25 (worst corner of each).
+
+============================ =============================== ======================
+Row                          Four leaves with the estimates  Extracted macro
+============================ =============================== ======================
+bw (MHz)                     255.4 (ss_hot)                  254.3 (ss_hot)
+peaking (dB)                 0.69 (ff_hot, 300 fF)           0.61 (ff_hot, 300 fF)
+stability (deg)              55.0 (ff_hot, 300 fF)           55.9 (ff_hot, 300 fF)
+noise (nA)                   42.9 (ff_hot)                   42.3 (ff_hot)
+wakeup (us)                  1.36 (ss_cold)                  1.38 (ss_cold)
+wakeup_light_excursion (mV)  24.8 (ff_hot)                   18.9 (ff_hot)
+============================ =============================== ======================
+
+The input node carries 15 fF less than the core's own wiring plus the two 8 fF estimates, which
+fits the lower noise and peaking and the higher phase margin. The wake-up at ss_cold grew by
+20 ns, in line with the extra 48 fF that ``nbias`` charges through its filter. These causes are
+read from the figures and were not separated by runs of their own. Every row holds.
 
 The extracted macro's bandwidth with a 200 fF photodiode into 150 fF is 343.4 MHz at tt and
 254.3 MHz at ss_hot, its worst corner (``signoff run signoff/tia_macro.toml``, 2026-12-25,

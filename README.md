@@ -6,8 +6,67 @@ It gives at least 71 dBohm and 150 MHz at every corner from 1.62 to 1.98 V and -
 The core is a three-stage amplifier with reversed nested indirect compensation (RNIC) on
 split-length NMOS input devices, with a `res_high_po` feedback resistor and a `cap_mim_m3_1`
 shunt. A beta-multiplier bias, a replica reference and a source-follower buffer complete it.
-All four leaves are drawn, and every figure below is simulated on their extracted netlists.
 An enable pin, `en`, powers the IP down when it is driven low, and an `en` left open runs it.
+The IP is delivered as one drawn macro, `tia`, with a LEF abstract, and every figure below is
+simulated on the flat netlist that Magic extracts from the macro.
+
+## The macro
+
+`tia` measures 138.5 by 113.7 um (15747 um2). Its four leaves take 8725 um2 of that (55 %),
+and the rest holds the two supply rails, the left channel and the channel of shielded gate
+lines above the core. The floorplan below is drawn to the placement in `build/gds/tia_open.gds`
+(um, origin at the lower left of `tia_open`; `tia` adds the `in` strap 1 um below it).
+
+```
+ y=112.7 +=====================================================================+
+         #  vdd rail (metal4, top edge)                                        |
+ y=110.2 #                                   +--------------------------+      |
+         #                                   | tia_bias                 |      |
+  y=90.2 #  +-----------------------------+  | x=80.9 to 136.0          |      |
+         #  | tia_ref                     |  | beta multiplier, 1 pF    |      |
+         #  | x=12.1 to 70.6, upside down |  | nbias filter, ready      |      |
+  y=58.4 #  +-----------------------------+  +--------------------------+      |
+         #  channel: nbias and pbias between shields, ready, hold, pd, en -----|--> en (metal3)
+  y=48.2 #  +-------------------------------+                                  |
+         #  | tia_core                      |  +------------------------+      |
+         #  | x=12.1 to 88.3                |  | tia_buffer             |------|--> out (metal2)
+         #  | input pair, Rf, Cf    cout -->|  | x=90.6 to 132.6        |      |
+     y=0 #--+--------------[in]-------------+--+------------------------+------+
+                            ^ in (metal4)
+  # = vss rail (metal4, left edge, x=1.5 to 3.5)
+```
+
+The core sits on the bottom edge, which faces the input pad, so `fb` and `inn` leave it side by
+side and the strap that joins them in `tia` is 2.4 um long. `cout` runs about 4 um from Cc1's top
+plate into the buffer. The `vss` rail on the left edge and the `vdd` rail on the top edge are
+metal4, so metal5 stays free for the chip's power grid, which can cross the macro and drop its
+vias onto them. The pins below are read from `build/lef/tia.lef` (`make lef`), in the drawing's
+coordinates. The abstract's lower left corner is (0, -1), which its `ORIGIN 0 1` records, and
+everything else is under obstructions on every layer up to metal4.
+
+| Pin | Layer | Edge | Rectangle (um) |
+|---|---|---|---|
+| `in` | metal4 | bottom | (70.265, -1.000) to (72.675, 0.100) |
+| `out` | metal2 | right | (131.000, 11.510) to (138.475, 12.010) |
+| `en` | metal3 | right | (80.175, 56.340) to (138.475, 56.740) |
+| `vdd` | metal4 | top | (0.000, 110.715) to (138.475, 112.715) |
+| `vss` | metal4 | left rail, reaching the bottom edge | (1.500, -1.000) to (3.500, 110.215) |
+
+![Layout of tia](doc/plots/tia_layout.png)
+
+`signoff run signoff/tia_macro.toml` checks the drawn `tia` with DRC in the KLayout deck and in
+Magic, LVS in netgen, the abstract against the drawing, and one row of the project's own on the
+extracted `tia` alone. Its results, from runs of 2026-12-25 on the extracted macro:
+
+| Check or row | Limit | Result |
+|---|---|---|
+| DRC, KLayout deck and Magic | no errors | none |
+| LVS | match | match |
+| lef (size, pins on their own nets, metal covered) | pass | pass |
+| macro_bw (200 fF photodiode, 150 fF load) | at least 150 MHz | 343.4 MHz at tt, 254.3 MHz at ss_hot |
+| Planted fault: the `nbias` drop to the buffer left open | caught | caught by LVS |
+
+## Circuit
 
 ```
                    Cf 94 fF (cap_mim_m3_1)
@@ -44,44 +103,49 @@ opens and the switch joins `out` to the follower, which already sits at its fina
 
 ## Results
 
-Every figure below is from `signoff run signoff/tia.toml` of 2026-12-25, in which all four
-leaves are the netlists that Magic extracted from their layouts. The tt column is the typical
+Every figure below is from `signoff run signoff/tia.toml` of 2026-12-25, in which every bench
+simulates the flat netlist that Magic extracted from the drawn `tia_open` (the run's
+`cells.spice` holds that one subcircuit and no schematic). The tt column is the typical
 corner (1.8 V, 27 C). The worst column is the worst of the five corners of the specification.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| eye_typical, eye (PRBS7, 20 and 60 uA) | at least 70 % | 99.8 % | 99.77 % (ff_hot, 60 uA) |
+| eye_typical, eye (PRBS7, 20 and 60 uA) | at least 70 % | 99.8 % | 99.75 % (ff_hot, 60 uA) |
 | zt (200 fF) | at least 71 dBohm | 73.5 dBohm | 72.0 dBohm (ff_cold) |
-| bw (200 fF) | at least 150 MHz | 344 MHz | 255 MHz (ss_hot) |
-| peaking (100 to 300 fF) | at most 2 dB | 0.41 dB | 0.69 dB (ff_hot, 300 fF) |
-| noise (1 to 200 MHz, 200 fF) | at most 90 nA | 36.5 nA | 42.9 nA (ff_hot) |
+| bw (200 fF) | at least 150 MHz | 343 MHz | 254 MHz (ss_hot) |
+| peaking (100 to 300 fF) | at most 2 dB | 0.35 dB | 0.61 dB (ff_hot, 300 fF) |
+| noise (1 to 200 MHz, 200 fF) | at most 90 nA | 36.0 nA | 42.3 nA (ff_hot) |
 | compression (60 uA, ss_cold) | at most 1 dB | | -0.22 dB (ss_cold) |
-| compression_mismatch (16 samples) | at most 1 dB | | -0.18 dB (ss_cold) |
+| compression_mismatch (16 samples) | at most 1 dB | | -0.19 dB (ss_cold) |
 | power (tt) | at most 10 mW | 2.88 mW | |
-| startup | at most 2 us | 0 us | 0.26 us (ff_cold) |
-| stability (100 to 300 fF) | at least 45 deg | 59.8 deg | 55.0 deg (ff_hot, 300 fF) |
+| startup | at most 2 us | 0 us | 0.27 us (ff_cold) |
+| stability (100 to 300 fF) | at least 45 deg | 60.8 deg | 55.9 deg (ff_hot, 300 fF) |
 | gbw (ss_cold, ss_hot) | at least 250 MHz | | 1250 MHz (ss_cold) |
-| model_bw (model against transistors) | at most 15 % | 0.07 % | 0.11 % (ff_hot) |
+| model_bw (model against transistors) | at most 15 % | 0.08 % | 0.14 % (ff_hot) |
 | pz (tt) | at most 15 % | 100 %, missed: ngspice `.pz` leaves roots unpaired | |
-| bw_stretch | at least 250 MHz | 344 MHz | 255 MHz (ss_hot) |
-| noise_stretch | at most 60 nA | 36.5 nA | 42.9 nA (ff_hot) |
-| offset (30 samples, reported) | none | 29.4 mV mean, 18.9 mV 3 sigma | |
+| bw_stretch | at least 250 MHz | 343 MHz | 254 MHz (ss_hot) |
+| noise_stretch | at most 60 nA | 36.0 nA | 42.3 nA (ff_hot) |
+| offset (30 samples, reported) | none | 28.9 mV mean, 25.3 mV 3 sigma | |
 | area of `tia_core` (reported) | none | 3674 um2 (76.2 by 48.2 um) | |
 | pd_current_typical, pd_current (`en` low) | at most 1 uA at tt, 25 uA everywhere | 0.18 uA | 0.64 uA (ff_hot) |
 | pd_out (`en` low) | at most 50 mV | 0.00002 mV | 0.0015 mV (ff_hot) |
-| wakeup (1 ns and 1 us `en` edges) | at most 2 us | 1.05 us | 1.36 us (ss_cold, 1 us) |
-| wakeup_pulse (`en` low for 20 ns, 200 ns, 2 us) | at most 2 us | 1.02 us | 1.31 us (ss_cold, 2 us) |
-| wakeup_ramp (`en` low through the supply ramp) | at most 2 us | 1.01 us | 1.31 us (ss_cold) |
-| wakeup_light (60 uA of dc light), wakeup_light_on | at most 2 us, on | 1.02 us, on | 1.30 us (ss_cold), on everywhere |
-| wakeup_excursion, wakeup_pulse_excursion, wakeup_ramp_excursion | at most 50 mV | 13.0, 13.2, 12.9 mV | 21.4 mV (ff_hot, 1 us), 21.1 mV (ff_hot, 2 us), 21.4 mV (ff_hot) |
-| wakeup_light_excursion | at most 50 mV | 15.8 mV | 24.8 mV (ff_hot) |
-| startup_open (`en` left open) | at most 2 us | 0 us | 0.40 us (ff_cold) |
+| wakeup (1 ns and 1 us `en` edges) | at most 2 us | 1.06 us | 1.38 us (ss_cold, 1 us) |
+| wakeup_pulse (`en` low for 20 ns, 200 ns, 2 us) | at most 2 us | 1.03 us | 1.32 us (ss_cold, 2 us) |
+| wakeup_ramp (`en` low through the supply ramp) | at most 2 us | 1.03 us | 1.32 us (ss_cold) |
+| wakeup_light (60 uA of dc light), wakeup_light_on | at most 2 us, on | 1.03 us, on | 1.32 us (ss_cold), on everywhere |
+| wakeup_excursion, wakeup_pulse_excursion, wakeup_ramp_excursion | at most 50 mV | 9.7, 9.8, 9.6 mV | 16.2 mV (ff_hot, 1 ns), 16.7 mV (ff_hot, 200 ns), 16.4 mV (ff_hot) |
+| wakeup_light_excursion | at most 50 mV | 12.9 mV | 18.9 mV (ff_hot) |
+| startup_open (`en` left open) | at most 2 us | 0 us | 0.47 us (ff_cold) |
 
 A start-up figure of 0 us means the bias was up before the supply reached 1.62 V. The verdict
 of that run is SIGNOFF OPEN, because the pz row is missed (see below). The open items are
 listed in `signoff/pending`. The offset is almost all systematic: the follower runs at twice
 the drain-source voltage of its diode-connected replica, and drain-induced barrier lowering of
-the 0.15 um devices puts the dark output about 30 mV above the replica's level.
+the 0.15 um devices puts the dark output about 30 mV above the replica's level. The 30
+mismatch samples keep their seeds, but the flat netlist lists its devices in another order, so
+each seed now draws a different set. On four extracted leaves the same seeds gave 18.9 mV
+3 sigma, and the two sets together give 22.1 mV over 60 samples (`signoff sim` of the `dc`
+bench with 30 samples on both netlists, 2026-12-25).
 
 The bandwidth stretch is met at every corner. The triode halves of the input devices now have
 minimum length, because their conductance over Cc1 sets the GBW. A long triode half conducts
@@ -91,8 +155,8 @@ Stage 2 runs at 180 uA to lift that pair, Cc1 rose to 365 fF and Cf fell to 94 f
 attempts, the kept design among them, are recorded in `doc/notes/bw-stretch-attempts/`, and the
 error budget's "Bandwidth at 250 MHz" gives the analysis. The compensation branches' own
 margins fell to 38.7 degrees (Cc1 branch) and 42.4 degrees (Cc2 branch) at their worst
-crossing, from 70 and 46 degrees, while the TIA's own loop holds at least 50.8 degrees at every
-crossing (`make crossings`).
+crossing, from 70 and 46 degrees, while the TIA's own loop holds at least 51.8 degrees at every
+crossing on the extracted macro (`make crossings`).
 
 The rows from pd_current down are the project's own, for the power-down mode, which the
 specification does not ask for. Every bench of the specification's rows ties `en` to `vdd`.
@@ -132,7 +196,7 @@ finger with its source on `vss`) are both caught by LVS.
 
 `make modes` runs a 60 uA PRBS7 stream through `en` falling at 1 us and rising at 2 us, and
 measures the eye on the first whole pattern 2 us or more after `en` rises (`signoff sim
-benches/modes.toml prbs_toggle` at the five corners, 2026-12-25, four extracted leaves). The
+benches/modes.toml prbs_toggle` at the five corners, 2026-12-25, extracted macro). The
 results are in the datasheet's power-down section.
 
 The [datasheet](doc/datasheet.rst) gives the IP's pins, operating conditions and
@@ -146,41 +210,49 @@ derivatives, every resistor and capacitor (the extracted wiring included), and b
 nodal equations of the whole TIA (`model/tia.py`, `model/smallsignal.py`). Each element's
 block and role come from its nets as the flat extraction of `tia_open` names them (`xcore_o1`,
 `xbias_ncore`), so the model reads the schematic over four leaves and the flat macro alike.
-It compares the model's bandwidth with the transistors' `.ac` in the same run (0.04 to 0.11 %
-over the five corners, four extracted leaves), and gives the loop gain by Tian's method, the phase margin, the GBW and a white-noise
-estimate. At tt it also runs ngspice `.pz` on two netlists of the same operating point, the
+It compares the model's bandwidth with the transistors' `.ac` in the same run (0.05 to 0.14 %
+over the five corners on the extracted macro), and gives the loop gain by Tian's method, the
+phase margin, the GBW and a white-noise estimate. At tt it also runs ngspice `.pz` on two netlists of the same operating point, the
 transistors and a linear netlist that the model writes from its own equations
-(`model/linear.py`, 81 unknowns), and pairs the roots below 3 GBW. A root without a partner
-counts as 100 %. On the transistors `.pz` now runs to its end but returns 1682 roots below
-3 GBW that have no partner in the model, and on the linear netlist it gives up at its
-iteration limit and leaves 14 unpaired. The pz row therefore reads 100 % and stays open as out
-of reach after seven recorded attempts (design note "ngspice .pz misses roots of the whole
-TIA"). The roots that do pair on the transistors include the dominant closed-loop pair
-(311.1 MHz in the model, 310.3 MHz from `.pz`) and the inner-loop pair (1727 against
-1773 MHz), and every paired root up to 1.1 GHz agrees within 4.5 % (`make pole-zero`,
-2026-12-25, four extracted leaves).
+(`model/linear.py`, 108 unknowns on the macro), and pairs the roots below 3 GBW. A root
+without a partner counts as 100 %. On the transistors `.pz` runs to its end but returns 1877
+roots below 3 GBW that have no partner in the model, and on the linear netlist it gives up at
+its iteration limit and leaves 13 unpaired. The pz row therefore reads 100 % and stays open as
+out of reach after seven recorded attempts (design note "ngspice .pz misses roots of the whole
+TIA"). On the transistors the dominant closed-loop pair pairs within 0.9 % (315.2 MHz in the
+model, 318.0 MHz from `.pz`) and the zero near 1.54 GHz within 0.3 %, but the inner-loop pair
+now pairs with a root at 2383 MHz against the model's 1743 MHz, where the four extracted leaves
+had given 1727 against 1773 MHz (`make pole-zero`, 2026-12-25, extracted macro).
 
 The [pole-zero table](doc/pole_zero.rst) lists each root below 3 GBW at tt with the nodes that
 hold its energy, the parts it is most sensitive to and the nearest root of the other kind. The
 [model sweeps](doc/sweeps.rst) cover photodiode capacitance (50 to 500 fF), supply (1.62 to
 1.98 V) and temperature (-40 to 125 C) at each corner, with transistor spot checks. Both are
-generated, by `make pole-zero` and `make sweeps`.
+generated, by `make pole-zero` and `make sweeps`. On the extracted macro two sweep points miss
+the phase margin row, both with a 50 fF photodiode at ss_cold and 1.89 or 1.98 V, below the
+specified 100 fF: the inner compensation loop's resonance lifts the loop gain back through
+unity near 1.5 GHz (32.1 degrees at 1.98 V on the transistors). At 100 fF it stays 1.0 dB
+below unity. This is listed in `signoff/pending` and in the design note "Inner-loop resonance
+crosses unity with a 50 fF photodiode".
 
 The same rows at the ten crossings outside CI (slow devices with low passives, fast devices
 with high passives, fast devices at 1.62 V and 125 C, and the skewed corners), on the schematic
-and on the four extracted leaves, are in [the corner and crossing table](doc/crossings.rst).
-The worst figures on the four extracted leaves there are 71.64 dBohm, 247 MHz, 0.89 dB,
-44.1 nA and 50.9 degrees, and for power-down 0.64 uA, a wake-up of 1.37 us (ff at 1.62 V and
-125 C, passives high), an excursion of 21.4 mV and a start-up with `en` open of 0.70 us. The
-bandwidth stretch is missed at one crossing, fast devices with high passives at 125 C
-(247.2 MHz), which is listed in `signoff/pending`. Bandwidth binds only at the five corners.
+and on the extracted macro, are in [the corner and crossing table](doc/crossings.rst). The
+worst figures on the extracted macro there are 71.65 dBohm, 246.6 MHz, 0.79 dB, 43.5 nA and
+51.8 degrees, and for power-down 0.64 uA, a wake-up of 1.38 us (ff at 1.62 V and 125 C,
+passives high), an excursion of 20.6 mV (with 60 uA of light) and a start-up with `en` open of
+0.73 us. The bandwidth stretch is missed at one crossing, fast devices with high passives at
+125 C (246.6 MHz), which is listed in `signoff/pending`. Bandwidth binds only at the five
+corners. On the schematic, which carries no wiring, the PRBS7 runs at 60 uA stop at ss_cold
+and at ss with low passives at 125 C with ngspice's "time step too small", so the table marks
+those two entries failed (design note "Schematic eye runs stop with a time step too small").
 
 ![Eye at tt](doc/plots/eye_tt.png)
 
 ![Transimpedance at tt](doc/plots/zt_tt.png)
 
 The eye and the response were drawn by `make plots` from `signoff sim` runs at tt on the
-four extracted leaves.
+extracted macro.
 
 ## Layout
 
@@ -238,12 +310,10 @@ a channel of tracks over the core.
 | `en`, `out` | along the channel and from the buffer to the right edge |
 | `vdd`, `vss` | metal4 rails along the top and left edges, tapped into each leaf's own rails |
 
-The rails are on metal4, so metal5 stays free for the chip's power grid, which can cross the
-macro and drop its vias onto them. The substrate is tapped by `vss` alone. `tia` measures 138.5
-by 113.7 um (15747 um2), and the error budget's "Wiring between the leaves" sets the extracted
-wiring of every net between the leaves against the estimates that it replaced.
-
-![Layout of tia](doc/plots/tia_layout.png)
+The substrate is tapped by `vss` alone. The floorplan, the size and the pins are under "The
+macro" above. The error budget's "Wiring between the leaves" sets the extracted wiring of every
+net between the leaves against the estimate that it replaced. `make lef` runs after `make
+layout` and before any sign-off of the macro.
 
 ## Blocks
 
@@ -306,14 +376,14 @@ Other targets:
 |---|---|
 | `make layout` | `build/gds/CELL.gds` for every leaf with a script `layout/CELL.py`, then `tia_open` and `tia`, which every sign-off run needs |
 | `make lef` | `build/lef/tia.lef`, the macro's abstract, from `build/gds/tia.gds` with Magic |
-| `make ac CORNER=ss_hot` | one bench (`prbs`, `ac`, `noise`, `compression`, `dc`, `startup`, `loop`, `powerdown`, `wakeup`) at one corner, on the four extracted leaves |
+| `make ac CORNER=ss_hot` | one bench (`prbs`, `ac`, `noise`, `compression`, `dc`, `startup`, `loop`, `powerdown`, `wakeup`) at one corner, on the extracted macro |
 | `make blocks CORNER=tt` | every block bench at one corner on the schematic, through `signoff sim benches/crossings.toml` |
-| `make crossings` | every bench at the five corners and the ten crossings, on the schematic and on the four extracted leaves, then `doc/crossings.rst` (about 10 minutes on 8 cores) |
+| `make crossings` | every bench at the five corners and the ten crossings, on the schematic and on the extracted macro, then `doc/crossings.rst` (about 28 minutes on 8 cores) |
 | `make modes` | the PRBS7 stream through a power-down at the five corners (about 4 minutes on 5 cores) |
 | `make characterise` | supply rejection and overload at the five corners, then the datasheet's two tables (about 5 minutes on 2 cores) |
 | `make signoff` | the whole sign-off of the TIA, then the open items |
 | `make plots` | the layout picture of every leaf and of `tia`, and the tt eye and response in `doc/plots/` |
-| `make datasheet-plots` | the datasheet's plots at the five corners on the four extracted leaves (about 3 minutes) |
+| `make datasheet-plots` | the datasheet's plots at the five corners on the extracted macro (about 4 minutes) |
 | `make pole-zero` | the model bench at tt, then `doc/pole_zero.rst` and its map |
 | `make sweeps` | the model over photodiode, supply and temperature with spot checks, then `doc/sweeps.rst` (about 1 minute) |
 | `make prbs-stimulus` | `benches/prbs7.inc` and `benches/prbs7_long.inc`, generated by `python3 -m measure.prbs` |
@@ -335,8 +405,8 @@ under the same Python, and exits non-zero on any difference in shapes or labels.
 ## Sign-off
 
 The project needs the `signoff` command, which is the project's sign-off. `signoff run
-signoff/tia.toml` runs every bench at the five corners and the mismatch samples on the four
-extracted leaves, holds each figure to the specification's locked limits and to the project's
+signoff/tia.toml` runs every bench at the five corners and the mismatch samples on the
+extracted macro, holds each figure to the specification's locked limits and to the project's
 own power-down rows, and plants the faults listed in the configuration. `signoff run
 signoff/tia_core.toml`, `signoff/tia_bias.toml`, `signoff/tia_ref.toml` and
 `signoff/tia_buffer.toml` each check one drawn leaf alone: DRC, LVS, extraction and its own row.
