@@ -468,7 +468,7 @@ names another run.
        as pending; attempt records under ``doc/notes/bw-stretch-attempts/``
    * - 41
      - The lighter input node of the drawn macro lifts the inner-loop resonance
-     - With a 50 fF photodiode at ss_cold and 1.98 V, |T| rises back to +0.6 dB at 1.4 GHz and
+     - With a 50 fF photodiode at ss_cold and 1.98 V, \|T\| rises back to +0.6 dB at 1.4 GHz and
        crosses unity a second time with 32.1 degrees on the transistors. At 100 fF it peaks
        1.0 dB below unity.
      - moderate
