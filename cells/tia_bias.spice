@@ -51,7 +51,7 @@ xmclampn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xmdetp sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four pbias units
 xmdetn sense nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five nbias units, so sense falls once nbias carries 80 % of the core current
 xmdetpull sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.5 uA, keeps sense high while both gate lines are dead
-* Reset sense while pd is high, so that a short en pulse clears ready until nbias is up again.
+* Reset sense while pd is high, so en low for 20 ns or more clears ready until nbias is up again.
 xmdetreset sense active vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, pulls up harder than the five nbias units can sink
 
 * Schmitt trigger on sense

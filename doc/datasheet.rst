@@ -1,17 +1,16 @@
 Receive TIA for SKY130: datasheet
 =================================
 
-The IP converts the current of a photodiode into a single-ended voltage for the limiting
-stage of an optical link. It gives at least 71 dBohm and 150 MHz with a 200 fF photodiode at
-every corner from 1.62 to 1.98 V and -40 to 125 C (at least 254 MHz, the specification's
-250 MHz stretch), and draws 2.9 mW at 1.8 V. The core is a
-three-stage amplifier with reversed nested indirect compensation on split-length NMOS input
-devices, closed by a 5.7 kohm ``res_high_po`` resistor and a 94 fF MIM capacitor. A
-beta-multiplier bias, a replica reference for the non-inverting input and an NMOS source
-follower complete it. An enable pin powers the IP down to under 0.7 uA, and the IP wakes
-in under 1.4 us with ``out`` never more than 20 mV above its final level. The IP is one drawn
-macro with a LEF abstract, and every figure here comes from its extracted netlist unless it
-says otherwise.
+The IP converts the current of a photodiode into a single-ended voltage for the limiting stage
+of an optical link. It gives at least 71 dBohm and 150 MHz with a 200 fF photodiode at every
+corner from 1.62 to 1.98 V and -40 to 125 C (at least 254 MHz, the specification's 250 MHz
+stretch), and draws 2.9 mW at 1.8 V. The core is a three-stage amplifier with reversed nested
+indirect compensation on split-length NMOS input devices, closed by a 5.7 kohm ``res_high_po``
+resistor and a 94 fF MIM capacitor. A beta-multiplier bias, a replica reference for the
+non-inverting input and an NMOS source follower complete it. An enable pin powers the IP down
+to under 0.7 uA, and after ``en`` has been low for 20 ns or more the IP wakes in under 1.4 us
+with ``out`` never more than 20 mV above its final level. The IP is one drawn macro with a LEF
+abstract, and every figure here comes from its extracted netlist unless it says otherwise.
 
 Block diagram
 -------------
@@ -53,14 +52,18 @@ in     analog  input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V 
                          to 300 fF (specified), 50 to 500 fF (modelled only).
 out    analog  output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
                          corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
-                         Held at ``vss`` while ``en`` is low and after it rises until the bias
-                         is up (``ready``), then joined to the follower at its final level.
+                         Held at ``vss`` while ``en`` is low. After ``en`` has been low for
+                         20 ns or more, held at ``vss`` after it rises until the bias is up
+                         (``ready``), then joined to the follower at its final level.
 en     digital input     Enable, a CMOS level in the ``vdd`` domain. High runs the IP, low
                          powers it down. A weak pull-up inside (three PMOS in series, 0.18 uA
                          at tt into an ``en`` held low) keeps an open ``en`` high, so an
                          unconnected pin runs the IP and it starts on the supply ramp. The
                          switching threshold is that of a minimum inverter, near half of
-                         ``vdd``; there is no hysteresis.
+                         ``vdd``; there is no hysteresis. Hold ``en`` low for at least
+                         20 ns. A shorter low pulse is not supported: it can raise ``ready``
+                         before the bias is up and let ``out`` pulse above its level, and a
+                         5 ns pulse fails at fast transistors, 1.62 V and 125 C.
 vdd    supply  input     1.62 to 1.98 V.
 vss    ground  input     0 V. The substrate is tapped to ``vss`` only.
 ====== ======= ========= ======================================================================
@@ -150,15 +153,16 @@ Rise of ``out`` with 60 uA of light (mV)   8.3      12.9     18.9     above its 
 Eye after wake-up, PRBS7 60 uA (%)         99.85    99.85    99.97    modes: first whole pattern 2 us after ``en`` rises
 ========================================== ======== ======== ======== ===========================================
 
-When ``en`` rises, the bias starts as on a supply ramp while ``out`` stays held at ``vss`` and
-apart from the follower. A detector in ``tia_bias`` raises ``ready`` once the filtered
-``nbias`` carries about 80 % of its final current, 0.6 to 1.05 us after ``en``. Until then a
-PMOS across the reference filter charges ``vref`` directly, and the loop settles the core
-output at its dark or lit level behind the open output switch. At ``ready`` the switch joins
-``out`` to the follower, and ``out`` steps from ``vss`` to its level. The rise above that level
-is the last 20 % of the sink currents settling. You can take ``ready`` as the time from which
-``out`` is valid. The current drawn while ``en`` is held low is the pull-up's current plus
-leakage. With ``en`` open or high the pull-up draws nothing.
+When ``en`` rises after being low for 20 ns or more, the bias starts as on a supply ramp while
+``out`` stays held at ``vss`` and apart from the follower. A detector in ``tia_bias`` raises
+``ready`` once the filtered ``nbias`` carries about 80 % of its final current, no later than
+the wake-up time in the table above. Until then a PMOS across the reference filter charges
+``vref`` directly, and the loop settles the core output at its dark or lit level behind the
+open output switch. At ``ready`` the switch joins ``out`` to the follower, and ``out`` steps
+from ``vss`` to its level. The rise above that level is the last 20 % of the sink currents
+settling. You can take ``ready`` as the time from which ``out`` is valid. The current drawn
+while ``en`` is held low is the pull-up's current plus leakage. With ``en`` open or high the
+pull-up draws nothing.
 
 In the mode runs, a 60 uA PRBS7 stream runs through ``en`` falling at 1 us and rising at 2 us.
 On the first whole pattern that starts 2 us or more after ``en`` rises, the eye is 99.85 to

@@ -479,3 +479,9 @@ names another run.
      - model sweep misses table (``doc/sweeps.rst``); ``signoff sim benches/sweeps.toml loop``
        at ss_cold, 1.98 V, 50 and 100 fF; listed in ``signoff/pending``; design note
        "Inner-loop resonance crosses unity with a 50 fF photodiode"
+   * - 42
+     - ``en`` low for under 20 ns can raise ``ready`` before the bias is up
+     - ``out`` pulses above its level and can read as a one.
+     - moderate
+     - None; the datasheet requires ``en`` low for at least 20 ns.
+     - no bench
