@@ -52,9 +52,9 @@ in     analog  input     Photodiode cathode. Held by the loop at 0.92 to 1.06 V 
                          to 300 fF (specified), 50 to 500 fF (modelled only).
 out    analog  output    To the limiting stage, 150 fF. Dark level 0.18 to 0.33 V over the
                          corners, rising by Zt times the photocurrent (about 0.3 V at 60 uA).
-                         Held at ``vss`` while ``en`` is low. After ``en`` has been low for
-                         20 ns or more, held at ``vss`` after it rises until the bias is up
-                         (``ready``), then joined to the follower at its final level.
+                         Held at ``vss`` while ``en`` is low and, once ``en`` has been low for
+                         20 ns or more, after it rises until the bias is up (``ready``), then
+                         joined to the follower at its final level.
 en     digital input     Enable, a CMOS level in the ``vdd`` domain. High runs the IP, low
                          powers it down. A weak pull-up inside (three PMOS in series, 0.18 uA
                          at tt into an ``en`` held low) keeps an open ``en`` high, so an

@@ -326,12 +326,13 @@ at ``vss``, and at ff_hot by the five ``nbias`` units of the wake-up detector, w
 
 When ``en`` rises after being low for 20 ns or more, ``out`` stays held at ``vss`` and apart
 from the follower until ``ready``. The detector raises ``ready`` once the filtered ``nbias``
-carries about 80 % of the bias core's current (no later than the wake-up time in the table
-below, the filter's own lag). By then the bypass has charged the reference filter and the loop
-has settled ``cout`` at its dark or lit level behind the open switch, so the wake-up ends soon
-after ``ready``, as the sinks follow ``nbias`` over its last 20 %. The excursion is the step of
-the sinks' last 20 % on the follower's gate-source voltage, plus the switch closing. The
-figures are from the five locked corners of the crossings (four extracted leaves).
+carries about 80 % of the bias core's current (no later than the wake-up time of the
+datasheet's Power-down table, the filter's own lag). By then the bypass has charged the
+reference filter and the loop has settled ``cout`` at its dark or lit level behind the open
+switch, so the wake-up ends soon after ``ready``, as the sinks follow ``nbias`` over its last
+20 %. The excursion is the step of the sinks' last 20 % on the follower's gate-source voltage,
+plus the switch closing. The table's figures are from the five locked corners of the crossings
+(four extracted leaves).
 
 =================================== ============== ==========================================
 Item                                Bound          Measured

@@ -93,16 +93,15 @@ light from a dark level near 0.24 V.
 
 With `en` low, `tia_bias` holds `pbias` at `vdd` and its own loop and `nbias` at `vss`, so
 every current source is off, and its start-up branch is switched off and held. `tia_buffer`
-holds the core output and `out` at `vss`. When `en` rises after being low for 20 ns or more,
-the bias starts as on a supply ramp, while `out` stays held at `vss` and apart from the
-follower. A detector in `tia_bias` compares five units of the filtered `nbias` with four units
-of `pbias` and raises `ready` through a Schmitt trigger once `nbias` carries about 80 % of its
-final current, no later than the wake-up time of the datasheet's Power-down table. Until then a
-PMOS across the reference filter charges `vref` directly, and the loop settles `cout` at its
-dark or lit level behind the open output switch. At `ready` the bypass opens and the switch
-joins `out` to the follower, which already sits at its final level. A shorter low pulse on `en`
-is not supported: it can raise `ready` before the bias is up and let `out` pulse above its
-level.
+holds the core output and `out` at `vss`. When `en` rises after being low for 20 ns or more
+(the shortest low time of the datasheet), the bias starts as on a supply ramp, while `out`
+stays held at `vss` and apart from the follower. A detector in `tia_bias` compares five units
+of the filtered `nbias` with four units of `pbias` and raises `ready` through a Schmitt trigger
+once `nbias` carries about 80 % of its final current, no later than the wake-up time of the
+datasheet's Power-down table. Until then a PMOS across the reference filter charges `vref`
+directly, and the loop settles `cout` at its dark or lit level behind the open output switch.
+At `ready` the bypass opens and the switch joins `out` to the follower, which already sits at
+its final level.
 
 ## Results
 

@@ -17,5 +17,5 @@ why the schematic, with less capacitance, was just fast enough.
 ## Fix
 
 A PMOS on `sense`, gated by `active`, pulls it to `vdd` while `pd` is high (`xmdetreset`), so a
-power-down of 20 ns or more clears the detector and `ready` waits for `nbias` again. The 20 ns case now wakes in
-0.95 us at tt with 13 mV of excursion (four extracted leaves).
+power-down of 20 ns or more clears the detector and `ready` waits for `nbias` again. The 20 ns case
+now wakes in 0.95 us at tt with 13 mV of excursion (four extracted leaves).
